@@ -12,6 +12,15 @@ xldo vin 0 vref range vout bilevel_ldo
 vload load_ma 0 10
 xload vout 0 load_ma bench_load
 
+* OPERATING-POINT SENSE
+* ngspice solves the operating point again inside the ac run. Each sense output is its node's
+* DC level times a 1 V AC tick, so the run's own results carry the point it used.
+vtick tick 0 dc 0 ac 1
+bseenfb seen_fb 0 v = v(xldo.fb)*v(tick)
+bseenvref seen_vref 0 v = v(vref)*v(tick)
+bseenready seen_ready 0 v = v(xldo.xregulator.ready)*v(tick)
+bseenvin seen_vin 0 v = v(vin)*v(tick)
+
 * Starting values keep the operating point off the bias's zero state and the soft-start ramp.
 .nodeset v(vout)=1.2 v(xldo.gate)=1.25 v(xldo.fb)=1.0 v(xldo.xregulator.nbias)=0.61 v(xldo.xregulator.pbias)=0.91 v(xldo.xregulator.xcore.ref_soft)=1.0
 
@@ -19,16 +28,16 @@ xload vout 0 load_ma bench_load
 * Where Newton fails, the operating point is taken from a power-up instead: a 20 us supply
 * ramp and 120 us in all, so the bias start-up and the soft-start end as they do on silicon.
 optran 0 0 0 20n 120u 20u
-op
-let fb_error = abs(v(xldo.fb) - v(vref))
-if (fb_error < 5m) & (v(xldo.xregulator.ready) > v(vin) - 0.2)
-  ac dec 20 100 10meg
+ac dec 20 100 10meg
+let fb_error = abs(real(v(seen_fb)[0]) - real(v(seen_vref)[0]))
+let ready_margin = real(v(seen_ready)[0]) - real(v(seen_vin)[0]) + 0.2
+if (fb_error < 5m) & (ready_margin > 0)
   meas ac supply_gain_db find vdb(vout) at=10k
   let psrr_db = -supply_gain_db
   print psrr_db
 else
   echo operating point failed: fb is off the reference or the bias is not ready
-  print fb_error v(xldo.xregulator.ready)
+  print fb_error ready_margin
 end
 .endc
 .end

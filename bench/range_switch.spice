@@ -12,7 +12,11 @@ brange range_drive 0 v = v(vout)*vcore/1.2*v(range_logic)
 rrange range_drive range 1k
 xldo vin 0 vref range vout bilevel_ldo
 vload load 0 {load_ma}
-xload vout 0 load bench_load
+* The load is released 100 us into the power-up, once the output is up at every corner,
+* as the core domain's reset would release it.
+vpowergood powergood 0 pwl(0 0 100u 0 100.1u 1)
+bloadon load_on 0 v = v(load)*v(powergood)
+xload vout 0 load_on bench_load
 
 .control
 * The record starts with a power-up, a 20 us supply ramp and 150 us to settle, so the bias

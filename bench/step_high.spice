@@ -11,7 +11,11 @@ erange range_drive 0 vout 0 {vcore/1.2}
 rrange range_drive range 1k
 xldo vin 0 vref range vout bilevel_ldo
 vprofile profile 0 pwl(0 0.2 160u 0.2 160.1u 20 190u 20 190.1u 0.2 220u 0.2)
-xload vout 0 profile bench_load
+* The load is released 100 us into the power-up, once the output is up at every corner,
+* as the core domain's reset would release it.
+vpowergood powergood 0 pwl(0 0 100u 0 100.1u 1)
+bloadon load_on 0 v = v(profile)*v(powergood)
+xload vout 0 load_on bench_load
 
 .control
 * The record starts with a power-up, a 20 us supply ramp and 150 us to settle, so the bias

@@ -10,7 +10,11 @@ vrange range_drive 0 0
 rrange range_drive range 1k
 xldo vin 0 vref range vout bilevel_ldo
 vprofile profile 0 pwl(0 0.02 160u 0.02 160.1u 2 190u 2 190.1u 0.02 220u 0.02)
-xload vout 0 profile bench_load
+* The load is released 100 us into the power-up, once the output is up at every corner,
+* as the core domain's reset would release it.
+vpowergood powergood 0 pwl(0 0 100u 0 100.1u 1)
+bloadon load_on 0 v = v(profile)*v(powergood)
+xload vout 0 load_on bench_load
 
 .control
 * The record starts with a power-up, a 20 us supply ramp and 150 us to settle, so the bias

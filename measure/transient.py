@@ -67,6 +67,31 @@ def settling_time(time, value, edge, stop, target, band):
     return float(crossing - edge)
 
 
+def swing_count(time, value, edge, stop, threshold):
+    """Reversals of value between edge and stop, each a move of more than threshold against the last extreme.
+
+    The first move away from the level at the edge is not a reversal, so a single dip that recovers counts 1.
+    """
+    time, value = _check(time, value)
+    _, inside = _span(time, value, edge, stop)
+    count = 0
+    direction = 0
+    high = low = extreme = inside[0]
+    for sample in inside[1:]:
+        if direction == 0:
+            high, low = max(high, sample), min(low, sample)
+            if high - sample > threshold or sample - low > threshold:
+                direction = -1 if high - sample > threshold else 1
+                extreme = sample
+        elif (sample - extreme) * direction > 0:
+            extreme = sample
+        elif (extreme - sample) * direction > threshold:
+            count += 1
+            direction = -direction
+            extreme = sample
+    return count
+
+
 def edges(time, profile, fraction=0.01):
     """Start times of the load profile's steps, with +1 for a rise and -1 for a fall."""
     time, profile = _check(time, profile)

@@ -34,8 +34,20 @@ def record(case):
     return {"time": time, "v(vout)": value, "v(profile)": load}
 
 
-def figures(case, tmp_path):
-    path = write_raw(tmp_path / "step.raw", record(CASES[case]))
+def ringing_record(case):
+    time = np.linspace(0, case["load"][-1][0], 200001)
+    load = np.interp(time, *zip(*case["load"]))
+    value = np.full_like(time, case["level"])
+    starts = [start for start, _ in transient.edges(time, load)]
+    for start, corners in zip(starts, (case["rising"], case["falling"])):
+        if corners:
+            offsets, millivolts = zip(*corners)
+            value += np.interp(time - start, offsets, millivolts, left=0.0, right=0.0) * 1e-3
+    return {"time": time, "v(vout)": value, "v(profile)": load}
+
+
+def figures(case, tmp_path, build=record):
+    path = write_raw(tmp_path / "step.raw", build(CASES[case]))
     return step.figures(rawfile.read(path), "v(vout)", "v(profile)", 1e-6, 1.2, 0.036)
 
 
@@ -92,6 +104,33 @@ def test_window_outside_record_fails():
         transient.undershoot(data["time"], data["v(vout)"], 0.5e-6, 20e-6, 1e-6)
 
 
+# SWING COUNT
+
+@pytest.mark.parametrize("case", ["ringing_four", "ringing_four_swapped", "late_swing"])
+def test_swing_count_known(case, tmp_path):
+    assert figures(case, tmp_path, ringing_record)["swing_count"] == CASES[case]["swing_count"]
+
+
+@pytest.mark.parametrize("case", ["two_then_five", "five_then_two"])
+def test_swing_count_worse_edge(case, tmp_path):
+    assert figures(case, tmp_path, ringing_record)["swing_count"] == CASES[case]["swing_count"]
+
+
+def test_swing_count_threshold():
+    time = np.linspace(0, 1e-6, 1001)
+    wiggle = 1.2 + 0.0045 * np.sin(2 * np.pi * 20e6 * time)  # 9 mV peak to peak
+    assert transient.swing_count(time, wiggle, 0.0, 1e-6, 0.010) == 0
+    # 40 extremes: the first starts the count, and the last is cut off by the window's end.
+    assert transient.swing_count(time, wiggle, 0.0, 1e-6, 0.008) == 38
+
+
+def test_swing_count_printed(tmp_path, capsys):
+    path = write_raw(tmp_path / "step.raw", ringing_record(CASES["ringing_four"]))
+    assert step.main([str(path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    assert printed["swing_count"] == "4"
+
+
 # RAW FILES
 
 def test_empty_raw_fails(tmp_path):
@@ -116,6 +155,15 @@ def test_header_only_raw_fails(tmp_path):
     path.write_bytes(whole[: whole.index(b"Binary:")])
     with pytest.raises(rawfile.RawFileError):
         rawfile.read(path)
+
+
+def test_garbled_raw_fails(tmp_path):
+    path = tmp_path / "garbled.raw"
+    path.write_text("Title: x\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\nNo. Points: 2\n"
+                    "Variables:\n\t0\ttime\ttime\n\t1\tv(vout)\tvoltage\nValues:\n0\t0\n\t1.2\n1\t1e-6\n\tgarbage\n")
+    with pytest.raises(rawfile.RawFileError):
+        rawfile.read(path)
+    assert step.main([str(path)]) == 1
 
 
 def test_missing_raw_fails(tmp_path):

@@ -34,3 +34,43 @@ drop = 0.2
 tau = 1e-6
 band = 0.036
 settle_us = 1.7148          # tau * ln(0.2 / 0.036)
+
+# Ringing after the edges, as corner points [time after the edge in s, offset from the level in mV].
+# Counted by hand: each leg longer than 10 mV against the last extreme is one swing.
+
+[ringing_four]
+level = 1.2
+load = [[0.0, 0.0], [10e-6, 0.0], [10.1e-6, 20.0], [30e-6, 20.0], [30.1e-6, 0.2], [50e-6, 0.2]]
+# -50, +30, -20, then +12 with a 9 mV wiggle inside it, -5, and a 5 mV rise that is too small
+rising = [[0.0, 0.0], [20e-9, -50.0], [60e-9, 30.0], [100e-9, -20.0], [130e-9, -3.0], [140e-9, -12.0], [180e-9, 12.0], [220e-9, -5.0], [260e-9, 0.0]]
+falling = []
+swing_count = 4
+
+[ringing_four_swapped]
+level = 1.2
+load = [[0.0, 20.0], [10e-6, 20.0], [10.1e-6, 0.2], [30e-6, 0.2], [30.1e-6, 20.0], [50e-6, 20.0]]
+rising = [[0.0, 0.0], [20e-9, 50.0], [60e-9, -30.0], [100e-9, 20.0], [130e-9, 3.0], [140e-9, 12.0], [180e-9, -12.0], [220e-9, 5.0], [260e-9, 0.0]]
+falling = []
+swing_count = 4
+
+# A swing 2.5 us after the edge lies outside the 2 us span and is not counted.
+[late_swing]
+level = 1.2
+load = [[0.0, 0.0], [10e-6, 0.0], [10.1e-6, 20.0], [30e-6, 20.0], [30.1e-6, 0.2], [50e-6, 0.2]]
+rising = [[0.0, 0.0], [50e-9, -60.0], [400e-9, 0.0], [2.5e-6, 0.0], [2.6e-6, -40.0], [2.7e-6, 0.0]]
+falling = []
+swing_count = 1
+
+[two_then_five]
+level = 1.2
+load = [[0.0, 0.0], [10e-6, 0.0], [10.1e-6, 20.0], [30e-6, 20.0], [30.1e-6, 0.2], [50e-6, 0.2]]
+rising = [[0.0, 0.0], [30e-9, -80.0], [90e-9, 20.0], [200e-9, 0.0]]
+falling = [[0.0, 0.0], [30e-9, 80.0], [70e-9, -40.0], [110e-9, 30.0], [150e-9, -25.0], [190e-9, 20.0], [230e-9, -5.0], [300e-9, 0.0]]
+swing_count = 5
+
+[five_then_two]
+level = 1.2
+load = [[0.0, 0.0], [10e-6, 0.0], [10.1e-6, 20.0], [30e-6, 20.0], [30.1e-6, 0.2], [50e-6, 0.2]]
+rising = [[0.0, 0.0], [30e-9, -80.0], [70e-9, 40.0], [110e-9, -30.0], [150e-9, 25.0], [190e-9, -20.0], [230e-9, 5.0], [300e-9, 0.0]]
+falling = [[0.0, 0.0], [30e-9, 80.0], [90e-9, -20.0], [200e-9, 0.0]]
+swing_count = 5
