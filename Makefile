@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: all pytest signoff test typical clean
+.PHONY: all pytest signoff test typical crossings mismatch clean
 
 all:
 
@@ -24,6 +24,13 @@ test: all pytest
 typical: all
 	signoff sim -j $(JOBS) --corner tt --out build/typical signoff/bilevel_ldo.toml \
 		regulation step_high step_low loop_gain quiescent startup
+
+# Records too long for CI, written to doc/records/ with their failures.
+crossings: all
+	$(PYTHON) records/write.py -j $(JOBS) crossings
+
+mismatch: all
+	$(PYTHON) records/write.py -j $(JOBS) mismatch
 
 clean:
 	rm -rf build

@@ -1,0 +1,81 @@
+"""Run the long records outside CI with signoff sim and write them under doc/records/."""
+
+import argparse
+import os
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build" / "records"
+
+# RECORDS
+# Each record is a list of runs: (heading, configuration, benches, signoff sim options).
+
+BLOCK_BENCHES = ["bias_startup", "regulation", "quiescent", "startup", "loop_gain", "step_high", "step_low"]
+
+
+def crossings():
+    configuration = "records/crossings.toml"
+    corners = tomllib.loads((ROOT / configuration).read_text())["corner"]
+    runs = []
+    for corner in corners:
+        passives = corner.get("res", "typical")
+        heading = f"{corner['name']}: {corner['process']}, {corner['vdd']} V, {corner['temp']} C, {passives} passives"
+        runs.append((heading, configuration, BLOCK_BENCHES, ["--corner", corner["name"]]))
+    return runs
+
+
+def mismatch():
+    configuration = "signoff/bilevel_ldo.toml"
+    return [(f"{corner}, 30 samples", configuration, ["step_high", "step_low", "quiescent"],
+             ["--corner", corner, "--samples", "30"]) for corner in ("tt", "ss_cold", "ff_hot")]
+
+
+RECORDS = {
+    "crossings": (crossings, "Block testbenches at the crossings",
+                  "Each block's shortest testbenches (bias start-up, regulation, quiescent current, start-up, "
+                  "loop gain, both load steps) at the corners that the specification's ranges allow besides "
+                  "tt, ss_cold and ff_hot. Every row of the project's configuration that these testbenches "
+                  "print is judged at each corner, including rows that CI holds at tt alone."),
+    "mismatch": (mismatch, "Mismatch on the load steps and the quiescent current",
+                 "The mismatch rows of the project's configuration (high- and low-range undershoot and "
+                 "high-range quiescent current) with 30 fixed-seed samples at each of the three corners, "
+                 "where CI runs 10 samples at tt. Rows without samples are left out of these runs."),
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("record", choices=sorted(RECORDS))
+    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+    arguments = parser.parse_args(argv)
+    runs, title, summary = RECORDS[arguments.record]
+    lines = [f"# {title}", "",
+             f"Written by `make {arguments.record}` (records/write.py), which runs `signoff sim` below; "
+             "do not edit by hand. Every figure comes from the netlists that the configuration names "
+             "(the schematic, or the extracted core where ldo_core has a layout).", "", summary, ""]
+    failed = 0
+    for heading, configuration, benches, options in runs:
+        out = BUILD / arguments.record / heading.split(":")[0].split(",")[0]
+        command = ["signoff", "sim", "-j", str(arguments.jobs), "--out", str(out), *options, configuration, *benches]
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        table = out / "spec" / "table.md"
+        lines += [f"## {heading}", "", "    " + " ".join(command[:2] + command[5:]), ""]
+        if table.is_file():
+            lines += [table.read_text().rstrip(), ""]
+        else:
+            failed += 1
+            lines += ["No table was written: the run stopped. The end of its output:", ""]
+            lines += ["    " + line for line in (result.stdout + result.stderr).strip().splitlines()[-10:]] + [""]
+        lines += [f"signoff sim exited with status {result.returncode}.", ""]
+    target = ROOT / "doc" / "records" / f"{arguments.record}.md"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text("\n".join(lines))
+    print(f"wrote {target.relative_to(ROOT)}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
