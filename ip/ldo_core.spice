@@ -10,7 +10,9 @@ xdamper vin vss vout gate nbias pbias range_hv ldo_damper
 
 * MILLER COMPENSATION
 xnull gate miller vss rppd w=1u l=4u ; 1 kohm, so its pole with the pass gate stays above the Miller loop
-xmiller miller vout cap_cmim w=81u l=81u ; 10 pF, bottom plate on the low-impedance output
+* 10 pF in two halves, because one MIM may not exceed 5625 um2. Bottom plates on the low-impedance output.
+xmiller1 miller vout cap_cmim w=57.28u l=57.28u
+xmiller2 miller vout cap_cmim w=57.28u l=57.28u
 
 * SOFT START
 * The reference reaches the amplifier through a 10 us RC whose capacitor stays shorted until
@@ -47,7 +49,7 @@ xrangeload range_b pbias vin vin sg13_hv_pmos w=10u l=8u ; 0.25 uA
 * Range follows vout, and the high range loads vout with the bleed. Without hysteresis the
 * shifter chatters at its trip during start-up, so the low range adds 0.75 uA of load and
 * the high range is entered about 40 mV above the level that holds it.
-xrangehyst range_b pbias hyst vin sg13_hv_pmos w=30u l=8u ; 0.75 uA, low range only
+xrangehyst range_b pbias hyst vin sg13_hv_pmos w=30u l=8u ng=2 ; 0.75 uA, low range only
 xrangehystswitch hyst range_hv vin vin sg13_hv_pmos w=1u l=0.5u
 xrangep range_hv range_b vin vin sg13_hv_pmos w=1u l=0.5u
 xrangen range_hv range_b vss vss sg13_hv_nmos w=1u l=0.5u
@@ -64,12 +66,5 @@ xbleedfilter bleed_feed bleed_bias vss rhigh w=0.5u l=368u ; 1 Mohm, about 4 us 
 xbleedoff bleed_bias range_b bleed_off vss sg13_hv_nmos w=1u l=0.45u
 xbleedoffsink bleed_off nbias vss vss sg13_hv_nmos w=10u l=8u ; 0.25 uA
 xbleedcascode vout vin bleed vss sg13_hv_nmos w=10u l=0.5u
-xbleed bleed bleed_bias vss vss sg13_hv_nmos w=600u l=2u ng=30 ; 60 nbias units
-
-* WIRE LOADS
-xwiregate gate vss cparasitic c=60f
-xwireout vout vss cparasitic c=40f
-xwireref ref_soft vss cparasitic c=10f
-xwirevref vref vss cparasitic c=20f
-xwirerange range_hv vss cparasitic c=20f ; runs to the amplifier, the damper cells and the bleed
+xbleed bleed bleed_bias vss vss sg13_hv_nmos w=600u l=2u ng=10 ; 60 nbias units in ten fingers
 .ends ldo_core
