@@ -1,10 +1,22 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: all pytest signoff test typical crossings mismatch clean
+.PHONY: all gds layout-png pytest signoff test typical crossings mismatch clean
 
-all:
+all: gds
+
+# LAYOUT
+# The script takes under a second, so it runs on every build and a patched copy always remakes it.
+gds:
+	@"$(KLAYOUT_PYTHON)" -c "import klayout.db" 2>/dev/null || \
+		{ echo "KLAYOUT_PYTHON='$(KLAYOUT_PYTHON)' can't import klayout; set PYTHON_EXE or KLAYOUT_PYTHON" >&2; exit 1; }
+	$(KLAYOUT_PYTHON) layout/ldo_core.py
+
+# Picture for the documentation, not part of the build
+layout-png: gds
+	$(KLAYOUT_PYTHON) layout/render.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests

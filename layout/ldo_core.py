@@ -1,6 +1,12 @@
 import os
+import sys
 
 import klayout.db as db
+
+# The kit's PCells register the SG13_dev library on import
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
+sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
+import sg13g2_pycell_lib  # noqa: E402,F401
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = os.path.join(ROOT, "build", "gds", "ldo_core.gds")
@@ -94,7 +100,7 @@ class Mos:
             centre = start + index * 0.36
             rect(cell, "Cont", centre - 0.08, top + 0.3, centre + 0.08, top + 0.46)
 
-    def gate(self, track=True):
+    def gate(self):
         for left, right in self.gates:
             via(self.cell, (left + right) / 2, self.gate_y, "Metal1", "Metal2")
 
@@ -370,14 +376,23 @@ def draw_damper(cell):
 
 
 # CORE
-WIDTH, HEIGHT = 458.0, 161.0
 OTA_ORIGIN = (66.0, 18.0)
 
 
+def core_width(damper):
+    # The damper cell may grow east of its region, so the core ends where the drawn cell ends
+    drawn = damper.dbbox()
+    if drawn.empty():
+        return DAMPER[2]
+    return round(DAMPER[0] + drawn.right, 3)
+
+
 def draw_core(cell, ota, damper):
+    width = core_width(damper)
+
     # RAILS
-    rail(cell, 0.0, WIDTH, 0.0, 3.0)                 # vss
-    rail(cell, 0.0, WIDTH, 158.0, 161.0)             # vin
+    rail(cell, 0.0, width, 0.0, 3.0)                 # vss
+    rail(cell, 0.0, width, 158.0, 161.0)             # vin
 
     # SOFT-START CAPACITOR
     place(cell, pcell("cmim", w="58u", l="58u"), 3.0, 7.0)
@@ -476,15 +491,15 @@ def draw_core(cell, ota, damper):
     # Tracks between the rows
     ready, ready_b, soft_low, ref_soft, range_, range_b = 82.4, 83.2, 84.0, 85.6, 86.4, 87.2
     range_hv, nbias, pbias, bleed_feed, gate = 88.0, 88.8, 89.6, 91.2, 92.0
-    m2(cell, 0.0, 4.59, ready)
+    m2(cell, 0.2, 4.59, ready)
     m2(cell, 5.4, 7.34, ready_b)
     m2(cell, 6.6, 14.09, soft_low)
     m2(cell, 8.2, 64.0, ref_soft)
-    m2(cell, 0.0, 26.84, range_)
+    m2(cell, 0.2, 26.84, range_)
     m2(cell, 28.2, 56.09, range_b)
     m2(cell, 30.6, 63.5, range_hv)
     m2(cell, 1.0, 45.6, nbias)
-    m2(cell, 0.0, 21.0, pbias)
+    m2(cell, 0.2, 21.0, pbias)
     m2(cell, 43.8, 58.0, bleed_feed)
     m2(cell, 17.0, 64.6, gate)
 
@@ -531,7 +546,7 @@ def draw_core(cell, ota, damper):
             via(cell, x, y, "Metal2", "Metal3")
 
     # Supplies of the logic rows
-    rect(cell, "Metal1", 46.9, 68.53, 63.1, 69.47)   # vss
+    rect(cell, "Metal1", 46.7, 68.53, 63.1, 69.47)   # vss
     rect(cell, "Metal1", 62.3, 1.0, 63.1, 69.47)
     rect(cell, "Metal1", 57.2, 94.23, 61.3, 95.17)   # vin
     rect(cell, "Metal1", 60.5, 94.23, 61.3, 159.0)
@@ -541,7 +556,7 @@ def draw_core(cell, ota, damper):
     serpentine(cell, 9.15, 116.0, 20, 36.8)
     serpentine(cell, 42.75, 116.0, 10, 36.8)
     via(cell, 9.4, 115.72, "Metal1", "Metal2")
-    m2(cell, 0.0, 9.4, 115.72)                       # vref
+    m2(cell, 0.2, 9.4, 115.72)                       # vref
     via(cell, 36.0, 115.72, "Metal1", "Metal3")      # ref_soft
     via(cell, 43.0, 115.72, "Metal1", "Metal4")      # bleed_bias
     via(cell, 55.6, 115.72, "Metal1", "Metal2")
@@ -550,9 +565,9 @@ def draw_core(cell, ota, damper):
     # ERROR AMPLIFIER
     ox, oy = OTA_ORIGIN
     place(cell, ota, ox, oy)
-    m2(cell, 0.0, ox + 0.5, 63.0)                    # fb
+    m2(cell, 0.2, ox + 0.5, 63.0)                    # fb
     m2(cell, 64.0, ox + 0.5, 63.8)                   # ref_soft
-    m2(cell, 0.0, ox + 0.5, 30.68)                   # nbias
+    m2(cell, 0.2, ox + 0.5, 30.68)                   # nbias
     rect(cell, "Metal1", ox + 0.5, 1.0, ox + 1.3, oy + 0.6)          # vss
     rect(cell, "Metal1", ox + 58.5, oy + 84.9, ox + 59.3, 159.0)     # vin
     wire(cell, "Metal3", ox + 57.5, oy + 84.3, ox + 57.5, 153.0)     # range_hv
@@ -584,7 +599,10 @@ def draw_core(cell, ota, damper):
     # Ten 60 um fingers, so the extracted netlist carries ten devices, not sixty.
     bleed = Mos(cell, "nmosHV", 600, 2, 140.0, 145.0, ng=10)
     cascode = Mos(cell, "nmosHV", 10, 0.5, 167.0, 145.0)
-    ptap(cell, 139.0, 165.0, 82.5)
+    ptap(cell, 139.0, 172.5, 82.5)
+    # The east tie keeps the cascode within the 20 um latch-up distance (LU.b)
+    place(cell, pcell("ptap1", w="1u", l="62u"), 171.5, 83.5)
+    rect(cell, "Metal1", 171.58, 83.0, 172.42, 84.0)
     bleed.gate()
     cascode.gate()
     for index in range(0, 11, 2):
@@ -607,19 +625,20 @@ def draw_core(cell, ota, damper):
     wire(cell, "Metal3", 169.5, 77.0, 169.5, 136.5)
     via(cell, 169.5, 77.0, "Metal3", "Metal5")
     rect(cell, "Metal5", 168.5, 74.5, 170.5, 77.5)
-    rect(cell, "Metal1", 132.0, 82.53, 139.1, 83.47)        # vss
+    rect(cell, "Metal1", 132.0, 82.53, 139.3, 83.47)        # vss
     via(cell, 132.3, 83.0, "Metal1", "Metal3")
     wire(cell, "Metal3", 132.3, 1.5, 132.3, 83.0)
-    rect(cell, "TGO", 138.3, 82.0, 169.0, 146.0)
+    rect(cell, "TGO", 138.3, 82.0, 173.0, 146.0)
 
     # GATE AND OUTPUT LINES
-    rect(cell, "Metal4", 127.1, 5.0, WIDTH, 7.0)            # gate
-    rect(cell, "Metal5", 133.4, 9.0, WIDTH, 12.0)           # vout
+    rect(cell, "Metal4", 127.1, 5.0, width, 7.0)            # gate
+    rect(cell, "Metal5", 133.4, 9.0, width, 12.0)           # vout
 
     # DAMPER REGION
     # gate (Metal4) and vout (Metal5) run along its bottom edge, vin and vss are the rails,
     # and nbias, pbias and range_hv end on Metal4 at its west edge.
-    x1, y1, x2, y2 = DAMPER
+    x1, y1 = DAMPER[:2]
+    x2 = width
     place(cell, damper, x1, y1)
     for x in (x1 + 2.0, x2 - 2.0):
         wire(cell, "Metal3", x, 1.5, x, y1)
@@ -628,16 +647,16 @@ def draw_core(cell, ota, damper):
         wire(cell, "Metal4", start, y, x1, y)
 
     # PORTS
-    label(cell, "Metal3", "vss", WIDTH / 2, 1.5)
-    label(cell, "Metal3", "vin", WIDTH / 2, 159.5)
+    label(cell, "Metal3", "vss", width / 2, 1.5)
+    label(cell, "Metal3", "vin", width / 2, 159.5)
     label(cell, "Metal2", "vref", 0.2, 115.72)
     label(cell, "Metal2", "fb", 0.2, 63.0)
     label(cell, "Metal2", "nbias", 0.2, 30.68)
     label(cell, "Metal2", "pbias", 0.2, pbias)
     label(cell, "Metal2", "ready", 0.2, ready)
     label(cell, "Metal2", "range", 0.2, range_)
-    label(cell, "Metal4", "gate", WIDTH - 0.5, 6.0)
-    label(cell, "Metal5", "vout", WIDTH - 0.5, 10.5)
+    label(cell, "Metal4", "gate", width - 0.5, 6.0)
+    label(cell, "Metal5", "vout", width - 0.5, 10.5)
 
 
 ota = layout.create_cell("ldo_ota")
