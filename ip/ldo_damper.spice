@@ -10,27 +10,27 @@ xrund under_out under_in vss rhigh w=0.5u l=300u ; 1 Mohm self-bias, input corne
 
 * UNDERSHOOT INVERTER, LOW RANGE CELL
 xuenp1 under_src1 vss vin vin sg13_hv_pmos w=10u l=0.4u
-xusw1 under_out under_in under_src1 under_src1 sg13_hv_pmos w=10u l=0.5u ng=4 ; narrow, so the output rests further below vin and C1 sees little Miller load
-xuld1 under_out nbias under_snk1 vss sg13_hv_nmos w=40u l=2u ng=4 ; 4 units
+xusw1 under_out under_in under_src1 under_src1 sg13_hv_pmos w=10u l=0.5u ng=2 ; narrow, so the output rests further below vin and C1 sees little Miller load
+xuld1 under_out nbias under_snk1 vss sg13_hv_nmos w=40u l=2u ng=2 ; 4 units
 xuenn1 under_snk1 vin vss vss sg13_hv_nmos w=10u l=0.45u
 
 * UNDERSHOOT INVERTER, HIGH RANGE CELL
 xuenp2 under_src2 low_range vin vin sg13_hv_pmos w=10u l=0.4u
-xusw2 under_out under_in under_src2 under_src2 sg13_hv_pmos w=27.5u l=0.5u ng=11 ; 11 units of the low-range cell
-xuld2 under_out nbias under_snk2 vss sg13_hv_nmos w=110u l=2u ng=11 ; 11 units
+xusw2 under_out under_in under_src2 under_src2 sg13_hv_pmos w=27.5u l=0.5u ng=5 ; 11 units of the low-range cell
+xuld2 under_out nbias under_snk2 vss sg13_hv_nmos w=110u l=2u ng=5 ; 11 units
 xuenn2 under_snk2 range vss vss sg13_hv_nmos w=10u l=0.45u
 
 * UNDERSHOOT PULSE
 xcund2 under_gate under_out cap_cmim w=26u l=26u ; 1 pF
 xrrest under_rest under_gate vss rhigh w=0.5u l=300u ; 1 Mohm
 xurefp under_rest pbias vin vin sg13_hv_pmos w=2.5u l=4u ; 0.125 uA, rest gm low enough for the gate margin
-xuref under_rest under_rest vss vss sg13_hv_nmos w=320u l=0.5u ng=32 ; 8 times the pulse device
-xupulse gate under_gate under_lim vss sg13_hv_nmos w=40u l=0.5u ng=4
-xulim1 under_lim nbias vss vss sg13_hv_nmos w=750u l=2u ng=75 ; 75 uA, makes up the low-range drive lost with the smaller sense capacitor
+xuref under_rest under_rest vss vss sg13_hv_nmos w=320u l=0.5u ng=4 ; 8 times the pulse device
+xupulse gate under_gate under_lim vss sg13_hv_nmos w=40u l=0.5u ng=1
+xulim1 under_lim nbias vss vss sg13_hv_nmos w=750u l=2u ng=8 ; 75 uA, makes up the low-range drive lost with the smaller sense capacitor
 xulsw2 under_lim range under_lim2 vss sg13_hv_nmos w=10u l=0.45u
-xulim2 under_lim2 nbias vss vss sg13_hv_nmos w=500u l=2u ng=50
+xulim2 under_lim2 nbias vss vss sg13_hv_nmos w=500u l=2u ng=5
 xulsw3 under_lim range under_lim3 vss sg13_hv_nmos w=10u l=0.45u
-xulim3 under_lim3 nbias vss vss sg13_hv_nmos w=500u l=2u ng=50
+xulim3 under_lim3 nbias vss vss sg13_hv_nmos w=500u l=2u ng=5
 
 * OVERSHOOT SENSE
 xcovr1 over_in vout cap_cmim w=36u l=36u ; 2 pF
@@ -38,28 +38,28 @@ xrovr over_out over_in vss rhigh w=0.5u l=300u ; 1 Mohm self-bias, input corner 
 
 * OVERSHOOT INVERTER, LOW RANGE CELL
 xoenn1 over_snk1 vin vss vss sg13_hv_nmos w=10u l=0.45u
-xosw1 over_out over_in over_snk1 vss sg13_hv_nmos w=10u l=0.5u ng=4 ; narrow, so the output rests further above vss and C1 sees little Miller load
-xold1 over_out pbias over_src1 vin sg13_hv_pmos w=40u l=2u ng=4 ; 4 units
+xosw1 over_out over_in over_snk1 vss sg13_hv_nmos w=10u l=0.5u ng=2 ; narrow, so the output rests further above vss and C1 sees little Miller load
+xold1 over_out pbias over_src1 vin sg13_hv_pmos w=40u l=2u ng=2 ; 4 units
 xoenp1 over_src1 vss vin vin sg13_hv_pmos w=10u l=0.4u
 
 * OVERSHOOT INVERTER, HIGH RANGE CELL
 xoenn2 over_snk2 range vss vss sg13_hv_nmos w=10u l=0.45u
-xosw2 over_out over_in over_snk2 vss sg13_hv_nmos w=27.5u l=0.5u ng=11 ; 11 units of the low-range cell
-xold2 over_out pbias over_src2 vin sg13_hv_pmos w=110u l=2u ng=11 ; 11 units
+xosw2 over_out over_in over_snk2 vss sg13_hv_nmos w=27.5u l=0.5u ng=5 ; 11 units of the low-range cell
+xold2 over_out pbias over_src2 vin sg13_hv_pmos w=110u l=2u ng=5 ; 11 units
 xoenp2 over_src2 low_range vin vin sg13_hv_pmos w=10u l=0.4u
 
 * OVERSHOOT PULSE
 xcovr2 over_gate over_out cap_cmim w=36u l=36u ; 2 pF
 xorest over_rest over_gate vss rhigh w=0.5u l=300u ; 1 Mohm
 xorefn over_rest nbias vss vss sg13_hv_nmos w=2.5u l=4u ; 0.125 uA, rest gm low enough for the gate margin
-xoref over_rest over_rest vin vin sg13_hv_pmos w=640u l=0.4u ng=64 ; 8 times the pulse device
-xopulse gate over_gate over_lim vin sg13_hv_pmos w=80u l=0.4u ng=8
-xolim1 over_unit pbias vin vin sg13_hv_pmos w=500u l=2u ng=50 ; 50 uA
+xoref over_rest over_rest vin vin sg13_hv_pmos w=640u l=0.4u ng=8 ; 8 times the pulse device
+xopulse gate over_gate over_lim vin sg13_hv_pmos w=80u l=0.4u ng=1
+xolim1 over_unit pbias vin vin sg13_hv_pmos w=500u l=2u ng=5 ; 50 uA
 * The low-range unit feeds the gate through a tenth-size copy of the pass device, so this pulse
 * fades as the pass current falls and can't switch the pass device off at light load.
-xoreplica over_lim gate over_unit vin sg13_hv_pmos w=300u l=0.4u ng=30 ; pass W/10 at the pass L
+xoreplica over_lim gate over_unit vin sg13_hv_pmos w=300u l=0.4u ng=4 ; pass W/10 at the pass L
 xolsw2 over_lim low_range over_lim2 vin sg13_hv_pmos w=20u l=0.4u
-xolim2 over_lim2 pbias vin vin sg13_hv_pmos w=500u l=2u ng=50
+xolim2 over_lim2 pbias vin vin sg13_hv_pmos w=500u l=2u ng=5
 xolsw3 over_lim low_range over_lim3 vin sg13_hv_pmos w=20u l=0.4u
-xolim3 over_lim3 pbias vin vin sg13_hv_pmos w=500u l=2u ng=50
+xolim3 over_lim3 pbias vin vin sg13_hv_pmos w=500u l=2u ng=5
 .ends ldo_damper

@@ -362,11 +362,434 @@ def draw_ota(cell):
 
 
 # DAMPER
-DAMPER = (258.0, 13.0, 458.0, 158.0)             # region kept free for ldo_damper, core coordinates
+DAMPER = (258.0, 13.0, 468.0, 158.0)             # region kept free for ldo_damper, core coordinates
+
+
+def damper_rail(cell, x1, x2, y1, y2):
+    for metal in ("Metal1", "Metal2", "Metal3"):
+        rect(cell, metal, x1, y1, x2, y2)
+    centre = (y1 + y2) / 2
+    for index in range(int((x2 - x1 - 1.0) / 2.0)):
+        x = x1 + 1.0 + 2.0 * index
+        for cut in ("Via1", "Via2"):
+            rect(cell, cut, x - 0.095, centre - 0.095, x + 0.095, centre + 0.095)
+
+
+def damper_stack(cell, x, y, bottom):
+    top_via(cell, x, y)
+    via(cell, x, y, bottom, "Metal5")
+
+
+def damper_row(cell, kind, sizes, x, top, gap=0.8):
+    devices = []
+    for w, l, ng in sizes:
+        device = Mos(cell, kind, w, l, x, top, ng)
+        devices.append(device)
+        x = device.strips[-1] + 0.15 + gap
+    return devices
+
+
+def damper_join(cell, device, indices, y, x1=None, x2=None):
+    """Taps the listed strips at y and joins them, optionally stretched to x1 or x2, on Metal2."""
+    xs = [device.strips[index] for index in indices]
+    for index in indices:
+        device.tap(index, y)
+    m2(cell, min(xs + [x1 if x1 is not None else xs[0]]), max(xs + [x2 if x2 is not None else xs[0]]), y)
+
+
+def damper_gates(cell, devices):
+    for device in devices:
+        device.gate()
+    m2(cell, devices[0].gates[0][0] + 0.2, devices[-1].gates[-1][1] - 0.2, devices[0].gate_y)
+    return [(left + right) / 2 for device in devices for left, right in device.gates]
 
 
 def draw_damper(cell):
-    pass
+    sense_under = 26.0                           # xcund1 side, um
+    couple_under = 26.0                          # xcund2 side, um
+    sense_over = 36.0                            # xcovr1 side, um
+    couple_over = 36.0                           # xcovr2 side, um
+    width = DAMPER[2] - DAMPER[0]
+
+    # SUPPLIES AND BUSES
+    damper_rail(cell, 0.0, width, 0.0, 1.6)                      # vss
+    damper_rail(cell, 0.0, width, 143.6, 148.0)                  # vin
+    nbias, pbias, range_, low_range = 137.0, 138.5, 140.0, 135.5
+    for y in (nbias, pbias, range_, low_range):
+        rect(cell, "Metal4", 0.0, y - 0.2, width - 0.2, y + 0.2)
+    rect(cell, "Metal5", 4.0, -2.5, width - 4.0, -1.0)          # vout
+    rect(cell, "Metal5", 4.0, -2.5, 8.0, 3.6)
+    rect(cell, "Metal5", width - 8.0, -2.5, width - 4.0, 3.6)
+
+    # West edge straps and risers
+    rect(cell, "Metal1", 1.0, 0.0, 1.8, 34.0)
+    rect(cell, "Metal1", 1.0, 58.5, 1.8, 148.0)
+    for x, y in ((0.6, nbias), (1.4, range_), (2.2, low_range)):
+        via(cell, x, y, "Metal3", "Metal4")
+    wire(cell, "Metal3", 0.6, 56.88, 0.6, nbias)
+    wire(cell, "Metal3", 1.4, 55.6, 1.4, range_)
+    wire(cell, "Metal3", 2.2, 70.68, 2.2, low_range)
+
+    # East edge straps and risers
+    rect(cell, "Metal1", width - 1.8, 0.0, width - 1.0, 44.0)
+    rect(cell, "Metal1", width - 1.8, 56.0, width - 1.0, 148.0)
+    for x, y in ((width - 0.6, pbias), (width - 1.4, range_), (width - 2.2, low_range)):
+        via(cell, x, y, "Metal3", "Metal4")
+    wire(cell, "Metal3", width - 0.6, 81.7, width - 0.6, pbias)
+    wire(cell, "Metal3", width - 1.4, 54.88, width - 1.4, range_)
+    wire(cell, "Metal3", width - 2.2, 80.68, width - 2.2, low_range)
+
+    # UNDERSHOOT SENSE
+    place(cell, pcell("cmim", w=f"{sense_under}u", l=f"{sense_under}u"), 4.0, 4.0)
+    rect(cell, "TopMetal1", 4.0, 4.0, 33.6, 6.44)               # under_in
+    rect(cell, "TopMetal1", 31.6, 4.4, 33.6, 71.68)
+    damper_stack(cell, 32.6, 5.4, "Metal1")
+    rect(cell, "Metal1", 32.4, 3.59, 35.48, 3.85)
+    rect(cell, "Metal1", 32.4, 3.59, 32.8, 5.6)
+    serpentine(cell, 35.0, 4.0, 5, 60.0)                         # xrund, under_in to under_out
+    rect(cell, "Metal1", 40.62, 64.15, 41.08, 66.9)
+    via(cell, 40.85, 66.7, "Metal1", "Metal2")
+
+    # UNDERSHOOT INVERTER
+    # Switches sit in wells of their own, since their bulk is their source.
+    n_top, p_top = 56.5, 70.3
+    ptap(cell, 1.0, 27.0, 33.0)
+    uld1, uld2, uenn1, uenn2 = damper_row(cell, "nmosHV", [(40, 2, 2), (110, 2, 5), (10, 0.45, 1), (10, 0.45, 1)],
+                                          3.0, n_top)
+    uenn1.drop(0, 33.5)
+    uenn2.drop(1, 33.5)
+    damper_join(cell, uld1, [0, 2], n_top - 5.0)
+    damper_join(cell, uenn1, [1], n_top - 5.0, x1=uld1.strips[0])            # under_snk1
+    damper_join(cell, uld2, [0, 2, 4], n_top - 6.6)
+    damper_join(cell, uenn2, [0], n_top - 6.6, x1=uld2.strips[0])            # under_snk2
+    damper_join(cell, uld1, [1], n_top - 8.2)
+    damper_join(cell, uld2, [1, 3, 5], n_top - 8.2, x1=uld1.strips[1], x2=26.0)  # under_out
+    damper_gates(cell, [uld1, uld2])
+    m2(cell, 0.6, uld1.gates[0][0] + 0.2, uld1.gate_y)                       # nbias
+    via(cell, 0.6, uld1.gate_y, "Metal2", "Metal3")
+    uenn1.gate()
+    uenn2.gate()
+    vin_gate = sum(uenn1.gates[0]) / 2
+    range_gate = sum(uenn2.gates[0]) / 2
+    wire(cell, "Metal2", vin_gate, uenn1.gate_y, vin_gate, 58.8)
+    m2(cell, 1.4, range_gate, 55.6)                                          # range
+    via(cell, 1.4, 55.6, "Metal2", "Metal3")
+    wire(cell, "Metal2", range_gate, 55.6, range_gate, uenn2.gate_y)
+
+    uenp2, uenp1 = damper_row(cell, "pmosHV", [(10, 0.4, 1), (10, 0.4, 1)], 3.0, p_top)
+    usw1 = Mos(cell, "pmosHV", 10, 0.5, 10.02, p_top, ng=2)
+    usw2 = Mos(cell, "pmosHV", 27.5, 0.5, 16.12, p_top, ng=5)
+    ntap(cell, 3.0, uenp1.strips[-1] + 0.15, 58.3)
+    ntap(cell, 10.02, usw1.strips[-1] + 0.15, 58.3)
+    ntap(cell, 16.12, usw2.strips[-1] + 0.15, 58.3)
+    rect(cell, "NWell", 2.38, 57.7, 6.6, 70.92)                             # vin
+    rect(cell, "NWell", 9.4, 57.7, 12.7, 70.92)                             # under_src1
+    rect(cell, "NWell", 15.5, 57.7, 21.44, 70.92)                           # under_src2
+    for device in (uenp1, uenp2):
+        device.drop(0, 58.8)
+    for index in (0, 2):
+        usw1.drop(index, 58.8)
+    for index in (0, 2, 4):
+        usw2.drop(index, 58.8)
+    via(cell, 4.5, 58.8, "Metal1", "Metal2")
+    m2(cell, 1.4, vin_gate, 58.8)                                            # vin
+    via(cell, 1.4, 58.8, "Metal1", "Metal2")
+    damper_join(cell, uenp1, [1], p_top - 1.2, x2=usw1.strips[0])
+    usw1.tap(0, p_top - 1.2)                                                 # under_src1
+    damper_join(cell, uenp2, [1], p_top - 2.4, x2=usw2.strips[0])
+    usw2.tap(0, p_top - 2.4)                                                 # under_src2
+    damper_join(cell, usw1, [1], p_top - 3.6)
+    damper_join(cell, usw2, [1, 3, 5], p_top - 3.6, x1=usw1.strips[1], x2=40.85)  # under_out
+    uenp2.gate()
+    m2(cell, 2.2, sum(uenp2.gates[0]) / 2, uenp2.gate_y)                    # low_range
+    via(cell, 2.2, uenp2.gate_y, "Metal2", "Metal3")
+    uenp1.gate()
+    vss_gate = sum(uenp1.gates[0]) / 2
+    via(cell, vss_gate, uenp1.gate_y, "Metal2", "Metal3")
+    wire(cell, "Metal3", vss_gate, 33.5, vss_gate, uenp1.gate_y)
+    via(cell, vss_gate, 33.5, "Metal1", "Metal3")
+    damper_gates(cell, [usw1, usw2])
+    m2(cell, usw2.gates[-1][1] - 0.2, 32.6, usw2.gate_y)                    # under_in
+    damper_stack(cell, 32.6, usw2.gate_y, "Metal2")
+    m3(cell, 26.0, n_top - 8.2, p_top - 3.6)                                 # under_out
+    wire(cell, "Metal3", 26.0, p_top - 3.6, 26.0, 72.6)
+    via(cell, 26.0, 72.6, "Metal3", "Metal5")
+    rect(cell, "Metal5", 25.8, 72.4, 26.2, 74.2)
+    rect(cell, "TGO", 2.5, 32.6, 25.5, 57.3)
+
+    # UNDERSHOOT PULSE
+    place(cell, pcell("cmim", w=f"{couple_under}u", l=f"{couple_under}u"), 4.0, 74.5)
+    top = 74.5 + couple_under
+    rect(cell, "TopMetal1", 4.4, 80.4, 33.6, 84.4)                           # under_gate
+    rect(cell, "TopMetal1", 2.2, top - 2.0, 6.4, top + 3.5)
+    damper_stack(cell, 3.25, top + 2.5, "Metal1")
+    rect(cell, "Metal1", 3.02, top + 2.3, 3.48, 107.85)
+    serpentine(cell, 3.0, 108.0, 10, 30.0)                                   # xrrest, under_rest to under_gate
+
+    upulse = Mos(cell, "nmosHV", 40, 0.5, 42.5, 82.0)
+    upulse.gate()
+    damper_stack(cell, 32.6, upulse.gate_y, "Metal2")
+    m2(cell, 32.6, sum(upulse.gates[0]) / 2, upulse.gate_y)
+    via(cell, upulse.strips[1], 64.0, "Metal1", "Metal4")                    # gate
+
+    # Rest bias
+    urefp = Mos(cell, "pmosHV", 2.5, 4, 20.0, 112.0)
+    ntap(cell, 20.0, 24.68, 106.5)
+    rect(cell, "NWell", 19.38, 105.9, 25.3, 112.62)
+    urefp.drop(0, 107.0)
+    via(cell, 22.34, 107.0, "Metal1", "Metal2")
+    m2(cell, 1.4, 22.34, 107.0)                                              # vin
+    via(cell, 1.4, 107.0, "Metal1", "Metal2")
+    urefp.gate()
+    pbias_x = sum(urefp.gates[0]) / 2
+    m3(cell, pbias_x, urefp.gate_y, pbias, ends=False)
+    via(cell, pbias_x, urefp.gate_y, "Metal2", "Metal3")
+    via(cell, pbias_x, pbias, "Metal3", "Metal4")
+    urefp.tap(1, 110.5, top="Metal3")
+    m3(cell, urefp.strips[1], 105.7, 110.5, ends=False)
+    via(cell, urefp.strips[1], 105.7, "Metal2", "Metal3")
+    rect(cell, "Metal1", 15.62, 105.5, 16.08, 107.85)
+    via(cell, 15.85, 105.7, "Metal1", "Metal2")
+    rect(cell, "TGO", 19.5, 108.7, 25.2, 113.0)
+
+    # UNDERSHOOT ARRAYS
+    # Short devices stand on the tie row and carry the tracks, since NMOS diffusion must lie within
+    # 20 um of a substrate tie.
+    array_top = 142.0
+    uref = Mos(cell, "nmosHV", 320, 0.5, 44.3, 122.0, ng=4)
+    ulim1 = Mos(cell, "nmosHV", 750, 2, uref.strips[-1] + 0.75, array_top, ng=8)
+    ulsw2 = Mos(cell, "nmosHV", 10, 0.45, ulim1.strips[-1] + 0.75, 52.0)
+    ulim2 = Mos(cell, "nmosHV", 500, 2, ulsw2.strips[-1] + 0.75, array_top, ng=5)
+    ulsw3 = Mos(cell, "nmosHV", 10, 0.45, ulim2.strips[-1] + 0.75, 52.0)
+    ulim3 = Mos(cell, "nmosHV", 500, 2, ulsw3.strips[-1] + 0.75, array_top, ng=5)
+    under_end = ulim3.strips[-1] + 0.15
+    ptap(cell, 42.0, under_end + 0.5, 40.3)
+    rect(cell, "Metal1", 42.0, 0.8, 42.8, 41.0)                             # vss
+    rect(cell, "Metal1", under_end - 0.3, 0.8, under_end + 0.5, 41.0)
+    for device, indices in ((uref, (0, 2, 4)), (ulim1, (0, 2, 4, 6, 8)), (ulim2, (0, 2, 4)), (ulim3, (0, 2, 4))):
+        for index in indices:
+            device.drop(index, 40.8)
+    uref.gate()
+    uref.tie(1)
+    uref.tie(3)
+    damper_join(cell, uref, [1], 105.7, x1=15.85)                            # under_rest
+    damper_join(cell, upulse, [0], 49.0)
+    damper_join(cell, ulim1, [1, 3, 5, 7], 49.0, x1=upulse.strips[0])
+    damper_join(cell, ulsw2, [0], 49.0, x1=upulse.strips[0])
+    damper_join(cell, ulsw3, [0], 49.0, x1=upulse.strips[0])                 # under_lim
+    damper_join(cell, ulsw2, [1], 50.6)
+    damper_join(cell, ulim2, [1, 3, 5], 50.6, x1=ulsw2.strips[1])            # under_lim2
+    damper_join(cell, ulsw3, [1], 50.6)
+    damper_join(cell, ulim3, [1, 3, 5], 50.6, x1=ulsw3.strips[1])            # under_lim3
+    for device in (ulim1, ulim2, ulim3):
+        xs = damper_gates(cell, [device])
+        m3(cell, xs[0], nbias, device.gate_y, ends=False)
+        via(cell, xs[0], device.gate_y, "Metal2", "Metal3")
+        via(cell, xs[0], nbias, "Metal3", "Metal4")
+    for device in (ulsw2, ulsw3):
+        device.gate()
+        xs = [sum(device.gates[0]) / 2]
+        m3(cell, xs[0], device.gate_y, range_, ends=False)
+        via(cell, xs[0], device.gate_y, "Metal2", "Metal3")
+        via(cell, xs[0], range_, "Metal3", "Metal4")
+    rect(cell, "TGO", 41.7, 39.8, under_end + 0.8, 143.0)
+
+    # RANGE COMPLEMENT
+    split = under_end + 1.7
+    rangen = Mos(cell, "nmosHV", 1, 0.45, split + 2.6, 12.0)
+    rangep = Mos(cell, "pmosHV", 1, 0.4, split + 6.6, 12.0)
+    ptap(cell, split + 2.1, split + 4.6, 8.5)
+    ntap(cell, split + 6.1, split + 9.1, 8.5)
+    rect(cell, "NWell", split + 5.4, 7.8, split + 9.8, 13.0)
+    rect(cell, "Metal1", split + 2.6, 0.8, split + 3.4, 9.0)                # vss
+    rect(cell, "Metal1", split + 8.2, 9.0, split + 9.0, 41.0)               # vin
+    rangen.drop(0, 9.0)
+    rangep.drop(0, 9.0)
+    rangen.gate()
+    rangep.gate()
+    m2(cell, split - 0.4, sum(rangep.gates[0]) / 2, rangen.gate_y)           # range
+    damper_join(cell, rangen, [1], 11.5, x1=split + 0.4)
+    damper_join(cell, rangep, [1], 11.5, x1=split + 0.4)                     # low_range
+    m3(cell, split - 0.4, rangen.gate_y, range_, ends=False)
+    via(cell, split - 0.4, rangen.gate_y, "Metal2", "Metal3")
+    via(cell, split - 0.4, range_, "Metal3", "Metal4")
+    m3(cell, split + 0.4, 11.5, low_range, ends=False)
+    via(cell, split + 0.4, 11.5, "Metal2", "Metal3")
+    via(cell, split + 0.4, low_range, "Metal3", "Metal4")
+    rect(cell, "TGO", split + 1.8, 7.8, split + 10.1, 13.2)
+
+    # GATE LINE
+    wire(cell, "Metal4", upulse.strips[1], 64.0, split, 64.0)
+    wire(cell, "Metal4", split, -7.0, split, 64.0)
+
+    # OVERSHOOT ARRAYS
+    # Well ties run up between the rows, since no P+ diffusion may lie over 20 um from one.
+    well = split + 1.3
+    ties = [well + 0.7]
+    olim3 = Mos(cell, "pmosHV", 500, 2, ties[0] + 1.9, array_top, ng=5)
+    olsw3 = Mos(cell, "pmosHV", 20, 0.4, olim3.strips[-1] + 1.05, 62.0)
+    olim2 = Mos(cell, "pmosHV", 500, 2, olsw3.strips[-1] + 1.05, array_top, ng=5)
+    ties.append(olim2.strips[-1] + 1.05)
+    olsw2 = Mos(cell, "pmosHV", 20, 0.4, ties[-1] + 1.9, 62.0)
+    olim1 = Mos(cell, "pmosHV", 500, 2, olsw2.strips[-1] + 1.05, array_top, ng=5)
+    oreplica = Mos(cell, "pmosHV", 300, 0.4, olim1.strips[-1] + 1.05, 117.0, ng=4)
+    ties.append(oreplica.strips[-1] + 1.05)
+    oref = Mos(cell, "pmosHV", 640, 0.4, ties[-1] + 1.9, 122.0, ng=8)
+    opulse = Mos(cell, "pmosHV", 80, 0.4, oref.strips[-1] + 1.05, 122.5)
+    over_end = opulse.strips[-1] + 0.15
+    ntap(cell, ties[0], over_end, 40.3)
+    for x in ties:
+        ntap(cell, x, x + 1.0, 41.6, height=100.4)
+        rect(cell, "Metal1", x + 0.16, 41.0, x + 0.84, 41.9)
+    rect(cell, "Metal1", ties[0] + 0.16, 141.5, ties[0] + 0.84, 143.6)     # vin
+    for device, indices in ((olim3, (0, 2, 4)), (olim2, (0, 2, 4)), (olim1, (0, 2, 4)), (oref, (0, 2, 4, 6, 8))):
+        for index in indices:
+            device.drop(index, 40.8)
+    damper_join(cell, olim3, [1, 3, 5], 50.6, x2=olsw3.strips[0])
+    olsw3.tap(0, 50.6)                                                       # over_lim3
+    damper_join(cell, olim2, [1, 3, 5], 50.6, x2=olsw2.strips[0])
+    olsw2.tap(0, 50.6)                                                       # over_lim2
+    damper_join(cell, olim1, [1, 3, 5], 50.6, x2=oreplica.strips[4])
+    for index in (0, 2, 4):
+        oreplica.tap(index, 50.6)                                            # over_unit
+    damper_join(cell, olsw3, [1], 49.0, x2=opulse.strips[0])
+    olsw2.tap(1, 49.0)
+    oreplica.tap(1, 49.0)
+    oreplica.tap(3, 49.0)
+    opulse.tap(0, 49.0)                                                      # over_lim
+    via(cell, opulse.strips[1], 64.0, "Metal1", "Metal4")
+    wire(cell, "Metal4", split, 64.0, opulse.strips[1], 64.0)               # gate
+    oreplica.gate()
+    m2(cell, oreplica.gates[0][0] + 0.2, oreplica.gates[-1][1] - 0.2, oreplica.gate_y)
+    replica_x = sum(oreplica.gates[1]) / 2
+    via(cell, replica_x, oreplica.gate_y, "Metal2", "Metal3")
+    wire(cell, "Metal3", replica_x, 64.0, replica_x, oreplica.gate_y)
+    via(cell, replica_x, 64.0, "Metal3", "Metal4")
+    for device in (olim3, olim2, olim1):
+        xs = damper_gates(cell, [device])
+        m3(cell, xs[0], pbias, device.gate_y, ends=False)
+        via(cell, xs[0], device.gate_y, "Metal2", "Metal3")
+        via(cell, xs[0], pbias, "Metal3", "Metal4")
+    for device in (olsw3, olsw2):
+        device.gate()
+        x = sum(device.gates[0]) / 2
+        m3(cell, x, device.gate_y, low_range, ends=False)
+        via(cell, x, device.gate_y, "Metal2", "Metal3")
+        via(cell, x, low_range, "Metal3", "Metal4")
+    oref.gate()
+    for index in (1, 3, 5, 7):
+        oref.tie(index)
+    oref.tap(1, 120.0, top="Metal3")
+    m3(cell, oref.strips[1], 120.0, 134.0, ends=False)
+    via(cell, oref.strips[1], 134.0, "Metal2", "Metal3")
+    m2(cell, oref.strips[1], width - 8.85, 134.0)                             # over_rest
+    opulse.gate()
+    rect(cell, "NWell", well, 39.6, over_end + 0.62, 143.2)
+    rect(cell, "TGO", well - 0.2, 39.5, over_end + 0.9, 143.4)
+
+    # OVERSHOOT SENSE
+    column = width - 40.0
+    place(cell, pcell("cmim", w=f"{sense_over}u", l=f"{sense_over}u"), column, 4.0)
+    rect(cell, "TopMetal1", column - 26.75, 2.2, column + 2.4, 6.44)        # over_in
+    rect(cell, "TopMetal1", column - 5.6, 4.4, column - 3.6, 55.88)
+    serpentine(cell, column - 26.0, 4.0, 15, 20.0)                           # xrovr, over_in to over_out
+    damper_stack(cell, column - 25.75, 3.2, "Metal1")
+    rect(cell, "Metal1", column - 25.98, 3.0, column - 25.52, 3.85)
+    rect(cell, "Metal1", column - 6.38, 24.15, column - 5.92, 25.2)
+    via(cell, column - 6.15, 25.0, "Metal1", "Metal3")
+    m3(cell, column - 6.15, 25.0, 50.9, ends=False)
+    via(cell, column - 6.15, 50.9, "Metal2", "Metal3")
+
+    # OVERSHOOT INVERTER
+    n_top, p_top = 54.5, 80.3
+    ptap(cell, column + 1.0, width - 1.3, 43.0)
+    osw1, osw2, oenn1, oenn2 = damper_row(cell, "nmosHV", [(10, 0.5, 2), (27.5, 0.5, 5), (10, 0.45, 1), (10, 0.45, 1)],
+                                          column + 1.5, n_top)
+    oenn1.drop(0, 43.5)
+    oenn2.drop(1, 43.5)
+    damper_join(cell, osw1, [0, 2], n_top - 1.2)
+    damper_join(cell, oenn1, [1], n_top - 1.2, x1=osw1.strips[0])            # over_snk1
+    damper_join(cell, osw2, [0, 2, 4], n_top - 2.4)
+    damper_join(cell, oenn2, [0], n_top - 2.4, x1=osw2.strips[0])            # over_snk2
+    damper_join(cell, osw1, [1], n_top - 3.6, x1=column - 6.15)
+    riser = column + 22.0
+    damper_join(cell, osw2, [1, 3, 5], n_top - 3.6, x1=osw1.strips[1], x2=riser)  # over_out
+    damper_gates(cell, [osw1, osw2])
+    m2(cell, column - 4.6, osw1.gates[0][0] + 0.2, osw1.gate_y)             # over_in
+    damper_stack(cell, column - 4.6, osw1.gate_y, "Metal2")
+    oenn1.gate()
+    oenn2.gate()
+    vin_gate = sum(oenn1.gates[0]) / 2
+    range_gate = sum(oenn2.gates[0]) / 2
+    wire(cell, "Metal2", vin_gate, oenn1.gate_y, vin_gate, 56.8)
+    via(cell, vin_gate, 56.8, "Metal1", "Metal2")                            # vin
+    m2(cell, range_gate, width - 1.4, oenn2.gate_y)                           # range
+    via(cell, width - 1.4, oenn2.gate_y, "Metal2", "Metal3")
+
+    old1, old2, oenp1, oenp2 = damper_row(cell, "pmosHV", [(40, 2, 2), (110, 2, 5), (10, 0.4, 1), (10, 0.4, 1)],
+                                          column + 1.5, p_top)
+    ntap(cell, column + 1.0, width - 1.0, 56.3)
+    ntap(cell, column + 1.0, width - 1.0, 82.2)                              # latch-up distance
+    rect(cell, "NWell", column + 0.3, 55.6, width - 0.3, 83.9)
+    oenp1.drop(1, 56.8)
+    oenp2.drop(1, 56.8)
+    damper_join(cell, old1, [0, 2], p_top - 3.0)
+    damper_join(cell, oenp1, [0], p_top - 3.0, x1=old1.strips[0])            # over_src1
+    damper_join(cell, old2, [0, 2, 4], p_top - 4.6)
+    damper_join(cell, oenp2, [0], p_top - 4.6, x1=old2.strips[0])            # over_src2
+    damper_join(cell, old1, [1], p_top - 6.2)
+    damper_join(cell, old2, [1, 3, 5], p_top - 6.2, x1=old1.strips[1], x2=riser)  # over_out
+    xs = damper_gates(cell, [old1, old2])
+    wire(cell, "Metal2", xs[0], old1.gate_y, xs[0], 81.7)
+    m2(cell, xs[0], width - 0.6, 81.7)                                        # pbias
+    via(cell, width - 0.6, 81.7, "Metal2", "Metal3")
+    oenp1.gate()
+    vss_gate = sum(oenp1.gates[0]) / 2
+    via(cell, vss_gate, oenp1.gate_y, "Metal2", "Metal3")
+    wire(cell, "Metal3", vss_gate, 43.5, vss_gate, oenp1.gate_y)
+    via(cell, vss_gate, 43.5, "Metal1", "Metal3")
+    oenp2.gate()
+    m2(cell, sum(oenp2.gates[0]) / 2, width - 2.2, oenp2.gate_y)              # low_range
+    via(cell, width - 2.2, oenp2.gate_y, "Metal2", "Metal3")
+    m3(cell, riser, n_top - 3.6, p_top - 6.2)                                # over_out
+    wire(cell, "Metal3", riser, p_top - 6.2, riser, 83.4)
+    via(cell, riser, 83.4, "Metal3", "Metal5")
+    rect(cell, "Metal5", riser - 0.2, 83.2, riser + 0.2, 84.8)
+    rect(cell, "TGO", column + 0.7, 42.6, width - 0.7, 83.5)
+
+    # OVERSHOOT PULSE
+    place(cell, pcell("cmim", w=f"{couple_over}u", l=f"{couple_over}u"), column, 85.0)
+    top = 85.0 + couple_over
+    rect(cell, "TopMetal1", column - 5.6, top - 2.0, width - 4.4, top + 3.5)  # over_gate
+    damper_stack(cell, column - 4.6, opulse.gate_y, "Metal2")
+    m2(cell, sum(opulse.gates[0]) / 2, column - 4.6, opulse.gate_y)
+    serpentine(cell, column + 2.0, 126.0, 20, 15.0)                          # xorest, over_rest to over_gate
+    damper_stack(cell, column + 2.25, top + 2.0, "Metal1")
+    rect(cell, "Metal1", column + 2.02, top + 1.8, column + 2.48, 125.85)
+
+    orefn = Mos(cell, "nmosHV", 2.5, 4, width - 9.0, 141.0)
+    ptap(cell, width - 7.9, width - 2.6, 135.3)
+    orefn.drop(1, 135.8)
+    orefn.drop(0, 125.59)
+    rect(cell, "Metal1", column + 28.62, 125.59, orefn.strips[0] + 0.08, 125.85)
+    via(cell, orefn.strips[0], 134.0, "Metal1", "Metal2")
+    orefn.gate()
+    nbias_x = sum(orefn.gates[0]) / 2
+    m3(cell, nbias_x, nbias, orefn.gate_y, ends=False)
+    via(cell, nbias_x, orefn.gate_y, "Metal2", "Metal3")
+    via(cell, nbias_x, nbias, "Metal3", "Metal4")
+    wire(cell, "Metal3", width - 3.0, 0.8, width - 3.0, 135.8)                 # vss
+    via(cell, width - 3.0, 135.8, "Metal1", "Metal3")
+    rect(cell, "TGO", width - 9.4, 135.0, width - 2.3, 142.0)
+
+    # PORTS
+    label(cell, "Metal3", "vss", 2.0, 0.8)
+    label(cell, "Metal3", "vin", width / 2, 146.0)
+    label(cell, "Metal4", "gate", split, -6.8)
+    label(cell, "Metal5", "vout", 6.0, -1.75)
+    label(cell, "Metal4", "nbias", 0.5, nbias)
+    label(cell, "Metal4", "pbias", 0.5, pbias)
+    label(cell, "Metal4", "range", 0.5, range_)
 
 
 # CORE
