@@ -66,5 +66,5 @@ xbleedfilter bleed_feed bleed_bias vss rhigh w=0.5u l=368u ; 1 Mohm, about 4 us 
 xbleedoff bleed_bias range_b bleed_off vss sg13_hv_nmos w=1u l=0.45u
 xbleedoffsink bleed_off nbias vss vss sg13_hv_nmos w=10u l=8u ; 0.25 uA
 xbleedcascode vout vin bleed vss sg13_hv_nmos w=10u l=0.5u
-xbleed bleed bleed_bias vss vss sg13_hv_nmos w=600u l=2u ng=10 ; 60 nbias units in ten fingers
+xbleed bleed bleed_bias vss vss sg13_hv_nmos w=600u l=2u ng=8 ; 60 nbias units in eight fingers
 .ends ldo_core

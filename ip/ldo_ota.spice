@@ -2,11 +2,7 @@
 * TAIL
 xtail tail nbias vss vss sg13_hv_nmos w=10u l=2u ; one nbias unit, always on
 xswitch tail range rangeleg vss sg13_hv_nmos w=4u l=0.45u ; drain side, so the tail keeps its current and loses only a few mV
-xrange1 rangeleg nbias vss vss sg13_hv_nmos w=10u l=2u ; five units for the high range
-xrange2 rangeleg nbias vss vss sg13_hv_nmos w=10u l=2u
-xrange3 rangeleg nbias vss vss sg13_hv_nmos w=10u l=2u
-xrange4 rangeleg nbias vss vss sg13_hv_nmos w=10u l=2u
-xrange5 rangeleg nbias vss vss sg13_hv_nmos w=10u l=2u
+xrange rangeleg nbias vss vss sg13_hv_nmos w=50u l=2u ; five units in one finger for the high range
 
 * INPUT PAIR
 * Four 12/2 units a side, drawn as a common-centroid quad (weak inversion, tail keeps 0.25 V at ss_cold)
@@ -47,19 +43,17 @@ xinvn rangeb range vss vss sg13_hv_nmos w=1u l=0.45u
 xsensep excess d1 vin vin sg13_hv_pmos w=12u l=3u ; ratio 0.5 to the d1 load
 xsensen excess turn vss vss sg13_hv_nmos w=11.5u l=4u ; ratio 0.72 to the turn diode
 xexcess excess excess vss vss sg13_hv_nmos w=1u l=2u
-xgainhigh pullgate excess limit vss sg13_hv_nmos w=45u l=2u ng=3 ; gain 45, both ranges
-xgainlow lowgain excess limit vss sg13_hv_nmos w=45u l=2u ng=3 ; another 45 in the low range, whose excess is about five times smaller
+xgainhigh pullgate excess limit vss sg13_hv_nmos w=45u l=2u ; gain 45, both ranges
+xgainlow lowgain excess limit vss sg13_hv_nmos w=45u l=2u ; another 45 in the low range, whose excess is about five times smaller
 xgainswitch pullgate rangeb lowgain vss sg13_hv_nmos w=2u l=0.45u
-* The limit units sit below the gain devices and saturate softly, which
+* The limit device sits below the gain devices and saturates softly, which
 * caps the pull-up near 60 uA.
-xlimit1 limit nbias vss vss sg13_hv_nmos w=10u l=2u
-xlimit2 limit nbias vss vss sg13_hv_nmos w=10u l=2u
-xlimit3 limit nbias vss vss sg13_hv_nmos w=10u l=2u
+xlimit limit nbias vss vss sg13_hv_nmos w=30u l=2u ; three units in one finger
 xpulldiode pullgate pullgate vin vin sg13_hv_pmos w=1u l=0.5u
-xpull out pullgate pullsource vin sg13_hv_pmos w=20u l=0.5u ng=2 ; ratio 20
+xpull out pullgate pullsource vin sg13_hv_pmos w=20u l=0.5u ; ratio 20
 * A one-fiftieth copy of the pass device feeds the pull-up, so the pull-up
 * fades once the pass current falls below about 50 times its own. A pull-up
 * that drives the gate to vin leaves the 1 uA tail to bring it back while
 * vout droops.
-xreplica pullsource out vin vin sg13_hv_pmos w=60u l=0.4u ng=4 ; pass W/50 at the pass L
+xreplica pullsource out vin vin sg13_hv_pmos w=60u l=0.4u ; pass W/50 at the pass L, one finger
 .ends ldo_ota

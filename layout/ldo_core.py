@@ -161,29 +161,20 @@ def m3(cell, x, y1, y2, ends=True):
 # ERROR AMPLIFIER
 def draw_ota(cell):
 
-    # NBIAS ROW
-    # Tail, range legs and pull-up limits are one row of 10/2 bias units.
-    limits = [Mos(cell, "nmosHV", 10, 2, x, 12.3) for x in (3.0, 6.4, 9.8)]
+    # TAIL ROW
     tail = Mos(cell, "nmosHV", 10, 2, 13.2, 12.3)
-    legs = [Mos(cell, "nmosHV", 10, 2, x, 12.3) for x in (16.6, 20.0, 23.4, 26.8, 30.2)]
     switch = Mos(cell, "nmosHV", 4, 0.45, 34.0, 12.3)
     ptap(cell, 2.5, 36.0, 0.5)
-    for unit in limits + [tail] + legs:
-        unit.gate()
-        unit.drop(0, 1.0)
-    m2(cell, 0.5, 32.7, 12.68)                       # nbias
+    tail.gate()
+    tail.drop(0, 1.0)
+    m2(cell, 0.5, 15.7, 12.68)                       # nbias
     switch.gate()
     m2(cell, 34.2, 57.5, 12.68)                      # range
     tail.tap(1, 11.8)
     switch.tap(1, 11.8)
     m2(cell, tail.strips[1], switch.strips[1], 11.8)  # tail
-    for unit in legs:
-        unit.tap(1, 9.8)
     switch.tap(0, 9.8)
-    m2(cell, legs[0].strips[1], switch.strips[0], 9.8)  # rangeleg
-    for unit in limits:
-        unit.tap(1, 7.8)
-    m2(cell, 5.0, limits[-1].strips[1], 7.8)         # limit
+    m2(cell, 4.0, switch.strips[0], 9.8)             # rangeleg
 
     # INPUT PAIR
     # Common-centroid quad, ABBA over BAAB, with a dummy at each row end.
@@ -231,7 +222,7 @@ def draw_ota(cell):
         rect(cell, "Metal1", columns[5] + 2.5, top - 6.2, 31.8, top - 5.8)
 
     # MIRROR ROW
-    # Diode and sink as a common-centroid quad of 8/4 units, then the pull-up's gain stage.
+    # Diode and sink as a common-centroid quad of 8/4 units, then the pull-up's sense devices.
     mirror_top = 63.4
     diode_a = Mos(cell, "nmosHV", 8, 4, 3.0, mirror_top)
     sink_a = Mos(cell, "nmosHV", 8, 4, 8.6, mirror_top)
@@ -239,22 +230,19 @@ def draw_ota(cell):
     diode_b = Mos(cell, "nmosHV", 8, 4, 19.8, mirror_top)
     sense = Mos(cell, "nmosHV", 11.5, 4, 25.4, mirror_top)
     excess = Mos(cell, "nmosHV", 1, 2, 31.0, mirror_top)
-    gain_high = Mos(cell, "nmosHV", 45, 2, 34.6, mirror_top, ng=3)
-    gain_low = Mos(cell, "nmosHV", 45, 2, 43.0, mirror_top, ng=3)
     gain_switch = Mos(cell, "nmosHV", 2, 0.45, 51.4, mirror_top)
     inverter_n = Mos(cell, "nmosHV", 1, 0.45, 53.5, mirror_top)
     ptap(cell, 2.5, 55.0, 46.6)
     for unit in (diode_a, sink_a, sink_b, diode_b, sense, excess, inverter_n):
         unit.gate()
         unit.drop(0, 47.1)
-    for unit in (gain_high, gain_low, gain_switch):
-        unit.gate()
+    gain_switch.gate()
     diode_a.tie(1)
     diode_b.tie(1)
     excess.tie(1)
     gate_y = mirror_top + 0.38
     m2(cell, 3.2, 29.9, gate_y)                      # turn
-    m2(cell, 31.2, 50.25, gate_y)                    # excess
+    m2(cell, 31.2, 33.34, gate_y)                    # excess
     m2(cell, 51.5, 53.1, gate_y)                     # rangeb
     m2(cell, 53.9, 57.5, gate_y)                     # range
 
@@ -264,22 +252,13 @@ def draw_ota(cell):
     sense.tap(1, 62.9)
     excess.tap(1, 62.9)
     m2(cell, sense.strips[1], excess.strips[1], 62.9)     # excess
-    for unit in (gain_high, gain_low):
-        unit.tap(0, 60.9)
-        unit.tap(2, 60.9)
-    m2(cell, 5.0, gain_low.strips[2], 60.9)              # limit
-    gain_high.tap(1, 62.9)
-    gain_high.tap(3, 62.9)
     gain_switch.tap(0, 62.9)
-    m2(cell, gain_high.strips[1], gain_switch.strips[0], 62.9)  # pullgate
-    gain_low.tap(1, 61.9)
-    gain_low.tap(3, 61.9)
+    m2(cell, 45.0, gain_switch.strips[0], 62.9)          # pullgate
     gain_switch.tap(1, 61.9)
-    m2(cell, gain_low.strips[1], gain_switch.strips[1], 61.9)   # lowgain
+    m2(cell, 47.8, gain_switch.strips[1], 61.9)          # lowgain
     inverter_n.tap(1, 62.9)
     m2(cell, 52.9, 56.3, 62.9)                           # rangeb
     m3(cell, 52.9, 62.9, gate_y)
-    m3(cell, 5.0, 7.8, 60.9)                             # limit
 
     # LOAD ROW
     # Loads and mirrors in 12/3 units, common-centroid S L1 L2 T T L2 L1 S.
@@ -290,17 +269,11 @@ def draw_ota(cell):
                        ["source_a", "load1_a", "load2_a", "turn_a", "turn_b", "load2_b", "load1_b", "source_b"]):
         units[name] = Mos(cell, "pmosHV", 12, 3, x, load_top)
     pull_diode = Mos(cell, "pmosHV", 1, 0.5, 44.6, load_top)
-    pull = Mos(cell, "pmosHV", 20, 0.5, 46.8, load_top, ng=2)
-    replica = Mos(cell, "pmosHV", 60, 0.4, 49.8, load_top, ng=4)
     inverter_p = Mos(cell, "pmosHV", 1, 0.5, 54.4, load_top)
     ntap(cell, 2.7, 55.7, 65.3)
     for unit in [sense_p, pull_diode, inverter_p] + list(units.values()):
         unit.gate()
         unit.drop(0, 65.8)
-    for index in (0, 2, 4):
-        replica.drop(index, 65.8)
-    pull.gate()
-    replica.gate()
     for name in ("load1_a", "load1_b", "load2_a", "load2_b"):
         units[name].tie(1)
     pull_diode.tie(1)
@@ -308,20 +281,13 @@ def draw_ota(cell):
     m2(cell, 3.2, 15.7, gate_y)                      # d1
     m2(cell, 17.0, 34.1, gate_y)                     # d2
     m2(cell, 35.4, 43.3, gate_y)                     # d1
-    m2(cell, 44.8, 48.7, gate_y)                     # pullgate
-    m2(cell, 50.0, 53.0, gate_y)                     # out
+    m2(cell, 44.8, 45.2, gate_y)                     # pullgate
     m2(cell, 54.6, 57.5, gate_y)                     # range
 
-    pull.tap(0, 81.8)
-    pull.tap(2, 81.8)
-    replica.tap(1, 81.8)
-    replica.tap(3, 81.8)
-    m2(cell, pull.strips[0], replica.strips[3], 81.8)    # pullsource
     inverter_p.tap(1, 81.8)
     m2(cell, inverter_p.strips[1], 56.3, 81.8)           # rangeb
     for unit in (units["source_a"], units["source_b"]):
         unit.tap(1, 80.8)
-    pull.tap(1, 80.8)
     m2(cell, units["source_a"].strips[1], 60.0, 80.8)    # out
     units["turn_a"].tap(1, 79.8)
     units["turn_b"].tap(1, 79.8)
@@ -330,6 +296,50 @@ def draw_ota(cell):
     sense_p.tap(1, 77.8)
     m2(cell, sense_p.strips[1], 31.5, 77.8)              # excess
 
+    # PULL-UP ROW
+    # Devices ratioed only to the bias unit or to the pass device are single wide fingers,
+    # because every finger is one more device in the extracted netlist.
+    wide_top = 136.3
+    leg = Mos(cell, "nmosHV", 50, 2, 3.0, wide_top)
+    limit = Mos(cell, "nmosHV", 30, 2, 6.4, 116.3)
+    gain_high = Mos(cell, "nmosHV", 45, 2, 9.8, wide_top)
+    gain_low = Mos(cell, "nmosHV", 45, 2, 13.2, wide_top)
+    replica = Mos(cell, "pmosHV", 60, 0.4, 48.0, 146.3)
+    pull = Mos(cell, "pmosHV", 20, 0.5, 50.4, 106.3)
+    ptap(cell, 2.5, 16.7, 84.3)
+    ntap(cell, 45.9, 54.5, 84.3)
+    # The west tie keeps the top of the replica within the 20 um latch-up distance (LU.a)
+    place(cell, pcell("ntap1", w="1u", l="62u"), 45.9, 85.3)
+    rect(cell, "Metal1", 45.98, 84.8, 46.82, 85.8)
+    for unit in (leg, limit, gain_high, gain_low, replica, pull):
+        unit.gate()
+    leg.drop(0, 84.8)
+    limit.drop(0, 84.8)
+    replica.drop(0, 84.8)
+    wide_gate = wide_top + 0.38
+    m2(cell, 2.0, 5.34, wide_gate)                   # nbias
+    m2(cell, 2.0, 8.74, limit.gate_y)
+    m2(cell, 10.14, 31.5, wide_gate)                 # excess
+
+    leg.tap(1, 90.0)
+    m2(cell, 4.0, leg.strips[1], 90.0)               # rangeleg
+    limit.tap(1, 110.0)
+    gain_high.tap(0, 110.0)
+    gain_low.tap(0, 110.0)
+    m2(cell, limit.strips[1], gain_low.strips[0], 110.0)  # limit
+    gain_high.tap(1, 96.0)
+    m2(cell, gain_high.strips[1], 45.0, 96.0)        # pullgate
+    gain_low.tap(1, 98.0)
+    m2(cell, gain_low.strips[1], 47.8, 98.0)         # lowgain
+    m2(cell, 45.0, 51.24, pull.gate_y)               # pullgate
+    replica.tap(1, 100.0)
+    pull.tap(0, 100.0)
+    m2(cell, replica.strips[1], pull.strips[0], 100.0)  # pullsource
+    pull.tap(1, 94.0)
+    m2(cell, pull.strips[1], 53.5, 94.0)             # out
+    m2(cell, 48.34, 53.5, replica.gate_y)            # out
+    rect(cell, "NWell", 45.2, 83.3, 55.2, 148.0)
+
     # RISERS BETWEEN ROWS
     m3(cell, 11.3, 23.5, gate_y)                     # d1
     via(cell, 11.3, 37.5, "Metal2", "Metal3")
@@ -337,25 +347,35 @@ def draw_ota(cell):
     m3(cell, 28.8, 20.5, gate_y)                     # d2
     via(cell, 28.8, 34.5, "Metal2", "Metal3")
     m3(cell, 37.0, 78.8, gate_y)                     # d1
+    m3(cell, 2.0, 12.68, wide_gate)                  # nbias
+    via(cell, 2.0, limit.gate_y, "Metal2", "Metal3")
+    m3(cell, 4.0, 9.8, 90.0)                         # rangeleg
+    m3(cell, 31.5, mirror_top + 0.38, wide_gate)     # excess
+    via(cell, 31.5, 77.8, "Metal2", "Metal3")
+    m3(cell, 45.0, 62.9, pull.gate_y)                # pullgate
+    for y in (gate_y, 96.0):
+        via(cell, 45.0, y, "Metal2", "Metal3")
+    m3(cell, 47.8, 61.9, 98.0)                       # lowgain
+    m3(cell, 53.5, 80.8, replica.gate_y)             # out
+    via(cell, 53.5, 94.0, "Metal2", "Metal3")
     m3(cell, 16.0, 61.9, 80.8)                       # out
-    m3(cell, 50.5, 80.8, gate_y)                     # out to the replica gate
     m3(cell, 26.0, mirror_top + 0.38, 79.8)          # turn
-    m3(cell, 31.5, mirror_top + 0.38, 77.8)          # excess
-    m3(cell, 45.0, 62.9, gate_y)                     # pullgate
     m3(cell, 56.3, 62.9, 81.8)                       # rangeb
     m3(cell, 57.5, 12.68, 84.5, ends=False)          # range
     for y in (12.68, mirror_top + 0.38, gate_y):
         via(cell, 57.5, y, "Metal2", "Metal3")
 
     # SUPPLIES
-    rect(cell, "Metal1", 0.5, 0.53, 1.3, 47.57)      # vss
+    rect(cell, "Metal1", 0.5, 0.53, 1.3, 85.27)      # vss
     rect(cell, "Metal1", 0.5, 0.53, 3.0, 1.47)
     rect(cell, "Metal1", 0.5, 14.03, 7.6, 14.97)
     rect(cell, "Metal1", 0.5, 46.63, 3.0, 47.57)
+    rect(cell, "Metal1", 0.5, 84.33, 3.0, 85.27)
     rect(cell, "Metal1", 55.6, 65.33, 59.3, 66.27)   # vin
-    rect(cell, "Metal1", 58.5, 65.33, 59.3, 85.0)
+    rect(cell, "Metal1", 58.5, 65.33, 59.3, 85.27)
+    rect(cell, "Metal1", 54.3, 84.33, 59.3, 85.27)
     rect(cell, "NWell", 2.0, 64.6, 56.4, 83.3)
-    rect(cell, "TGO", 1.8, 0.1, 57.0, 83.6)
+    rect(cell, "TGO", 1.8, 0.1, 57.0, 148.3)
 
     # PORTS
     label(cell, "Metal1", "vss", 0.9, 1.0)
@@ -376,7 +396,7 @@ def draw_damper(cell):
 
 
 # CORE
-OTA_ORIGIN = (66.0, 18.0)
+OTA_ORIGIN = (66.0, 8.0)
 
 
 def core_width(damper):
@@ -389,6 +409,8 @@ def core_width(damper):
 
 def draw_core(cell, ota, damper):
     width = core_width(damper)
+    ox, oy = OTA_ORIGIN
+    fb, ota_nbias = oy + 45.0, oy + 12.68
 
     # RAILS
     rail(cell, 0.0, width, 0.0, 3.0)                 # vss
@@ -535,9 +557,9 @@ def draw_core(cell, ota, damper):
         (56.09, range_b, p_gate, [range_b, p_gate]),
         (57.0, range_hv, p_track, [range_hv, p_track]),
         (58.0, bleed_feed, 115.72, [bleed_feed, 115.72]),
-        (64.0, 63.8, ref_soft, [63.8, ref_soft]),
+        (64.0, oy + 45.8, ref_soft, [oy + 45.8, ref_soft]),
         (63.5, range_hv, 153.0, [range_hv]),
-        (1.0, 30.68, 150.0, [30.68, nbias]),
+        (1.0, ota_nbias, 150.0, [ota_nbias, nbias]),
         (2.0, pbias, 151.5, [pbias]),
     ]
     for x, bottom, top, stops in risers:
@@ -563,11 +585,10 @@ def draw_core(cell, ota, damper):
     m2(cell, 55.6, 58.0, 115.72)                     # bleed_feed
 
     # ERROR AMPLIFIER
-    ox, oy = OTA_ORIGIN
     place(cell, ota, ox, oy)
-    m2(cell, 0.2, ox + 0.5, 63.0)                    # fb
-    m2(cell, 64.0, ox + 0.5, 63.8)                   # ref_soft
-    m2(cell, 0.2, ox + 0.5, 30.68)                   # nbias
+    m2(cell, 0.2, ox + 0.5, fb)                      # fb
+    m2(cell, 64.0, ox + 0.5, oy + 45.8)              # ref_soft
+    m2(cell, 0.2, ox + 0.5, ota_nbias)               # nbias
     rect(cell, "Metal1", ox + 0.5, 1.0, ox + 1.3, oy + 0.6)          # vss
     rect(cell, "Metal1", ox + 58.5, oy + 84.9, ox + 59.3, 159.0)     # vin
     wire(cell, "Metal3", ox + 57.5, oy + 84.3, ox + 57.5, 153.0)     # range_hv
@@ -575,7 +596,7 @@ def draw_core(cell, ota, damper):
     via(cell, 63.5, 153.0, "Metal3", "Metal4")
     m2(cell, ox + 60.0, 127.3, oy + 80.8)            # gate
     via(cell, 127.3, oy + 80.8, "Metal2", "Metal3")
-    wire(cell, "Metal3", 127.3, 6.0, 127.3, oy + 80.8)
+    wire(cell, "Metal3", 127.3, 6.0, 127.3, max(oy + 80.8, gate))
     via(cell, 127.3, 6.0, "Metal3", "Metal4")
     via(cell, 64.6, gate, "Metal2", "Metal4")
     wire(cell, "Metal4", 64.6, gate, 127.3, gate)
@@ -596,26 +617,26 @@ def draw_core(cell, ota, damper):
     wire(cell, "Metal4", 130.0, 6.0, 130.0, 29.72)
 
     # BLEED
-    # Ten 60 um fingers, so the extracted netlist carries ten devices, not sixty.
-    bleed = Mos(cell, "nmosHV", 600, 2, 140.0, 145.0, ng=10)
+    # Eight 75 um fingers, so the extracted netlist carries eight devices, not sixty.
+    bleed = Mos(cell, "nmosHV", 600, 2, 140.0, 156.5, ng=8)
     cascode = Mos(cell, "nmosHV", 10, 0.5, 167.0, 145.0)
-    ptap(cell, 139.0, 172.5, 82.5)
+    ptap(cell, 139.0, 172.5, 79.5)
     # The east tie keeps the cascode within the 20 um latch-up distance (LU.b)
-    place(cell, pcell("ptap1", w="1u", l="62u"), 171.5, 83.5)
-    rect(cell, "Metal1", 171.58, 83.0, 172.42, 84.0)
+    place(cell, pcell("ptap1", w="1u", l="62u"), 171.5, 80.5)
+    rect(cell, "Metal1", 171.58, 80.0, 172.42, 81.0)
     bleed.gate()
     cascode.gate()
-    for index in range(0, 11, 2):
-        bleed.drop(index, 83.0)
-    for index in range(1, 11, 2):
+    for index in range(0, 9, 2):
+        bleed.drop(index, 80.0)
+    for index in range(1, 9, 2):
         bleed.tap(index, 144.5)
     cascode.tap(0, 144.5)
     m2(cell, bleed.strips[1], cascode.strips[0], 144.5)     # bleed
-    m2(cell, 138.0, bleed.gates[-1][1], 145.38)             # bleed_bias
+    m2(cell, 138.0, bleed.gates[-1][1], bleed.gate_y)       # bleed_bias
     wire(cell, "Metal4", 43.0, 115.72, 138.0, 115.72)
     via(cell, 138.0, 115.72, "Metal3", "Metal4")
-    wire(cell, "Metal3", 138.0, 115.72, 138.0, 145.38)
-    via(cell, 138.0, 145.38, "Metal2", "Metal3")
+    wire(cell, "Metal3", 138.0, 115.72, 138.0, bleed.gate_y)
+    via(cell, 138.0, bleed.gate_y, "Metal2", "Metal3")
     m2(cell, cascode.gates[0][0], cascode.gates[0][1], 145.38)  # vin
     via(cell, 167.59, 145.38, "Metal2", "Metal3")
     wire(cell, "Metal3", 167.59, 145.38, 167.59, 159.5)
@@ -625,10 +646,10 @@ def draw_core(cell, ota, damper):
     wire(cell, "Metal3", 169.5, 77.0, 169.5, 136.5)
     via(cell, 169.5, 77.0, "Metal3", "Metal5")
     rect(cell, "Metal5", 168.5, 74.5, 170.5, 77.5)
-    rect(cell, "Metal1", 132.0, 82.53, 139.3, 83.47)        # vss
-    via(cell, 132.3, 83.0, "Metal1", "Metal3")
-    wire(cell, "Metal3", 132.3, 1.5, 132.3, 83.0)
-    rect(cell, "TGO", 138.3, 82.0, 173.0, 146.0)
+    rect(cell, "Metal1", 132.0, 79.53, 139.3, 80.47)        # vss
+    via(cell, 132.3, 80.0, "Metal1", "Metal3")
+    wire(cell, "Metal3", 132.3, 1.5, 132.3, 80.0)
+    rect(cell, "TGO", 138.3, 79.0, 173.0, 157.6)
 
     # GATE AND OUTPUT LINES
     rect(cell, "Metal4", 127.1, 5.0, width, 7.0)            # gate
@@ -650,8 +671,8 @@ def draw_core(cell, ota, damper):
     label(cell, "Metal3", "vss", width / 2, 1.5)
     label(cell, "Metal3", "vin", width / 2, 159.5)
     label(cell, "Metal2", "vref", 0.2, 115.72)
-    label(cell, "Metal2", "fb", 0.2, 63.0)
-    label(cell, "Metal2", "nbias", 0.2, 30.68)
+    label(cell, "Metal2", "fb", 0.2, fb)
+    label(cell, "Metal2", "nbias", 0.2, ota_nbias)
     label(cell, "Metal2", "pbias", 0.2, pbias)
     label(cell, "Metal2", "ready", 0.2, ready)
     label(cell, "Metal2", "range", 0.2, range_)
