@@ -3,32 +3,30 @@ bilevel-ldo range pin switched up and down at a fixed load
 .include fixture.spice
 .param load_ma=0 vdd=1.65 vref=1.0 vcore=1.2
 
-vsupply vin 0 pwl(0 0 20u {vdd})
+vsupply vin 0 {vdd}
 vreference reference 0 {vref}
 rreference reference vref 10k
 * Range comes from logic on the regulated domain: its level follows vout, with 1 ns edges.
-vlogic range_logic 0 pwl(0 0 160u 0 160.001u 1 190u 1 190.001u 0 220u 0)
+vlogic range_logic 0 pwl(0 0 10u 0 10.001u 1 30u 1 30.001u 0 50u 0)
 brange range_drive 0 v = v(vout)*vcore/1.2*v(range_logic)
 rrange range_drive range 1k
 xldo vin 0 vref range vout bilevel_ldo
 vload load 0 {load_ma}
-* The load is released 100 us into the power-up, once the output is up at every corner,
-* as the core domain's reset would release it.
-vpowergood powergood 0 pwl(0 0 100u 0 100.1u 1)
-bloadon load_on 0 v = v(load)*v(powergood)
-xload vout 0 load_on bench_load
+xload vout 0 load bench_load
 
 .control
-* The record starts with a power-up, a 20 us supply ramp and 150 us to settle, so the bias
-* start-up and the soft-start end as they do on silicon.
+* The record starts from the settled regulator. Its operating point comes from a power-up
+* inside optran, a 20 us ramp of every source and 120 us in all, so the bias start-up and the
+* soft-start end as they do on silicon. Only the end state is kept, so 100 ns steps serve there.
+optran 0 0 0 100n 120u 20u
 save v(vout) v(range_logic) v(xldo.fb) v(vref) v(xldo.xregulator.ready) v(vin)
-tran 1n 220u 0 10n uic
+tran 1n 50u 0 20n
 
 * The operating point is judged just before the first edge.
-meas tran fb_start find v(xldo.fb) at=159.9u
-meas tran vref_start find v(vref) at=159.9u
-meas tran ready_start find v(xldo.xregulator.ready) at=159.9u
-meas tran vin_start find v(vin) at=159.9u
+meas tran fb_start find v(xldo.fb) at=9.9u
+meas tran vref_start find v(vref) at=9.9u
+meas tran ready_start find v(xldo.xregulator.ready) at=9.9u
+meas tran vin_start find v(vin) at=9.9u
 let fb_error = abs(fb_start - vref_start)
 if (fb_error < 5m) & (ready_start > vin_start - 0.2)
   write range.raw v(vout) v(range_logic)
