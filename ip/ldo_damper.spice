@@ -10,27 +10,42 @@ xrund under_out under_in vss rhigh w=0.5u l=300u ; 1 Mohm self-bias, input corne
 
 * UNDERSHOOT INVERTER, LOW RANGE CELL
 xuenp1 under_src1 vss vin vin sg13_hv_pmos w=10u l=0.4u
-xusw1 under_out under_in under_src1 under_src1 sg13_hv_pmos w=10u l=0.5u ng=4 ; narrow, so the output rests further below vin and C1 sees little Miller load
-xuld1 under_out nbias under_snk1 vss sg13_hv_nmos w=40u l=2u ng=4 ; 4 units
+xusw1 under_out under_in under_src1 under_src1 sg13_hv_pmos w=10u l=0.5u ng=2 ; narrow, so the output rests further below vin and C1 sees little Miller load
+xuld1 under_out nbias under_snk1 vss sg13_hv_nmos w=40u l=2u ng=2 ; 4 units
 xuenn1 under_snk1 vin vss vss sg13_hv_nmos w=10u l=0.45u
 
 * UNDERSHOOT INVERTER, HIGH RANGE CELL
 xuenp2 under_src2 low_range vin vin sg13_hv_pmos w=10u l=0.4u
-xusw2 under_out under_in under_src2 under_src2 sg13_hv_pmos w=27.5u l=0.5u ng=11 ; 11 units of the low-range cell
-xuld2 under_out nbias under_snk2 vss sg13_hv_nmos w=110u l=2u ng=11 ; 11 units
+xusw2 under_out under_in under_src2 under_src2 sg13_hv_pmos w=27.5u l=0.5u ng=5 ; 2.75 times the low-range cell
+xuld2 under_out nbias under_snk2 vss sg13_hv_nmos w=110u l=2u ng=5 ; 11 units
 xuenn2 under_snk2 range vss vss sg13_hv_nmos w=10u l=0.45u
 
 * UNDERSHOOT PULSE
 xcund2 under_gate under_out cap_cmim w=26u l=26u ; 1 pF
 xrrest under_rest under_gate vss rhigh w=0.5u l=300u ; 1 Mohm
 xurefp under_rest pbias vin vin sg13_hv_pmos w=2.5u l=4u ; 0.125 uA, rest gm low enough for the gate margin
-xuref under_rest under_rest vss vss sg13_hv_nmos w=320u l=0.5u ng=32 ; 8 times the pulse device
-xupulse gate under_gate under_lim vss sg13_hv_nmos w=40u l=0.5u ng=4
-xulim1 under_lim nbias vss vss sg13_hv_nmos w=750u l=2u ng=75 ; 75 uA, makes up the low-range drive lost with the smaller sense capacitor
+xuref under_rest under_rest vss vss sg13_hv_nmos w=320u l=0.5u ng=4 ; 8 times the pulse device
+* In the high range the source resistor makes the pulse current follow under_gate instead of
+* switching it between zero and the limit, so the path no longer rings with the pass gate
+* during a ramp.
+xupulse gate under_gate under_deg vss sg13_hv_nmos w=40u l=0.5u ng=1
+xudeg under_deg under_src vss rppd w=1u l=4u ; 1 kohm
+xudegshort under_deg low_range under_src vss sg13_hv_nmos w=40u l=0.45u ; the low range keeps the full drive for undershoot_low at ff_hot
+xulock under_src under_enable under_lim vss sg13_hv_nmos w=80u l=0.45u ; twice the pulse device, so its drop takes little of the pulse drive at ff_hot
+xulim1 under_lim nbias vss vss sg13_hv_nmos w=750u l=2u ng=8 ; 75 uA, makes up the low-range drive lost with the smaller sense capacitor
 xulsw2 under_lim range under_lim2 vss sg13_hv_nmos w=10u l=0.45u
-xulim2 under_lim2 nbias vss vss sg13_hv_nmos w=500u l=2u ng=50
+xulim2 under_lim2 nbias vss vss sg13_hv_nmos w=500u l=2u ng=5
 xulsw3 under_lim range under_lim3 vss sg13_hv_nmos w=10u l=0.45u
-xulim3 under_lim3 nbias vss vss sg13_hv_nmos w=500u l=2u ng=50
+xulim3 under_lim3 nbias vss vss sg13_hv_nmos w=500u l=2u ng=5
+
+* UNDERSHOOT HOLD-OFF
+* under_busy falls while the pulse device conducts and recovers over about 300 to 400 ns, so the
+* overshoot pulse stays off through the recovery that this path has caused.
+xubusy under_busy under_gate under_deg vss sg13_hv_nmos w=1u l=0.5u ; pulse W/40, its gate load on under_gate cost undershoot_low at ff_hot
+xubusyload under_busy pbias vin vin sg13_hv_pmos w=2.5u l=2u ; 0.25 uA
+xubusycap under_busy vss cap_cmim w=7u l=7u ; 70 fF, sets the hold-off
+xoblock over_block under_busy vin vin sg13_hv_pmos w=1u l=0.5u
+xoblockload over_block nbias vss vss sg13_hv_nmos w=10u l=2u ; 1 uA
 
 * OVERSHOOT SENSE
 xcovr1 over_in vout cap_cmim w=36u l=36u ; 2 pF
@@ -38,28 +53,36 @@ xrovr over_out over_in vss rhigh w=0.5u l=300u ; 1 Mohm self-bias, input corner 
 
 * OVERSHOOT INVERTER, LOW RANGE CELL
 xoenn1 over_snk1 vin vss vss sg13_hv_nmos w=10u l=0.45u
-xosw1 over_out over_in over_snk1 vss sg13_hv_nmos w=10u l=0.5u ng=4 ; narrow, so the output rests further above vss and C1 sees little Miller load
-xold1 over_out pbias over_src1 vin sg13_hv_pmos w=40u l=2u ng=4 ; 4 units
+xosw1 over_out over_in over_snk1 vss sg13_hv_nmos w=10u l=0.5u ng=2 ; narrow, so the output rests further above vss and C1 sees little Miller load
+xold1 over_out pbias over_src1 vin sg13_hv_pmos w=40u l=2u ng=2 ; 4 units
 xoenp1 over_src1 vss vin vin sg13_hv_pmos w=10u l=0.4u
 
 * OVERSHOOT INVERTER, HIGH RANGE CELL
 xoenn2 over_snk2 range vss vss sg13_hv_nmos w=10u l=0.45u
-xosw2 over_out over_in over_snk2 vss sg13_hv_nmos w=27.5u l=0.5u ng=11 ; 11 units of the low-range cell
-xold2 over_out pbias over_src2 vin sg13_hv_pmos w=110u l=2u ng=11 ; 11 units
+xosw2 over_out over_in over_snk2 vss sg13_hv_nmos w=27.5u l=0.5u ng=5 ; 2.75 times the low-range cell
+xold2 over_out pbias over_src2 vin sg13_hv_pmos w=110u l=2u ng=5 ; 11 units
 xoenp2 over_src2 low_range vin vin sg13_hv_pmos w=10u l=0.4u
 
 * OVERSHOOT PULSE
 xcovr2 over_gate over_out cap_cmim w=36u l=36u ; 2 pF
 xorest over_rest over_gate vss rhigh w=0.5u l=300u ; 1 Mohm
 xorefn over_rest nbias vss vss sg13_hv_nmos w=2.5u l=4u ; 0.125 uA, rest gm low enough for the gate margin
-xoref over_rest over_rest vin vin sg13_hv_pmos w=640u l=0.4u ng=64 ; 8 times the pulse device
-xopulse gate over_gate over_lim vin sg13_hv_pmos w=80u l=0.4u ng=8
-xolim1 over_unit pbias vin vin sg13_hv_pmos w=500u l=2u ng=50 ; 50 uA
+xoref over_rest over_rest vin vin sg13_hv_pmos w=640u l=0.4u ng=8 ; 8 times the pulse device
+xopulse gate over_gate over_src vin sg13_hv_pmos w=80u l=0.4u ng=1
+xolock over_src over_block over_lim vin sg13_hv_pmos w=80u l=0.4u ; as wide as the pulse device, so its drop takes little of the pulse drive at ff_hot
+xolim1 over_unit pbias vin vin sg13_hv_pmos w=500u l=2u ng=5 ; 50 uA
 * The low-range unit feeds the gate through a tenth-size copy of the pass device, so this pulse
 * fades as the pass current falls and can't switch the pass device off at light load.
-xoreplica over_lim gate over_unit vin sg13_hv_pmos w=300u l=0.4u ng=30 ; pass W/10 at the pass L
+xoreplica over_lim gate over_unit vin sg13_hv_pmos w=300u l=0.4u ng=4 ; pass W/10 at the pass L
 xolsw2 over_lim low_range over_lim2 vin sg13_hv_pmos w=20u l=0.4u
-xolim2 over_lim2 pbias vin vin sg13_hv_pmos w=500u l=2u ng=50
+xolim2 over_lim2 pbias vin vin sg13_hv_pmos w=500u l=2u ng=5
 xolsw3 over_lim low_range over_lim3 vin sg13_hv_pmos w=20u l=0.4u
-xolim3 over_lim3 pbias vin vin sg13_hv_pmos w=500u l=2u ng=50
+xolim3 over_lim3 pbias vin vin sg13_hv_pmos w=500u l=2u ng=5
+
+* OVERSHOOT HOLD-OFF
+xobusy over_busy over_gate over_src vin sg13_hv_pmos w=8u l=0.4u ; pulse W/10
+xobusyload over_busy nbias vss vss sg13_hv_nmos w=2.5u l=2u ; 0.25 uA
+xobusycap over_busy vss cap_cmim w=7u l=7u ; 70 fF, sets the hold-off
+xublock under_enable over_busy vss vss sg13_hv_nmos w=1u l=0.45u
+xuenload under_enable pbias vin vin sg13_hv_pmos w=10u l=2u ; 1 uA
 .ends ldo_damper
