@@ -32,11 +32,13 @@ bseenready seen_ready 0 v = v(xldo.ready)*v(tick)
 bseenvin seen_vin 0 v = v(vin)*v(tick)
 
 
+* Starting values near the regulated point for the operating-point solver
+.nodeset v(vout)=1.2 v(driver_gate)=1.25 v(load_gate)=1.25 v(driver_fb)=1.0 v(load_fb)=1.0 v(xldo.nbias)=0.61 v(xldo.pbias)=0.91 v(xldo.xcore.ref_soft)=1.0
+
 .control
-* The operating point comes from a power-up inside optran, with no Newton start: a 20 us ramp
-* of every source and 120 us in all, so the bias start-up and the soft-start end as they do
-* on silicon. Only the end state is kept, so 100 ns steps serve there.
-optran 0 0 0 100n 120u 20u
+* Where Newton, gmin and source stepping all fail, the operating point comes from a power-up
+* inside optran, a 20 us ramp of every source and 120 us in all.
+optran 1 1 1 20n 120u 20u
 foreach side fb gate
   * each probe source, then the raw file of its run
   set runs = ( v{$side} {$side}_voltage i{$side} {$side}_current )

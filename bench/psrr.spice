@@ -22,11 +22,13 @@ bseenready seen_ready 0 v = v(xldo.xregulator.ready)*v(tick)
 bseenvin seen_vin 0 v = v(vin)*v(tick)
 
 
+* Starting values near the regulated point for the operating-point solver
+.nodeset v(vout)=1.2 v(xldo.gate)=1.25 v(xldo.fb)=1.0 v(xldo.xregulator.nbias)=0.61 v(xldo.xregulator.pbias)=0.91 v(xldo.xregulator.xcore.ref_soft)=1.0
+
 .control
-* The operating point comes from a power-up inside optran, with no Newton start: a 20 us ramp
-* of every source and 120 us in all, so the bias start-up and the soft-start end as they do
-* on silicon. Only the end state is kept, so 100 ns steps serve there.
-optran 0 0 0 100n 120u 20u
+* Where Newton, gmin and source stepping all fail, the operating point comes from a power-up
+* inside optran, a 20 us ramp of every source and 120 us in all.
+optran 1 1 1 20n 120u 20u
 ac dec 20 100 10meg
 let fb_error = abs(real(v(seen_fb)[0]) - real(v(seen_vref)[0]))
 let ready_margin = real(v(seen_ready)[0]) - real(v(seen_vin)[0]) + 0.2

@@ -14,11 +14,14 @@ xldo vin 0 vref range vout bilevel_ldo
 vload load 0 {load_ma}
 xload vout 0 load bench_load
 
+* Starting values near the regulated point for the operating-point solver
+.nodeset v(vout)=1.2 v(xldo.gate)=1.25 v(xldo.fb)=1.0 v(xldo.xregulator.nbias)=0.61 v(xldo.xregulator.pbias)=0.91 v(xldo.xregulator.xcore.ref_soft)=1.0
+
 .control
-* The record starts from the settled regulator. Its operating point comes from a power-up
-* inside optran, a 20 us ramp of every source and 120 us in all, so the bias start-up and the
-* soft-start end as they do on silicon. Only the end state is kept, so 100 ns steps serve there.
-optran 0 0 0 100n 120u 20u
+* The record starts from the settled regulator. Where Newton, gmin and source stepping all
+* fail, its operating point comes from a power-up inside optran, a 20 us ramp of every source
+* and 120 us in all. The guard below rejects a point with the bias in its zero state.
+optran 1 1 1 20n 120u 20u
 save v(vout) v(range_logic) v(xldo.fb) v(vref) v(xldo.xregulator.ready) v(vin)
 tran 1n 50u 0 20n
 

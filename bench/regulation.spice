@@ -14,13 +14,16 @@ vfraction fraction 0 pwl(0 0 10u 0 12u 0.5 22u 0.5 24u 1)
 escale load_ma 0 fraction 0 {full_ma}
 xload vout 0 load_ma bench_load
 
+* Starting values near the regulated point for the operating-point solver
+.nodeset v(vout)=1.2 v(xldo.gate)=1.25 v(xldo.fb)=1.0 v(xldo.xregulator.nbias)=0.61 v(xldo.xregulator.pbias)=0.91 v(xldo.xregulator.xcore.ref_soft)=1.0
+
 .control
 * A staircase of loads from the settled regulator, each level averaged over the end of its
-* plateau. The operating point comes from a power-up inside optran, a 20 us ramp of every
-* source and 120 us in all, so the bias start-up and the soft-start end as they do on silicon.
+* plateau. Where Newton, gmin and source stepping all fail, the operating point comes from a
+* power-up inside optran, a 20 us ramp of every source and 120 us in all.
 * The load moves in 2 us ramps, which the damper does not answer, since only settled levels
 * count here.
-optran 0 0 0 100n 120u 20u
+optran 1 1 1 20n 120u 20u
 save v(vout) v(xldo.fb) v(vref) v(xldo.xregulator.ready) v(vin)
 tran 10n 34u 0 100n
 meas tran fb_start find v(xldo.fb) at=9.9u
