@@ -31,14 +31,11 @@ bseenvref seen_vref 0 v = v(vref)*v(tick)
 bseenready seen_ready 0 v = v(xldo.ready)*v(tick)
 bseenvin seen_vin 0 v = v(vin)*v(tick)
 
-
-* Starting values near the regulated point for the operating-point solver
-.nodeset v(vout)=1.2 v(driver_gate)=1.25 v(load_gate)=1.25 v(driver_fb)=1.0 v(load_fb)=1.0 v(xldo.nbias)=0.61 v(xldo.pbias)=0.91 v(xldo.xcore.ref_soft)=1.0
-
 .control
-* Where Newton, gmin and source stepping all fail, the operating point comes from a power-up
-* inside optran, a 20 us ramp of every source and 120 us in all.
-optran 1 1 1 20n 120u 20u
+* Every ac run takes its operating point from a power-up inside optran, a 20 us ramp of every
+* source and 120 us in all. Where an ac run solved its point by Newton after an earlier optran
+* run, its loop gain came out near -150 dB, so Newton, gmin and source stepping are skipped.
+optran 0 0 0 20n 120u 20u
 foreach side fb gate
   * each probe source, then the raw file of its run
   set runs = ( v{$side} {$side}_voltage i{$side} {$side}_current )
@@ -49,14 +46,15 @@ foreach side fb gate
     alter @$runs[$index][acmag] = 0
     let fb_error = abs(real(v(seen_fb)[0]) - real(v(seen_vref)[0]))
     let ready_margin = real(v(seen_ready)[0]) - real(v(seen_vin)[0]) + 0.2
-    if (fb_error < 5m) & (ready_margin > 0)
+    let supply_seen = real(v(seen_vin)[0])
+    if (fb_error < 5m) & (ready_margin > 0) & (supply_seen > 1)
       let driver = v(driver_{$side})
       let load = v(load_{$side})
       let probe = i(v{$side})
       write $runs[$&file].raw driver load probe
     else
       echo operating point failed in the $runs[$&file] run: fb is off the reference or the bias is not ready
-      print fb_error ready_margin
+      print fb_error ready_margin supply_seen
     end
   end
 end

@@ -32,13 +32,14 @@ optran 1 1 1 20n 120u 20u
 ac dec 20 100 10meg
 let fb_error = abs(real(v(seen_fb)[0]) - real(v(seen_vref)[0]))
 let ready_margin = real(v(seen_ready)[0]) - real(v(seen_vin)[0]) + 0.2
-if (fb_error < 5m) & (ready_margin > 0)
+let supply_seen = real(v(seen_vin)[0])
+if (fb_error < 5m) & (ready_margin > 0) & (supply_seen > 1)
   meas ac supply_gain_db find vdb(vout) at=10k
   let psrr_db = -supply_gain_db
   print psrr_db
 else
   echo operating point failed: fb is off the reference or the bias is not ready
-  print fb_error ready_margin
+  print fb_error ready_margin supply_seen
 end
 .endc
 .end
