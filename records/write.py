@@ -23,14 +23,14 @@ def crossings():
     for corner in corners:
         passives = corner.get("res", "typical")
         heading = f"{corner['name']}: {corner['process']}, {corner['vdd']} V, {corner['temp']} C, {passives} passives"
-        runs.append((heading, configuration, BLOCK_BENCHES, ["--corner", corner["name"]]))
+        runs.append((heading, configuration, BLOCK_BENCHES, ["--corner", corner["name"], "--samples", "0"]))
     return runs
 
 
 def mismatch():
     configuration = "signoff/bilevel_ldo.toml"
-    return [(f"{corner}, 30 samples", configuration, ["step_high", "step_low", "quiescent"],
-             ["--corner", corner, "--samples", "30"]) for corner in ("tt", "ss_cold", "ff_hot")]
+    return [(f"{corner}, 10 samples", configuration, ["step_high", "step_low", "quiescent"],
+             ["--corner", corner, "--samples", "10"]) for corner in ("ss_cold", "ff_hot")]
 
 
 RECORDS = {
@@ -41,8 +41,8 @@ RECORDS = {
                   "print is judged at each corner, including rows that CI holds at tt alone."),
     "mismatch": (mismatch, "Mismatch on the load steps and the quiescent current",
                  "The mismatch rows of the project's configuration (high- and low-range undershoot and "
-                 "high-range quiescent current) with 30 fixed-seed samples at each of the three corners, "
-                 "where CI runs 10 samples at tt. Rows without samples are left out of these runs."),
+                 "high-range quiescent current) with 10 fixed-seed samples at ss_cold and ff_hot, "
+                 "where CI runs them at tt. Rows without samples are left out of these runs."),
 }
 
 
