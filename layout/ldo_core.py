@@ -388,7 +388,7 @@ def draw_ota(cell):
 
 
 # DAMPER
-DAMPER = (258.0, 13.0, 468.0, 158.0)             # region kept free for ldo_damper, core coordinates
+DAMPER = (258.0, 13.0, 476.0, 158.0)             # region kept free for ldo_damper, core coordinates
 
 
 def damper_rail(cell, x1, x2, y1, y2):
@@ -421,6 +421,11 @@ def damper_join(cell, device, indices, y, x1=None, x2=None):
     for index in indices:
         device.tap(index, y)
     m2(cell, min(xs + [x1 if x1 is not None else xs[0]]), max(xs + [x2 if x2 is not None else xs[0]]), y)
+
+
+def damper_strap(cell, left, right, y1, y2):
+    """Joins the facing strips of two neighbouring devices with one wide Metal1 plate."""
+    rect(cell, "Metal1", left.strips[-1] - 0.08, y1, right.strips[0] + 0.08, y2)
 
 
 def damper_gates(cell, devices):
@@ -552,11 +557,38 @@ def draw_damper(cell):
     rect(cell, "Metal1", 3.02, top + 2.3, 3.48, 107.85)
     serpentine(cell, 3.0, 108.0, 10, 30.0)                                   # xrrest, under_rest to under_gate
 
+    # Pulse device, degeneration short and lock side by side on the tie row, so the pulse current
+    # flows through two wide Metal1 plates and never leaves the row.
     upulse = Mos(cell, "nmosHV", 40, 0.5, 42.5, 82.0)
+    udegshort = Mos(cell, "nmosHV", 40, 0.45, upulse.strips[-1] + 0.75, 82.0)
+    ulock = Mos(cell, "nmosHV", 80, 0.45, udegshort.strips[-1] + 0.75, 122.0)
     upulse.gate()
     damper_stack(cell, 32.6, upulse.gate_y, "Metal2")
     m2(cell, 32.6, sum(upulse.gates[0]) / 2, upulse.gate_y)
-    via(cell, upulse.strips[1], 64.0, "Metal1", "Metal4")                    # gate
+    via(cell, upulse.strips[0], 64.0, "Metal1", "Metal4")                    # gate
+    damper_strap(cell, upulse, udegshort, 42.0, 82.0)                        # under_deg
+    damper_strap(cell, udegshort, ulock, 42.0, 82.0)                         # under_src
+    udegshort.gate()
+    low_x = sum(udegshort.gates[0]) / 2
+    via(cell, low_x, udegshort.gate_y, "Metal2", "Metal3")
+    m3(cell, low_x, udegshort.gate_y, low_range, ends=False)
+    via(cell, low_x, low_range, "Metal3", "Metal4")
+
+    # Degeneration resistor above the short
+    place(cell, pcell("rppd", w="1u", l="4u"), udegshort.strips[0] - 0.08, 83.6)
+    rect(cell, "Metal1", 43.6, 81.8, 44.3, 83.47)                           # under_deg
+    rect(cell, "Metal1", 43.6, 83.17, 44.9, 83.47)
+    rect(cell, "Metal1", 44.9, 87.73, ulock.strips[0] + 0.08, 88.03)         # under_src
+
+    # Busy sense, gated on the under_gate track
+    ubusy = Mos(cell, "nmosHV", 1, 0.5, 40.9, 82.0)
+    ubusy.gate()
+    ubusy.tap(1, 81.5)
+    upulse.tap(1, 81.5)
+    m2(cell, ubusy.strips[1], upulse.strips[1], 81.5)                        # under_deg
+    ubusy.tap(0, 81.5, top="Metal3")
+    wire(cell, "Metal3", ubusy.strips[0], 81.5, ubusy.strips[0], 101.0)      # under_busy
+    via(cell, ubusy.strips[0], 101.0, "Metal2", "Metal3")
 
     # Rest bias
     urefp = Mos(cell, "pmosHV", 2.5, 4, 20.0, 112.0)
@@ -582,7 +614,7 @@ def draw_damper(cell):
     # Short devices stand on the tie row and carry the tracks, since NMOS diffusion must lie within
     # 20 um of a substrate tie.
     array_top = 142.0
-    uref = Mos(cell, "nmosHV", 320, 0.5, 44.3, 122.0, ng=4)
+    uref = Mos(cell, "nmosHV", 320, 0.5, ulock.strips[-1] + 0.75, 122.0, ng=4)
     ulim1 = Mos(cell, "nmosHV", 750, 2, uref.strips[-1] + 0.75, array_top, ng=8)
     ulsw2 = Mos(cell, "nmosHV", 10, 0.45, ulim1.strips[-1] + 0.75, 52.0)
     ulim2 = Mos(cell, "nmosHV", 500, 2, ulsw2.strips[-1] + 0.75, array_top, ng=5)
@@ -599,10 +631,10 @@ def draw_damper(cell):
     uref.tie(1)
     uref.tie(3)
     damper_join(cell, uref, [1], 105.7, x1=15.85)                            # under_rest
-    damper_join(cell, upulse, [0], 49.0)
-    damper_join(cell, ulim1, [1, 3, 5, 7], 49.0, x1=upulse.strips[0])
-    damper_join(cell, ulsw2, [0], 49.0, x1=upulse.strips[0])
-    damper_join(cell, ulsw3, [0], 49.0, x1=upulse.strips[0])                 # under_lim
+    damper_join(cell, ulock, [1], 49.0)
+    damper_join(cell, ulim1, [1, 3, 5, 7], 49.0, x1=ulock.strips[1])
+    damper_join(cell, ulsw2, [0], 49.0, x1=ulock.strips[1])
+    damper_join(cell, ulsw3, [0], 49.0, x1=ulock.strips[1])                  # under_lim
     damper_join(cell, ulsw2, [1], 50.6)
     damper_join(cell, ulim2, [1, 3, 5], 50.6, x1=ulsw2.strips[1])            # under_lim2
     damper_join(cell, ulsw3, [1], 50.6)
@@ -645,7 +677,7 @@ def draw_damper(cell):
     rect(cell, "TGO", split + 1.8, 7.8, split + 10.1, 13.2)
 
     # GATE LINE
-    wire(cell, "Metal4", upulse.strips[1], 64.0, split, 64.0)
+    wire(cell, "Metal4", upulse.strips[0], 64.0, split, 64.0)
     wire(cell, "Metal4", split, -7.0, split, 64.0)
 
     # OVERSHOOT ARRAYS
@@ -662,7 +694,8 @@ def draw_damper(cell):
     ties.append(oreplica.strips[-1] + 1.05)
     oref = Mos(cell, "pmosHV", 640, 0.4, ties[-1] + 1.9, 122.0, ng=8)
     opulse = Mos(cell, "pmosHV", 80, 0.4, oref.strips[-1] + 1.05, 122.5)
-    over_end = opulse.strips[-1] + 0.15
+    olock = Mos(cell, "pmosHV", 80, 0.4, opulse.strips[-1] + 0.85, 122.5)  # wider gap for pSD space
+    over_end = olock.strips[-1] + 0.15
     ntap(cell, ties[0], over_end, 40.3)
     for x in ties:
         ntap(cell, x, x + 1.0, 41.6, height=100.4)
@@ -678,13 +711,14 @@ def draw_damper(cell):
     damper_join(cell, olim1, [1, 3, 5], 50.6, x2=oreplica.strips[4])
     for index in (0, 2, 4):
         oreplica.tap(index, 50.6)                                            # over_unit
-    damper_join(cell, olsw3, [1], 49.0, x2=opulse.strips[0])
+    damper_join(cell, olsw3, [1], 49.0, x2=olock.strips[1])
     olsw2.tap(1, 49.0)
     oreplica.tap(1, 49.0)
     oreplica.tap(3, 49.0)
-    opulse.tap(0, 49.0)                                                      # over_lim
-    via(cell, opulse.strips[1], 64.0, "Metal1", "Metal4")
-    wire(cell, "Metal4", split, 64.0, opulse.strips[1], 64.0)               # gate
+    olock.tap(1, 49.0)                                                       # over_lim
+    damper_strap(cell, opulse, olock, 42.5, 122.5)                           # over_src
+    via(cell, opulse.strips[0], 64.0, "Metal1", "Metal4")
+    wire(cell, "Metal4", split, 64.0, opulse.strips[0], 64.0)               # gate
     oreplica.gate()
     m2(cell, oreplica.gates[0][0] + 0.2, oreplica.gates[-1][1] - 0.2, oreplica.gate_y)
     replica_x = sum(oreplica.gates[1]) / 2
@@ -786,9 +820,10 @@ def draw_damper(cell):
     # OVERSHOOT PULSE
     place(cell, pcell("cmim", w=f"{couple_over}u", l=f"{couple_over}u"), column, 85.0)
     top = 85.0 + couple_over
+    gate_x = sum(opulse.gates[0]) / 2
     rect(cell, "TopMetal1", column - 5.6, top - 2.0, width - 4.4, top + 3.5)  # over_gate
-    damper_stack(cell, column - 4.6, opulse.gate_y, "Metal2")
-    m2(cell, sum(opulse.gates[0]) / 2, column - 4.6, opulse.gate_y)
+    rect(cell, "TopMetal1", gate_x - 1.0, opulse.gate_y - 1.0, column - 5.6, opulse.gate_y + 1.0)
+    damper_stack(cell, gate_x, opulse.gate_y, "Metal2")                      # straight onto the pulse gate
     serpentine(cell, column + 2.0, 126.0, 20, 15.0)                          # xorest, over_rest to over_gate
     damper_stack(cell, column + 2.25, top + 2.0, "Metal1")
     rect(cell, "Metal1", column + 2.02, top + 1.8, column + 2.48, 125.85)
@@ -807,6 +842,121 @@ def draw_damper(cell):
     wire(cell, "Metal3", width - 3.0, 0.8, width - 3.0, 135.8)                 # vss
     via(cell, width - 3.0, 135.8, "Metal1", "Metal3")
     rect(cell, "TGO", width - 9.4, 135.0, width - 2.3, 142.0)
+
+    # UNDERSHOOT HOLD-OFF
+    enable_y, block_y = 125.3, 126.5                                        # Metal4 lines across the cell
+    # Busy load, its capacitor and the overshoot block sit west of the pulse device, clear of the
+    # coupling capacitor's plates. vss rises on Metal5 to keep it off the under_out end of xrund.
+    via(cell, 41.7, 0.8, "Metal3", "Metal5")
+    wire(cell, "Metal5", 41.7, 0.8, 41.7, 88.0)                              # vss
+    oblockload = Mos(cell, "nmosHV", 10, 2, 37.5, 80.5)
+    oblockload.gate()
+    nbias_west = sum(oblockload.gates[0]) / 2
+    via(cell, nbias_west, oblockload.gate_y, "Metal2", "Metal3")
+    m3(cell, nbias_west, oblockload.gate_y, nbias, ends=False)
+    via(cell, nbias_west, nbias, "Metal3", "Metal4")
+    ptap(cell, 37.5, 40.2, 68.5)
+    oblockload.drop(0, 69.0)
+    oblockload.tap(0, 73.0)
+    m2(cell, oblockload.strips[0], 41.7, 73.0)                              # vss
+    via(cell, 41.7, 73.0, "Metal2", "Metal5")
+    block_x = oblockload.strips[1]
+    via(cell, block_x, 76.0, "Metal1", "Metal4")
+    wire(cell, "Metal4", block_x, 76.0, block_x, block_y)                   # over_block
+    rect(cell, "TGO", 36.9, 68.2, 42.6, 83.2)
+
+    ubusyload = Mos(cell, "pmosHV", 2.5, 2, 32.0, 103.0)
+    oblock = Mos(cell, "pmosHV", 1, 0.5, 35.4, 103.0)
+    ntap(cell, 32.0, oblock.strips[-1] + 0.15, 98.3)
+    rect(cell, "NWell", 31.3, 97.6, 37.3, 103.62)
+    rect(cell, "TGO", 31.0, 97.3, 37.6, 104.0)
+    ubusyload.drop(1, 98.8)
+    damper_strap(cell, ubusyload, oblock, 102.0, 103.0)                      # vin
+    rect(cell, "Metal1", 34.84, 102.5, 35.14, 107.2)
+    via(cell, 34.99, 107.0, "Metal1", "Metal2")
+    m2(cell, 22.34, 34.99, 107.0)
+    ubusyload.gate()
+    pbias_west = sum(ubusyload.gates[0]) / 2
+    via(cell, pbias_west, ubusyload.gate_y, "Metal2", "Metal3")
+    m3(cell, pbias_west, ubusyload.gate_y, pbias, ends=False)
+    via(cell, pbias_west, pbias, "Metal3", "Metal4")
+    ubusyload.tap(0, 101.0)
+    m2(cell, ubusyload.strips[0], ubusy.strips[0], 101.0)                    # under_busy
+    oblock.gate()
+    busy_x = sum(oblock.gates[0]) / 2
+    wire(cell, "Metal2", busy_x, 101.0, busy_x, oblock.gate_y)
+    rect(cell, "Metal1", oblock.strips[1] - 0.08, 102.25, block_x + 0.2, 102.55)  # over_block
+    via(cell, block_x, 102.4, "Metal1", "Metal4")
+
+    # Hold-off capacitor, top plate up to the busy riser
+    place(cell, pcell("cmim", w="7u", l="7u"), 33.0, 87.0)
+    rect(cell, "TopMetal1", 36.0, 92.0, ubusy.strips[0] + 1.0, 98.0)        # under_busy
+    damper_stack(cell, ubusy.strips[0], 97.0, "Metal3")
+    rect(cell, "Metal5", 38.5, 87.6, 41.9, 88.4)                            # vss
+
+    # Enable load, next to the lock gate
+    uenload = Mos(cell, "pmosHV", 10, 2, 36.0, 132.0)
+    ntap(cell, 36.0, uenload.strips[-1] + 0.15, 120.0)
+    rect(cell, "NWell", 35.3, 119.3, 39.38, 132.62)
+    rect(cell, "TGO", 35.0, 119.0, 39.7, 133.0)
+    uenload.drop(0, 120.5)
+    rect(cell, "Metal1", 35.85, 131.0, 36.15, 143.8)                        # vin
+    uenload.gate()
+    pbias_enable = sum(uenload.gates[0]) / 2
+    via(cell, pbias_enable, uenload.gate_y, "Metal2", "Metal3")
+    m3(cell, pbias_enable, uenload.gate_y, pbias, ends=False)
+    via(cell, pbias_enable, pbias, "Metal3", "Metal4")
+    ulock.gate()
+    enable_x = sum(ulock.gates[0]) / 2
+    uenload.tap(1, ulock.gate_y)
+    m2(cell, uenload.strips[1], enable_x, ulock.gate_y)                     # under_enable
+    via(cell, enable_x, ulock.gate_y, "Metal2", "Metal4")
+    wire(cell, "Metal4", enable_x, ulock.gate_y, enable_x, enable_y)
+
+    # OVERSHOOT HOLD-OFF
+    # The busy device stands on the pulse device's gate poly and source strip, so over_gate needs
+    # no track of its own. Its load, the undershoot block and the capacitor sit east of the well.
+    busy_top = opulse.top + 0.76 + 8.0
+    obusy = Mos(cell, "pmosHV", 8, 0.4, opulse.strips[0] - 0.15, busy_top)
+    rect(cell, "GatPoly", opulse.gates[0][0], opulse.top + 0.4, opulse.gates[0][1], obusy.bottom + 0.04)
+    rect(cell, "Metal1", opulse.strips[1], opulse.top - 0.2, opulse.strips[1] + 0.16, obusy.bottom + 0.24)  # over_src
+    olock.gate()
+    lock_x = sum(olock.gates[0]) / 2
+    via(cell, lock_x, olock.gate_y, "Metal2", "Metal3")
+    wire(cell, "Metal3", lock_x, olock.gate_y, lock_x, block_y)
+    via(cell, lock_x, block_y, "Metal3", "Metal4")
+    wire(cell, "Metal4", block_x, block_y, lock_x, block_y)                 # over_block
+
+    base = over_end + 2.0
+    busy_y = 128.88
+    ptap(cell, base, base + 9.0, 125.0)
+    obusyload = Mos(cell, "nmosHV", 2.5, 2, base, 132.5)
+    ublock = Mos(cell, "nmosHV", 1, 0.45, base + 3.4, 128.5)
+    obusy.tap(0, busy_y)
+    obusyload.drop(0, busy_y)
+    via(cell, obusyload.strips[0], busy_y, "Metal1", "Metal2")
+    ublock.gate()
+    m2(cell, obusy.strips[0], sum(ublock.gates[0]) / 2, busy_y)             # over_busy
+    obusyload.drop(1, 125.5)
+    ublock.drop(0, 125.5)
+    obusyload.gate()
+    nbias_east = sum(obusyload.gates[0]) / 2
+    via(cell, nbias_east, obusyload.gate_y, "Metal2", "Metal3")
+    m3(cell, nbias_east, obusyload.gate_y, nbias, ends=False)
+    via(cell, nbias_east, nbias, "Metal3", "Metal4")
+    via(cell, ublock.strips[1], 128.0, "Metal1", "Metal4")
+    wire(cell, "Metal4", ublock.strips[1], 128.0, ublock.strips[1], enable_y)
+    wire(cell, "Metal4", enable_x, enable_y, ublock.strips[1], enable_y)    # under_enable
+    rect(cell, "TGO", over_end + 0.8, 124.6, base + 9.3, 133.4)
+
+    # Hold-off capacitor, bottom plate tied to the east vss riser
+    place(cell, pcell("cmim", w="7u", l="7u"), base, 126.2)
+    damper_stack(cell, base - 1.6, busy_y, "Metal2")
+    rect(cell, "TopMetal1", base - 2.6, busy_y - 1.0, base + 1.0, busy_y + 1.0)  # over_busy
+    via(cell, base + 8.5, 125.5, "Metal1", "Metal5")
+    rect(cell, "Metal5", base + 7.0, 125.3, base + 8.9, 130.5)               # vss
+    rect(cell, "Metal5", base + 7.0, 128.5, width - 2.5, 130.5)
+    via(cell, width - 3.0, 129.5, "Metal3", "Metal5")
 
     # PORTS
     label(cell, "Metal3", "vss", 2.0, 0.8)
