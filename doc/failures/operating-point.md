@@ -15,12 +15,32 @@ switched cells, the OTA's range leg and the bleed).
 
 We changed the benches instead of the circuit:
 
-- The AC benches (loop_gain, psrr) call `optran` before `op`. Where Newton fails, the operating
-  point comes from a 120 us power-up with a 20 us supply ramp, which ends where the chip ends.
-  Its steps are at most 20 ns, because with 100 ns the power-up itself stopped on a time-step
-  error at ss_cold in the high range at 2 mA.
-- The transient benches (steps, range switching, regulation and accuracy) start with a real
-  power-up from zero and apply their stimulus after 150 us. Regulation and accuracy use a load
-  staircase in place of a DC sweep.
+- The transient benches (steps, range switching, regulation and accuracy) give ngspice starting
+  values near the regulated point (.nodeset) and let Newton, gmin and source stepping find the
+  operating point from there. Where all three fail, `optran` supplies it from a 120 us power-up
+  with a 20 us ramp of every source, at 20 ns steps. The record then holds only the events, with
+  edges from 10 us on. Regulation and accuracy use a load staircase of 2 us ramps in place of a
+  DC sweep.
+- The AC benches take the point from `optran` in the same way. loop_gain skips Newton, gmin and
+  source stepping in every one of its four ac runs (see below).
 
 Every bench still checks fb against the reference and the ready flag before it prints a figure.
+
+## Testbench time with the drawn core
+
+The transient benches used to start with a real power-up from zero and apply their stimulus
+after 150 us, at steps of 10 or 20 ns. Most of their time went into that power-up, and the
+extracted core carries about twice the MOS devices of the schematic, which put CI beyond
+30 minutes. With the operating point solved first, a high-range step on the extracted core at tt
+takes about 32 s in place of 61 s, and an accuracy sample about 10 s in place of 21 s.
+
+Two failures were met on the way:
+
+- A power-up inside `optran` with 50 or 100 ns steps stopped on "timestep too small" during the
+  supply ramp once the damper had its hold-off devices (step_high, tt, schematic). 20 and 200 ns
+  passed. The fallback keeps 20 ns.
+- In loop_gain, an ac run that solved its point by Newton after an earlier run had used `optran`
+  gave a loop gain near -150 dB at 1 Hz at five of the eight points at tt. Its guard passed,
+  because every sense output is a DC level times the AC tick and all of them read zero. Each ac
+  run now takes its point from `optran` on its own, and the guard also requires the sensed
+  supply above 1 V, so a run in which nothing was excited prints no figure.
