@@ -34,9 +34,9 @@ xudegshort under_deg low_range under_src vss sg13_hv_nmos w=40u l=0.45u ; the lo
 xulock under_src under_enable under_lim vss sg13_hv_nmos w=80u l=0.45u ; twice the pulse device, so its drop takes little of the pulse drive at ff_hot
 xulim1 under_lim nbias vss vss sg13_hv_nmos w=750u l=2u ng=8 ; 75 uA, makes up the low-range drive lost with the smaller sense capacitor
 xulsw2 under_lim range under_lim2 vss sg13_hv_nmos w=10u l=0.45u
-xulim2 under_lim2 nbias vss vss sg13_hv_nmos w=500u l=2u ng=5
+xulim2 under_lim2 nbias vss vss sg13_hv_nmos w=150u l=2u ng=5 ; 15 uA, a larger high-range limit rings on the ramp at ss_cold
 xulsw3 under_lim range under_lim3 vss sg13_hv_nmos w=10u l=0.45u
-xulim3 under_lim3 nbias vss vss sg13_hv_nmos w=500u l=2u ng=5
+xulim3 under_lim3 nbias vss vss sg13_hv_nmos w=150u l=2u ng=5 ; 15 uA
 
 * UNDERSHOOT HOLD-OFF
 * under_busy falls while the pulse device conducts and recovers over about 300 to 400 ns, so the
@@ -50,6 +50,10 @@ xoblockload over_block nbias vss vss sg13_hv_nmos w=10u l=2u ; 1 uA
 * OVERSHOOT SENSE
 xcovr1 over_in vout cap_cmim w=36u l=36u ; 2 pF
 xrovr over_out over_in vss rhigh w=0.5u l=300u ; 1 Mohm self-bias, input corner above the loop crossover
+* Above about 1 MHz the inverter alone would integrate vout, and the fast loop through the pass
+* gate then rings at about 55 MHz while the pulse conducts. The feedback capacitor makes the
+* inverter a charge amplifier with a gain of about 13 there, so the loop keeps its phase.
+xovrfb over_out over_in cap_cmim w=10u l=10u ; 0.15 pF
 
 * OVERSHOOT INVERTER, LOW RANGE CELL
 xoenn1 over_snk1 vin vss vss sg13_hv_nmos w=10u l=0.45u
@@ -67,9 +71,9 @@ xoenp2 over_src2 low_range vin vin sg13_hv_pmos w=10u l=0.4u
 xcovr2 over_gate over_out cap_cmim w=36u l=36u ; 2 pF
 xorest over_rest over_gate vss rhigh w=0.5u l=300u ; 1 Mohm
 xorefn over_rest nbias vss vss sg13_hv_nmos w=2.5u l=4u ; 0.125 uA, rest gm low enough for the gate margin
-xoref over_rest over_rest vin vin sg13_hv_pmos w=640u l=0.4u ng=8 ; 8 times the pulse device
-xopulse gate over_gate over_src vin sg13_hv_pmos w=80u l=0.4u ng=1
-xolock over_src over_block over_lim vin sg13_hv_pmos w=80u l=0.4u ; as wide as the pulse device, so its drop takes little of the pulse drive at ff_hot
+xoref over_rest over_rest vin vin sg13_hv_pmos w=320u l=0.4u ng=8 ; 2.7 times the pulse device, rests nearer threshold for the ff_hot overshoot
+xopulse gate over_gate over_src vin sg13_hv_pmos w=120u l=0.4u ng=1 ; wider for the ff_hot overshoot, where the pulse is limited by its gate drive
+xolock over_src over_block over_lim vin sg13_hv_pmos w=80u l=0.4u ; a narrower switch cost 25 mV of high-range overshoot at ff_hot
 xolim1 over_unit pbias vin vin sg13_hv_pmos w=500u l=2u ng=5 ; 50 uA
 * The low-range unit feeds the gate through a tenth-size copy of the pass device, so this pulse
 * fades as the pass current falls and can't switch the pass device off at light load.
@@ -80,7 +84,7 @@ xolsw3 over_lim low_range over_lim3 vin sg13_hv_pmos w=20u l=0.4u
 xolim3 over_lim3 pbias vin vin sg13_hv_pmos w=500u l=2u ng=5
 
 * OVERSHOOT HOLD-OFF
-xobusy over_busy over_gate over_src vin sg13_hv_pmos w=8u l=0.4u ; pulse W/10
+xobusy over_busy over_gate over_src vin sg13_hv_pmos w=8u l=0.4u ; pulse W/15
 xobusyload over_busy nbias vss vss sg13_hv_nmos w=2.5u l=2u ; 0.25 uA
 xobusycap over_busy vss cap_cmim w=7u l=7u ; 70 fF, sets the hold-off
 xublock under_enable over_busy vss vss sg13_hv_nmos w=1u l=0.45u
