@@ -88,7 +88,7 @@ transimpedance amplifier, so the inverter output follows dVout/dt and the loop t
 and vout has a single net integration. Above that corner the 1 Mohm self-bias no longer sets the
 gain, and the inverter output integrates vout on its own output capacitance. The loop then has
 three integrations (sense output, pass gate, vout) and runs out of phase well below the other
-poles. A linear damper that stays stable with the pure derivative would need about 1.5 kohm of
+poles. A linear damper that stays stable with the pure derivative would need, by a rough estimate, about 1.5 kohm of
 transimpedance, which leaves it useless, so the path must keep its large-signal gain and only its
 high-frequency behaviour may change.
 
@@ -151,6 +151,7 @@ Schematic runs of step_high, figures at tt, ss_cold and ff_hot.
 | 0.05 pF across the overshoot inverter | 114, 78, 202 | 10, 10, 4 |
 | 0.1 pF across the overshoot inverter | 109, 96, 213 | 6, 4, 4 |
 | 0.1 pF and a 120 um pulse device | 101, 95, 188 | 8, 6, 4 |
+| 0.1 pF and the replica at 320 um | 104, 92, 181 | 8, 4, 4 |
 | 0.1 pF, 2 Mohm self-bias, replica at 320 um | 93, 88, 167 | 8, 6, 4 |
 | 0.15 pF, 120 um pulse device, replica at 320 um | 115, 105, 172 | 4, 4, 4 |
 
@@ -161,9 +162,10 @@ back only 2 mV of the ff_hot undershoot against 95 uA.
 ### Open points
 
 - The range_burst undershoot at ff_hot is 233.6 mV of 250, so it keeps less than the 10 %
-  margin. Before this change it was 225.6 mV. The lower undershoot limit and the overshoot pulse,
-  which now starts nearer threshold, each take a few mV.
-- The low-range overshoot grew by about 30 to 40 mV, because the feedback capacitor also slows
-  the low-range sense cell. At ff_hot it is 173.7 mV of 200.
+  margin. Before this change it was 225.6 mV. Most of the 8 mV comes from the lower undershoot
+  limit, whose arrays now run close to saturation at the ff_hot pulse current.
+- The low-range overshoot grew by about 30 to 40 mV. The feedback capacitor sits across both
+  range cells of the overshoot inverter, so it most likely slows the low-range response as well.
+  We have not separated the causes. At ff_hot it is 173.7 mV of 200.
 - The figures above are for the schematic. The extracted core follows once the layout carries
   the new capacitor and the resized devices.
