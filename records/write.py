@@ -51,7 +51,8 @@ def main(argv=None):
     parser.add_argument("record", choices=sorted(RECORDS))
     parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
     arguments = parser.parse_args(argv)
-    runs, title, summary = RECORDS[arguments.record]
+    make_runs, title, summary = RECORDS[arguments.record]
+    runs = make_runs()
     lines = [f"# {title}", "",
              f"Written by `make {arguments.record}` (records/write.py), which runs `signoff sim` below; "
              "do not edit by hand. Every figure comes from the netlists that the configuration names "
