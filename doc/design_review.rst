@@ -119,3 +119,84 @@ shortest run that shows it, and the result is kept as a row of the project's own
      - The datasheet sets a minimum of 5 us from range high to a burst, and from the end of a
        burst to range low. range_burst runs both sequences at those delays.
      - rows range_burst_undershoot and range_burst_overshoot
+
+Third review
+------------
+
+The design that met every row on the schematic was run again and its waveforms were read (cases
+11 to 14). The plan for the drawn core was then worked through by hand against the netlists
+(cases 15 to 18). Two more cases came up while the testbenches were made fast enough for the
+extracted core (cases 19 and 20). No limit was eased for any of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11. High-range step at tt and ss_cold. While the 100 ns ramp rises the two damper paths
+       fire in turn at about 80 MHz and vout swings 1.00 to 1.31 V. The 204 to 207 mV undershoot
+       was the trough of that oscillation. Other corners showed 3 to 14 reversals per edge.
+     - Blocks a design review, undershoot_high met by chance
+     - Each path has a busy node that blocks the other path's pulse device through a series
+       switch for 300 to 400 ns. A capacitor across the overshoot sense inverter keeps its fast
+       loop in phase, the undershoot pulse is degenerated in the high range and its limit is
+       105 uA. See the damper ringing note.
+     - rows swing_high, swing_low, range_switch_swing and range_burst_swing (at most 4 reversals
+       above 10 mV within 2 us of each edge), every corner, extracted core
+   * - 12. loop_gain checked one operating point and then let each of its four ac runs solve
+       its own, unchecked.
+     - Risks phase_margin
+     - Each ac run carries its own operating point in its results (sense sources multiplied by
+       an AC tick), and each is checked before its raw file is written.
+     - the guard in loop_gain and psrr, every run
+   * - 13. The bench load drew its current from t = 0 and pulled vout to -1.3 V during the
+       supply ramp.
+     - Testbench realism
+     - The load's current fades below about 0.2 V, so it can't pull its rail below ground. The
+       load testbenches start from the settled operating point, so no load acts during a power-up.
+     - every testbench through bench_load
+   * - 14. undershoot_low 144.2 of 150 mV and overshoot_high 187 of 200 mV at ff_hot, before
+       extraction adds capacitance to the coupling nodes.
+     - Risks two locked rows on the extracted core
+     - 10 % margin on the schematic as a target. It is met on overshoot_high and missed on
+       undershoot_low and the burst undershoot at ff_hot, see the README.
+     - step_low, step_high and range_burst on the extracted core
+   * - 15. Once ldo_core has a layout the damper fault, which patched only the schematic, changes
+       nothing that is simulated.
+     - The fault is no longer caught
+     - The patch shrinks the sense capacitor in the schematic and in the layout script, and its
+       build remakes the GDS.
+     - the damper fault in CI
+   * - 16. The divider fault (four units below fb) does not move the model agreement row.
+     - The model fault is not caught
+     - A short DC fit of the model prints its settled output, held by its own row.
+     - not built yet, listed in signoff/pending with the model
+   * - 17. Magic extracts one device per finger and the schematic core had 620 fingers.
+     - CI beyond 30 minutes
+     - The limit, replica, reference and bleed arrays are drawn as a few wide fingers, with ng to
+       match. The extracted core carries 176 MOS devices.
+     - CI wall time
+   * - 18. A loop-gain run with a pulse device held on has no operating point.
+     - The planned proof of the damper fix can't run
+     - The fast loop is judged in transient by the swing rows.
+     - the swing rows
+   * - 19. With the hold-off devices in the damper, a power-up inside optran at 50 or 100 ns
+       steps stopped on a time-step error during the supply ramp.
+     - Any such run voids its figures
+     - The testbenches solve the operating point from starting values near the regulated point,
+       and fall back to optran at 20 ns steps.
+     - every testbench at every corner, mismatch samples included
+   * - 20. An ac run that solved its point by Newton after an earlier optran run had no AC
+       excitation, and its guard passed because all of its sense outputs read zero.
+     - Risks phase_margin
+     - Every loop_gain run takes its point from optran, and the guard also requires the sensed
+       supply above 1 V.
+     - the guard in loop_gain and psrr
+
+The loop-gain guard was exercised on a copy of the design with the bias start-up device (xkick in
+ldo_bias) commented out, at tt in the low range at no load (signoff sim). All four ac runs
+printed "operating point failed" with fb 0.996 V below the reference and no figure was written.
+That run used the guard before the supply check of case 20 was added.
