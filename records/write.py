@@ -73,7 +73,7 @@ def main(argv=None):
         command = ["signoff", "sim", "-j", str(arguments.jobs), "--out", str(out), *options, configuration, *benches]
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         table = out / "spec" / "table.md"
-        lines += [f"## {heading}", "", "    " + " ".join(command[:2] + command[5:]), ""]
+        lines += [f"## {heading}", "", "    " + " ".join(command[:2] + command[6:]), ""]
         if table.is_file():
             lines += [table.read_text().rstrip(), ""]
         else:
