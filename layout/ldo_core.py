@@ -388,7 +388,7 @@ def draw_ota(cell):
 
 
 # DAMPER
-DAMPER = (258.0, 13.0, 476.0, 158.0)             # region kept free for ldo_damper, core coordinates
+DAMPER = (258.0, 13.0, 495.0, 158.0)             # region kept free for ldo_damper, core coordinates
 
 
 def damper_rail(cell, x1, x2, y1, y2):
@@ -440,6 +440,7 @@ def draw_damper(cell):
     couple_under = 26.0                          # xcund2 side, um
     sense_over = 36.0                            # xcovr1 side, um
     couple_over = 36.0                           # xcovr2 side, um
+    feedback_over = 10.0                         # xovrfb side, um
     width = DAMPER[2] - DAMPER[0]
 
     # SUPPLIES AND BUSES
@@ -617,9 +618,9 @@ def draw_damper(cell):
     uref = Mos(cell, "nmosHV", 320, 0.5, ulock.strips[-1] + 0.75, 122.0, ng=4)
     ulim1 = Mos(cell, "nmosHV", 750, 2, uref.strips[-1] + 0.75, array_top, ng=8)
     ulsw2 = Mos(cell, "nmosHV", 10, 0.45, ulim1.strips[-1] + 0.75, 52.0)
-    ulim2 = Mos(cell, "nmosHV", 500, 2, ulsw2.strips[-1] + 0.75, array_top, ng=5)
+    ulim2 = Mos(cell, "nmosHV", 150, 2, ulsw2.strips[-1] + 0.75, 72.0, ng=5)
     ulsw3 = Mos(cell, "nmosHV", 10, 0.45, ulim2.strips[-1] + 0.75, 52.0)
-    ulim3 = Mos(cell, "nmosHV", 500, 2, ulsw3.strips[-1] + 0.75, array_top, ng=5)
+    ulim3 = Mos(cell, "nmosHV", 150, 2, ulsw3.strips[-1] + 0.75, 72.0, ng=5)
     under_end = ulim3.strips[-1] + 0.15
     ptap(cell, 42.0, under_end + 0.5, 40.3)
     rect(cell, "Metal1", 42.0, 0.8, 42.8, 41.0)                             # vss
@@ -692,11 +693,18 @@ def draw_damper(cell):
     olim1 = Mos(cell, "pmosHV", 500, 2, olsw2.strips[-1] + 1.05, array_top, ng=5)
     oreplica = Mos(cell, "pmosHV", 300, 0.4, olim1.strips[-1] + 1.05, 117.0, ng=4)
     ties.append(oreplica.strips[-1] + 1.05)
-    oref = Mos(cell, "pmosHV", 640, 0.4, ties[-1] + 1.9, 122.0, ng=8)
-    opulse = Mos(cell, "pmosHV", 80, 0.4, oref.strips[-1] + 1.05, 122.5)
+    oref = Mos(cell, "pmosHV", 320, 0.4, ties[-1] + 1.9, 122.0, ng=8)
+    opulse = Mos(cell, "pmosHV", 120, 0.4, oref.strips[-1] + 1.05, 122.5)
     olock = Mos(cell, "pmosHV", 80, 0.4, opulse.strips[-1] + 0.85, 122.5)  # wider gap for pSD space
     over_end = olock.strips[-1] + 0.15
-    ntap(cell, ties[0], over_end, 40.3)
+    ntap(cell, ties[0], oref.strips[-1] + 0.15, 40.3)
+
+    # The pulse finger reaches below the tie row, so a tie of its own runs beside the lower end
+    foot = opulse.strips[0] - 2.05
+    ntap(cell, foot, foot + 1.0, opulse.bottom, height=round(38.3 - opulse.bottom, 3))
+    rect(cell, "Metal1", foot + 0.16, 37.9, foot + 0.84, 40.7)              # vin
+    rect(cell, "NWell", foot - 0.62, opulse.bottom - 0.62, over_end + 0.62, 39.6)
+    rect(cell, "TGO", foot - 0.8, opulse.bottom - 0.8, over_end + 0.9, 39.5)
     for x in ties:
         ntap(cell, x, x + 1.0, 41.6, height=100.4)
         rect(cell, "Metal1", x + 0.16, 41.0, x + 0.84, 41.9)
@@ -759,6 +767,14 @@ def draw_damper(cell):
     via(cell, column - 6.15, 25.0, "Metal1", "Metal3")
     m3(cell, column - 6.15, 25.0, 50.9, ends=False)
     via(cell, column - 6.15, 50.9, "Metal2", "Metal3")
+
+    # Feedback capacitor above the self-bias resistor, between the over_in plate and the over_out riser
+    place(cell, pcell("cmim", w=f"{feedback_over}u", l=f"{feedback_over}u"), column - 18.5, 28.0)
+    rect(cell, "Metal5", column - 8.0, 30.0, column - 4.1, 33.0)            # over_in
+    top_via(cell, column - 4.6, 31.5)
+    rect(cell, "TopMetal1", column - 14.0, 37.0, column - 12.0, 41.5)       # over_out
+    damper_stack(cell, column - 13.0, 40.5, "Metal3")
+    wire(cell, "Metal3", column - 13.0, 40.5, column - 6.15, 40.5)
 
     # OVERSHOOT INVERTER
     n_top, p_top = 54.5, 80.3

@@ -167,5 +167,5 @@ back only 2 mV of the ff_hot undershoot against 95 uA.
 - The low-range overshoot grew by about 30 to 40 mV. The feedback capacitor sits across both
   range cells of the overshoot inverter, so it most likely slows the low-range response as well.
   We have not separated the causes. At ff_hot it is 173.7 mV of 200.
-- The figures above are for the schematic. The extracted core follows once the layout carries
-  the new capacitor and the resized devices.
+- The figures above are for the schematic. The layout now carries the feedback capacitor and the
+  resized devices, and the extracted core has not been simulated with them yet.
