@@ -13,8 +13,8 @@ The mismatch rows of the project's configuration (high- and low-range undershoot
 | high range, 0.2 to 20 mA in 100 ns, from the settled pre-step output | at most 250 | 139.08 | mV | ss_cold | 139.08 | 139.08 | met on the schematic |
 | high range, 20 to 0.2 mA in 100 ns, from the settled pre-step output | at most 200 | 101.13 | mV | ss_cold | 101.13 | 101.13 | met on the schematic |
 | low range, 20 uA to 2 mA in 100 ns, from the settled pre-step output | at most 150 | 105 | mV | ss_cold | 105 | 105 | met on the schematic |
-| input current with no load, low range | at most 40 | 16.927 | uA | ss_cold high_range=0 | 16.927 | 16.927 | met on the schematic |
-| input current with no load, high range | at most 170 |  | uA |  |  |  | not measured |
+| input current with no load, low range | at most 40 | 16.926 | uA | ss_cold high_range=0 | 16.926 | 16.926 | met on the schematic |
+| input current with no load, high range | at most 170 | 80.433 | uA | ss_cold high_range=1 | 80.433 | 80.433 | met on the schematic |
 | high range, 0.2 to 20 mA in 100 ns, extracted core | at most 150 | 139.08 | mV | ss_cold | 139.08 | 139.08 | met on the schematic (stretch) |
 | after each high-range load edge, until the output stays within 1.2 V +-36 mV | at most 10 | 1.1562 | us | ss_cold | 1.1562 | 1.1562 | met on the schematic |
 | after each low-range load edge, until the output stays within 1.2 V +-36 mV | at most 10 | 2.554 | us | ss_cold | 2.554 | 2.554 | met on the schematic |
@@ -25,9 +25,9 @@ The mismatch rows of the project's configuration (high- and low-range undershoot
 | low range, reversals of the output above 10 mV within 2 us of each load edge | at most 4 | 3 | swings | ss_cold | 3 | 3 | met on the schematic |
 | high range, 0.2 to 20 mA in 100 ns, every one of ten mismatch samples | at most 250 | 143.92 | mV | ss_cold sample 9 | 135.12 | 143.92 | met on the schematic |
 | low range, 20 uA to 2 mA in 100 ns, every one of ten mismatch samples | at most 150 | 110 | mV | ss_cold sample 9 | 102.31 | 110 | met on the schematic |
-| input current with no load, high range, every one of ten mismatch samples | at most 170 |  | uA |  |  |  | not measured |
+| input current with no load, high range, every one of ten mismatch samples | at most 170 | 88.831 | uA | ss_cold high_range=1 sample 1 | 71.192 | 88.831 | met on the schematic |
 
-signoff sim exited with status 1.
+signoff sim exited with status 0.
 
 ## ff_hot, 10 samples
 
