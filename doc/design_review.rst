@@ -145,7 +145,8 @@ extracted core (cases 19 and 20). No limit was eased for any of them.
        loop in phase, the undershoot pulse is degenerated in the high range and its limit is
        105 uA. See the damper ringing note.
      - rows swing_high, swing_low, range_switch_swing and range_burst_swing (at most 4 reversals
-       above 10 mV within 2 us of each edge), every corner, extracted core
+       above 10 mV within 2 us of each edge), every corner; met on the schematic in CI and on the
+       extracted core in one recorded run, missed at two crossings (signoff/pending)
    * - 12. loop_gain checked one operating point and then let each of its four ac runs solve
        its own, unchecked.
      - Risks phase_margin
@@ -177,8 +178,10 @@ extracted core (cases 19 and 20). No limit was eased for any of them.
    * - 17. Magic extracts one device per finger and the schematic core had 620 fingers.
      - CI beyond 30 minutes
      - The limit, replica, reference and bleed arrays are drawn as a few wide fingers, with ng to
-       match. The extracted core carries 176 MOS devices.
-     - CI wall time
+       match. The extracted core carries 176 MOS devices. Even so, the models configuration on
+       the extracted core took 2102 s of simulation, because half of the accuracy runs at tt and
+       ss_cold fell back to optran, so its layout key is off for now.
+     - CI wall time, signoff/pending
    * - 18. A loop-gain run with a pulse device held on has no operating point.
      - The planned proof of the damper fix can't run
      - The fast loop is judged in transient by the swing rows.

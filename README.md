@@ -31,48 +31,87 @@ Every device is sg13_hv because every block sits on the input rail.
 
 ## Results
 
-All figures below come from the schematic (every block as transistors, with estimated wire
-loads, no layout extracted), from the `signoff run` inside `.ci/run` on a fresh clone of commit
-7c0f9f2. Each is the worst over the three corners, and the corner that gave it is named. The
-corners are tt (1.65 V, 27 C), ss_cold (1.5 V, -20 C, passives wcs) and ff_hot (1.8 V, 85 C,
-passives bcs). The verdict of that run was SIGNOFF OPEN, with model agreement the only open row.
+Each figure is the worst over the sign-off corners tt (1.65 V, 27 C), ss_cold (1.5 V, -20 C,
+passives wcs) and ff_hot (1.8 V, 85 C, passives bcs). Two views are given side by side:
 
-| Row | Limit | Worst | Corner | View |
-|---|---|---|---|---|
-| Output, both ranges, no load to full load (typical) | 1.164 to 1.236 V | 1.2012 V | tt | schematic |
-| Output, both ranges, no load to full load | 1.164 to 1.236 V | 1.1988 to 1.2018 V | ss_cold, ff_hot | schematic |
-| Output accuracy, mean + 3 sigma, 30 mismatch samples | at most 1.236 V | 1.2074 V | ff_hot, low range, 1.8 V | schematic |
-| Output accuracy, mean - 3 sigma, 30 mismatch samples | at least 1.164 V | 1.1941 V | ss_cold, low range, 1.5 V | schematic |
-| High-range undershoot, 0.2 to 20 mA in 100 ns | at most 250 mV | 207.0 mV | ss_cold | schematic |
-| High-range overshoot, 20 to 0.2 mA in 100 ns | at most 200 mV | 187.0 mV | ff_hot | schematic |
-| Low-range undershoot, 20 uA to 2 mA in 100 ns | at most 150 mV | 144.2 mV | ff_hot | schematic |
-| Phase margin, loop broken at fb and at the pass gate | at least 45 deg | 59.7 deg | ff_hot, high range, 20 mA | schematic |
-| Quiescent current, low range | at most 40 uA | 22.8 uA | tt | schematic |
-| Quiescent current, high range | at most 170 uA | 112.6 uA | tt | schematic |
-| Start-up time, 1 us and 20 us ramps | at most 100 us | 70.9 us | ss_cold | schematic |
-| Start-up peak | at most 1.32 V | 1.2018 V | ff_hot | schematic |
-| Bias start-up on a 200 us ramp | at most 250 us | 153.6 us | ss_cold | schematic |
-| Model against transistors, high-range undershoot | at most 25 mV | pending | | model not built |
-| High-range undershoot (stretch) | at most 150 mV | 207.0 mV, missed | ss_cold | schematic |
-| PSRR at 10 kHz, 10 mA (stretch) | at least 30 dB | 34.2 dB | ss_cold | schematic |
+- Schematic: every block as transistors, from `make schematic` (doc/records/schematic.md). The
+  CI run of signoff/bilevel_ldo.toml simulates the same view.
+- Extracted: ldo_core drawn (layout/ldo_core.py) and extracted by signoff, beside the schematic
+  pass device, bias and divider. These figures come from `signoff run signoff/bilevel_ldo.toml`
+  with ldo_core's layout key set, inside `.ci/run` on a fresh clone of commit 3360fd9. That run
+  took 2102 s for its rows and missed range_switch_deviation, so the layout key is off in the
+  configuration for now (signoff/pending). signoff/ldo_core.toml signs off the extracted core on
+  its own: drc, lvs, pex and undershoot_high at every corner.
 
-The project adds its own rows for behaviour that the specification implies but does not list.
+| Row | Limit | Schematic | Extracted |
+|---|---|---|---|
+| Output, both ranges, typical corner | 1.164 to 1.236 V | 1.1973 V, tt | 1.1972 V, tt |
+| Output, both ranges, every corner | 1.164 to 1.236 V | 1.1970 V, ss_cold | 1.1971 V, ff_hot |
+| Output accuracy, mean + 3 sigma, 30 samples | at most 1.236 V | 1.2066 V, ff_hot | 1.2058 V, ff_hot |
+| Output accuracy, mean - 3 sigma, 30 samples | at least 1.164 V | 1.1901 V, ff_hot | 1.1908 V, ff_hot |
+| High-range undershoot, 0.2 to 20 mA in 100 ns | at most 250 mV | 214.5 mV, ff_hot | 207.1 mV, ff_hot |
+| High-range overshoot, 20 to 0.2 mA in 100 ns | at most 200 mV | 172.0 mV, ff_hot | 161.5 mV, ff_hot |
+| Low-range undershoot, 20 uA to 2 mA in 100 ns | at most 150 mV | 148.7 mV, ff_hot | 142.4 mV, ff_hot |
+| Phase margin, loop broken at fb and at the pass gate | at least 45 deg | 59.9 deg, ff_hot | 59.2 deg, ff_hot |
+| Quiescent current, low range | at most 40 uA | 22.8 uA, tt | 22.8 uA, tt |
+| Quiescent current, high range | at most 170 uA | 108.4 uA, tt | 108.4 uA, tt |
+| Start-up time, 1 us and 20 us ramps | at most 100 us | 71.5 us, ss_cold | 71.3 us, ss_cold |
+| Start-up peak | at most 1.32 V | 1.2008 V, ff_hot | 1.2008 V, ff_hot |
+| Bias start-up on a 200 us ramp | at most 250 us | 150.4 us, ss_cold | 150.6 us, ss_cold |
+| Model against transistors | at most 25 mV | pending | pending |
+| High-range undershoot (stretch) | at most 150 mV | 214.5 mV, missed | 207.1 mV, missed |
+| PSRR at 10 kHz, 10 mA (stretch) | at least 30 dB | 36.3 dB, ss_cold | 36.4 dB, ss_cold |
 
-| Row | Limit | Worst | Corner | View |
-|---|---|---|---|---|
-| Settling after each high-range load edge | at most 10 us | 1.44 us | ss_cold | schematic |
-| Settling after each low-range load edge | at most 10 us | 1.88 us | ss_cold | schematic |
-| Rebound after a high-range load edge | at most 250 mV | 108.4 mV | tt | schematic |
-| Rebound after a low-range load edge | at most 150 mV | 27.5 mV | ff_hot | schematic |
-| Low-range overshoot, 2 mA to 20 uA in 100 ns | at most 200 mV | 137.7 mV | ff_hot | schematic |
-| Range switched both ways at 0 and 2 mA, deviation | at most 150 mV | 88.2 mV | ss_cold, 2 mA | schematic |
-| Range switched both ways, settling | at most 10 us | 2.9 us | ss_cold, 0 mA | schematic |
-| Burst 5 us after range rises, undershoot | at most 250 mV | 163.6 mV | ff_hot | schematic |
-| Burst ending 5 us before range falls, overshoot | at most 200 mV | 187.1 mV | ff_hot | schematic |
+The project's own rows:
 
-The extracted-core rows of the specification are judged on the schematic until the core is drawn,
-and the Verilog-A model is not built yet. Both stand in signoff/pending with the crossing corners
-and the planted faults that need them.
+| Row | Limit | Schematic | Extracted |
+|---|---|---|---|
+| Settling after a high-range load edge | at most 10 us | 1.16 us, ss_cold | 1.16 us, ss_cold |
+| Settling after a low-range load edge | at most 10 us | 2.35 us, ss_cold | 2.55 us, ss_cold |
+| Rebound after a high-range load edge | at most 250 mV | 164.8 mV, ss_cold | 160.3 mV, ss_cold |
+| Rebound after a low-range load edge | at most 150 mV | 24.4 mV, ff_hot | 23.6 mV, ff_hot |
+| Low-range overshoot | at most 200 mV | 173.7 mV, ff_hot | 170.4 mV, ff_hot |
+| Range switched at 0 and 2 mA, deviation | at most 150 mV | 75.6 mV, ss_cold | 197.9 mV, ss_cold, missed |
+| Range switched, settling | at most 10 us | 2.41 us, ss_cold | 5.27 us, ss_cold |
+| Burst 5 us after range rises, undershoot | at most 250 mV | 233.6 mV, ff_hot | 227.5 mV, ff_hot |
+| Burst ending 5 us before range falls, overshoot | at most 200 mV | 171.9 mV, ff_hot | 161.5 mV, ff_hot |
+| Swings after a high-range load edge | at most 4 | 4, every corner | 4, every corner |
+| Swings after a low-range load edge | at most 4 | 3 | 3 |
+| Swings after a range change | at most 4 | 3 | 3 |
+| Swings after a burst edge | at most 4 | 4 | 4 |
+| High-range undershoot, 10 mismatch samples at tt | at most 250 mV | 164.6 mV | 155.7 mV |
+| Low-range undershoot, 10 mismatch samples at tt | at most 150 mV | 123.4 mV | 120.1 mV |
+| High-range quiescent current, 10 mismatch samples at tt | at most 170 uA | 118.0 uA | 117.9 uA |
+
+Before the damper's hold-off and its damped overshoot sense, the high-range step reversed vout
+26 times at tt and 47 times at ss_cold within 2 us of an edge (doc/failures/damper-ringing.md).
+Outside the sign-off corners (doc/records/crossings.md, extracted core) every row is met except
+the high-range swing count at ff_cold_high (5) and tt_wcs (6). The mismatch record at ss_cold
+and ff_hot is doc/records/mismatch.md. The schematic and crossing records were written before the
+quiescent testbench was changed to start from the settled regulator, and the extracted figures
+above also predate that change; its figures did not move at tt.
+
+## Drawn core
+
+![ldo_core layout](doc/ldo_core_layout.png)
+
+The core is 495 um by 161 um (79,695 um2). The amplifier sits on the west side with its input
+pair as a common-centroid quad (ABBA over BAAB, a dummy at each row end) and interdigitated
+mirrors. The Miller capacitor, soft-start capacitor and bleed are in the middle, and the damper
+on the east side faces the pass device, with gate and vout leaving on that side. The extracted
+core holds 176 MOS devices, one per finger. The wiring capacitance of the nets that the damper
+depends on, from `signoff extract signoff/ldo_core.toml ldo_core`:
+
+| Net | Wiring capacitance |
+|---|---|
+| under_in (1 pF sense) | 18.5 fF |
+| under_out | 30.7 fF |
+| under_gate (1 pF coupling) | 13.2 fF |
+| over_in (2 pF sense) | 24.8 fF |
+| over_out | 47.4 fF |
+| over_gate (2 pF coupling) | 23.6 fF |
+| gate | 140.6 fF |
+| vout | 144.2 fF |
 
 ## Pins
 
@@ -108,12 +147,17 @@ The regulator at the typical corner, printing its figures:
 
     make typical
 
-The tests, as CI runs them (pytest on the extractors, then `signoff run` on every configuration):
+The tests, as CI runs them (the layout build, pytest on the extractors, then `signoff run` on
+every configuration):
 
     make test
 
-Both need ngspice, the IHP SG13G2 PDK under `$PDK_ROOT` and `signoff`, the project's sign-off
-command. `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+`make all` builds build/gds/ldo_core.gds from layout/ldo_core.py. The records that are too long
+for CI are `make crossings`, `make mismatch` and `make schematic`, which write doc/records/, and
+`make layout-png` redraws the layout picture.
+
+They need ngspice, KLayout with its Python module (`$PYTHON_EXE`), Magic, Netgen, the IHP
+SG13G2 PDK under `$PDK_ROOT` and `signoff`, the project's sign-off command. `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failure is listed in signoff/pending with its reason. Python 3 with numpy runs
 the extractors in measure/, and pytest runs their tests.
 
@@ -122,8 +166,10 @@ the extractors in measure/, and pytest runs their tests.
 | Path | Contents |
 |---|---|
 | ip/ | the blocks |
+| layout/ | the core's layout script and its picture renderer |
+| records/ | the generator of the long records in doc/records/ |
 | bench/ | ngspice testbenches, one per bench of the configuration |
 | measure/ | step, settling and loop-gain extractors that read ngspice raw files |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | pytest cases for the extractors, inputs in tests/cases/ |
-| doc/ | the design review and notes on each design failure |
+| doc/ | the design review, notes on each design failure, the records and the layout picture |
