@@ -391,16 +391,6 @@ def draw_ota(cell):
 DAMPER = (258.0, 13.0, 495.0, 158.0)             # region kept free for ldo_damper, core coordinates
 
 
-def damper_rail(cell, x1, x2, y1, y2):
-    for metal in ("Metal1", "Metal2", "Metal3"):
-        rect(cell, metal, x1, y1, x2, y2)
-    centre = (y1 + y2) / 2
-    for index in range(int((x2 - x1 - 1.0) / 2.0)):
-        x = x1 + 1.0 + 2.0 * index
-        for cut in ("Via1", "Via2"):
-            rect(cell, cut, x - 0.095, centre - 0.095, x + 0.095, centre + 0.095)
-
-
 def damper_stack(cell, x, y, bottom):
     top_via(cell, x, y)
     via(cell, x, y, bottom, "Metal5")
@@ -444,8 +434,8 @@ def draw_damper(cell):
     width = DAMPER[2] - DAMPER[0]
 
     # SUPPLIES AND BUSES
-    damper_rail(cell, 0.0, width, 0.0, 1.6)                      # vss
-    damper_rail(cell, 0.0, width, 143.6, 148.0)                  # vin
+    rail(cell, 0.0, width, 0.0, 1.6)                      # vss
+    rail(cell, 0.0, width, 143.6, 148.0)                  # vin
     nbias, pbias, range_, low_range = 137.0, 138.5, 140.0, 135.5
     for y in (nbias, pbias, range_, low_range):
         rect(cell, "Metal4", 0.0, y - 0.2, width - 0.2, y + 0.2)
