@@ -3,7 +3,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: all gds layout-png pytest signoff test typical crossings mismatch schematic clean
+.PHONY: all gds layout-png pytest signoff test typical crossings mismatch clean
 
 all: gds
 
@@ -43,9 +43,6 @@ crossings: all
 
 mismatch: all
 	$(PYTHON) records/write.py -j $(JOBS) mismatch
-
-schematic: all
-	$(PYTHON) records/write.py -j $(JOBS) schematic
 
 clean:
 	rm -rf build

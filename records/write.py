@@ -33,12 +33,6 @@ def mismatch():
              ["--corner", corner, "--samples", "10"]) for corner in ("ss_cold", "ff_hot")]
 
 
-def schematic():
-    configuration = "signoff/bilevel_ldo.toml"
-    benches = [bench["name"] for bench in tomllib.loads((ROOT / configuration).read_text())["bench"]]
-    return [("tt, ss_cold and ff_hot, schematic core", configuration, benches, ["--schematic"])]
-
-
 RECORDS = {
     "crossings": (crossings, "Block testbenches at the crossings",
                   "Each block's shortest testbenches (bias start-up, regulation, quiescent current, start-up, "
@@ -49,10 +43,6 @@ RECORDS = {
                  "The mismatch rows of the project's configuration (high- and low-range undershoot and "
                  "high-range quiescent current) with 10 fixed-seed samples at ss_cold and ff_hot, "
                  "where CI runs them at tt. Rows without samples are left out of these runs."),
-    "schematic": (schematic, "Every row on the schematic core",
-                  "Every testbench of the project's configuration at its own corners and samples, with "
-                  "ldo_core simulated from its schematic in place of its extraction, for comparison with "
-                  "the sign-off run, which simulates the extracted core."),
 }
 
 

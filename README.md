@@ -34,8 +34,8 @@ Every device is sg13_hv because every block sits on the input rail.
 Each figure is the worst over the sign-off corners tt (1.65 V, 27 C), ss_cold (1.5 V, -20 C,
 passives wcs) and ff_hot (1.8 V, 85 C, passives bcs). Two views are given side by side:
 
-- Schematic: every block as transistors, from `make schematic` (doc/records/schematic.md). The
-  CI run of signoff/bilevel_ldo.toml simulates the same view.
+- Schematic: every block as transistors, from the `signoff run signoff/bilevel_ldo.toml` inside
+  `.ci/run` on a fresh clone of commit df52454 (SIGNOFF OPEN, model_agreement the only open row).
 - Extracted: ldo_core drawn (layout/ldo_core.py) and extracted by signoff, beside the schematic
   pass device, bias and divider. These figures come from `signoff run signoff/bilevel_ldo.toml`
   with ldo_core's layout key set, inside `.ci/run` on a fresh clone of commit 3360fd9. That run
@@ -87,7 +87,7 @@ Before the damper's hold-off and its damped overshoot sense, the high-range step
 26 times at tt and 47 times at ss_cold within 2 us of an edge (doc/failures/damper-ringing.md).
 Outside the sign-off corners (doc/records/crossings.md, extracted core) every row is met except
 the high-range swing count at ff_cold_high (5) and tt_wcs (6). The mismatch record at ss_cold
-and ff_hot is doc/records/mismatch.md. The schematic and crossing records were written before the
+and ff_hot is doc/records/mismatch.md. The crossing record was written before the
 quiescent testbench was changed to start from the settled regulator, and the extracted figures
 above also predate that change; its figures did not move at tt.
 
@@ -153,7 +153,7 @@ every configuration):
     make test
 
 `make all` builds build/gds/ldo_core.gds from layout/ldo_core.py. The records that are too long
-for CI are `make crossings`, `make mismatch` and `make schematic`, which write doc/records/, and
+for CI are `make crossings` and `make mismatch`, which write doc/records/, and
 `make layout-png` redraws the layout picture.
 
 They need ngspice, KLayout with its Python module (`$PYTHON_EXE`), Magic, Netgen, the IHP
