@@ -2,8 +2,9 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
+VENV := build/venv
 
-.PHONY: all gds layout-png pytest signoff test typical crossings mismatch clean
+.PHONY: all gds layout-png pytest signoff test typical crossings mismatch datasheet clean
 
 all: gds
 
@@ -43,6 +44,17 @@ crossings: all
 
 mismatch: all
 	$(PYTHON) records/write.py -j $(JOBS) mismatch
+
+# DATASHEET
+# Load steps, loop gain and start-up on the extracted core, drawn into doc/plots/. It runs on two
+# cores whatever JOBS says, to leave the machine to other work during its ten minutes or so.
+$(VENV)/.plots:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check numpy matplotlib
+	touch $@
+
+datasheet: all $(VENV)/.plots
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(VENV)/bin/python records/datasheet.py -j 2
 
 clean:
 	rm -rf build

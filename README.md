@@ -29,6 +29,8 @@ Every device is sg13_hv because every block sits on the input rail.
                                └─────────────┘
 ```
 
+The datasheet draft, with the pins, operating conditions, results and plots, is doc/datasheet.md.
+
 ## Results
 
 Each figure is the worst over the sign-off corners tt (1.65 V, 27 C), ss_cold (1.5 V, -20 C,
