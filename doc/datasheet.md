@@ -103,27 +103,36 @@ extracted view and Iq the quiescent current at tt (both from the extracted run a
 | High | 19.8 mA | 207.1 mV (ff_hot) | 108.4 uA | 5.73 ps |
 | Low | 1.98 mA | 142.4 mV (ff_hot) | 22.8 uA | 82.8 ps |
 
-With the schematic view's undershoots (214.5 and 148.7 mV) the figures are 5.93 ps and 86.5 ps.
+The ff_hot undershoots are reproduced by `make datasheet` at bb8c777 (below). With the
+schematic view's undershoots (214.5 and 148.7 mV) the figures are 5.93 ps and 86.5 ps, and with
+the extracted undershoots at tt (151.3 and 116.0 mV, from `make datasheet`) they are 4.18 ps and
+67.5 ps.
 
 ## Plots
 
-The plots are drawn by `make datasheet` from runs on the extracted core; each plot's title names
-the commit it was made at, and doc/records/datasheet.md lists the runs and their figures.
+The plots come from `make datasheet` at commit bb8c777, which simulates the extracted core
+beside the schematic pass device, bias and divider. Their runs and every figure that those runs
+printed are in doc/records/datasheet.md. The grey band is 1.2 V +-36 mV.
 
-Load step in the high range, tt, ss_cold and ff_hot (extracted core):
+Load step in the high range at tt, ss_cold and ff_hot. The undershoot is 151.3, 139.1 and
+207.1 mV and the overshoot 110.1, 101.1 and 161.5 mV, with the output back in the band within
+1.16 us of either edge:
 
 ![High-range load step](plots/step_high.png)
 
-Load step in the low range, tt, ss_cold and ff_hot (extracted core):
+Load step in the low range at tt, ss_cold and ff_hot. The undershoot is 116.0, 105.0 and
+142.4 mV and the overshoot 146.5, 138.3 and 170.4 mV, with the output back in the band within
+2.55 us:
 
 ![Low-range load step](plots/step_low.png)
 
-Loop gain at tt, broken at fb, at no load and at each range's full load (extracted core). The
-legend gives the phase margin at both breaks:
+Loop gain at tt, broken at fb, at no load and at each range's full load. The legend gives the
+phase margin at both breaks, the least being 62.4 deg at the pass gate with 20 mA:
 
 ![Loop gain](plots/loop_gain.png)
 
-Start-up at tt on the 1 us and 20 us input ramps, no load, both ranges (extracted core):
+Start-up at tt on the 1 us and 20 us input ramps with no load, in both ranges. The output is in
+the band 55.2 us after the start of the ramp at the latest and peaks at 1.2002 V:
 
 ![Start-up](plots/startup.png)
 
