@@ -3,6 +3,8 @@
 * RANGE COMPLEMENT
 xrangep low_range range vin vin sg13_hv_pmos w=1u l=0.4u
 xrangen low_range range vss vss sg13_hv_nmos w=1u l=0.45u
+xdelayp range_delayed low_range vin vin sg13_hv_pmos w=1u l=0.4u
+xdelayn range_delayed low_range vss vss sg13_hv_nmos w=1u l=0.45u
 
 * UNDERSHOOT SENSE
 xcund1 under_in vout cap_cmim w=26u l=26u ; 1 pF, short sense time constant so a pass-off droop stays below the trip
@@ -19,6 +21,9 @@ xuenp2 under_src2 low_range vin vin sg13_hv_pmos w=10u l=0.4u
 xusw2 under_out under_in under_src2 under_src2 sg13_hv_pmos w=27.5u l=0.5u ng=5 ; 2.75 times the low-range cell
 xuld2 under_out nbias under_snk2 vss sg13_hv_nmos w=110u l=2u ng=5 ; 11 units
 xuenn2 under_snk2 range vss vss sg13_hv_nmos w=10u l=0.45u
+* On a range fall the load copy must stay until low_range has cut the pull-up copy, or under_out
+* jumps and fires the undershoot pulse. A second switch on the delayed range holds it that long.
+xuhold2 under_snk2 range_delayed vss vss sg13_hv_nmos w=10u l=0.45u
 
 * UNDERSHOOT PULSE
 xcund2 under_gate under_out cap_cmim w=26u l=26u ; 1 pF

@@ -475,15 +475,17 @@ def draw_damper(cell):
     # UNDERSHOOT INVERTER
     # Switches sit in wells of their own, since their bulk is their source.
     n_top, p_top = 56.5, 70.3
-    ptap(cell, 1.0, 27.0, 33.0)
-    uld1, uld2, uenn1, uenn2 = damper_row(cell, "nmosHV", [(40, 2, 2), (110, 2, 5), (10, 0.45, 1), (10, 0.45, 1)],
-                                          3.0, n_top)
+    ptap(cell, 1.0, 29.5, 33.0)
+    uld1, uld2, uenn1, uenn2, uhold2 = damper_row(cell, "nmosHV", [(40, 2, 2), (110, 2, 5), (10, 0.45, 1),
+                                                                   (10, 0.45, 1), (10, 0.45, 1)], 3.0, n_top)
     uenn1.drop(0, 33.5)
     uenn2.drop(1, 33.5)
+    uhold2.drop(1, 33.5)
     damper_join(cell, uld1, [0, 2], n_top - 5.0)
     damper_join(cell, uenn1, [1], n_top - 5.0, x1=uld1.strips[0])            # under_snk1
     damper_join(cell, uld2, [0, 2, 4], n_top - 6.6)
-    damper_join(cell, uenn2, [0], n_top - 6.6, x1=uld2.strips[0])            # under_snk2
+    damper_join(cell, uenn2, [0], n_top - 6.6, x1=uld2.strips[0], x2=uhold2.strips[0])
+    uhold2.tap(0, n_top - 6.6)                                               # under_snk2
     damper_join(cell, uld1, [1], n_top - 8.2)
     damper_join(cell, uld2, [1, 3, 5], n_top - 8.2, x1=uld1.strips[1], x2=26.0)  # under_out
     damper_gates(cell, [uld1, uld2])
@@ -537,7 +539,31 @@ def draw_damper(cell):
     wire(cell, "Metal3", 26.0, p_top - 3.6, 26.0, 72.6)
     via(cell, 26.0, 72.6, "Metal3", "Metal5")
     rect(cell, "Metal5", 25.8, 72.4, 26.2, 74.2)
-    rect(cell, "TGO", 2.5, 32.6, 25.5, 57.3)
+    rect(cell, "TGO", 2.5, 32.6, 29.8, 57.3)
+
+    # Delayed range for the load hold switch
+    delayn = Mos(cell, "nmosHV", 1, 0.45, 28.0, 50.0)
+    delayp = Mos(cell, "pmosHV", 1, 0.4, 28.0, 61.3)
+    ntap(cell, 28.0, delayp.strips[-1] + 0.15, 58.3)
+    rect(cell, "NWell", 27.38, 57.7, delayp.strips[-1] + 0.77, 61.92)
+    delayn.drop(0, 33.5)                                                     # vss
+    delayp.drop(0, 58.8)
+    via(cell, 28.6, 58.8, "Metal1", "Metal2")
+    m2(cell, vin_gate, 28.6, 58.8)                                           # vin
+    delayn.tap(1, 49.5)
+    delayp.tap(1, 60.8)
+    m2(cell, delayn.strips[1], 29.9, 49.5)
+    m2(cell, delayp.strips[1], 29.9, 60.8)
+    m3(cell, 29.9, 49.5, 60.8)                                               # range_delayed
+    uhold2.gate()
+    m2(cell, sum(uhold2.gates[0]) / 2, 29.9, uhold2.gate_y)
+    via(cell, 29.9, uhold2.gate_y, "Metal2", "Metal3")
+    for device in (delayn, delayp):
+        device.gate()
+        m2(cell, sum(device.gates[0]) / 2, 30.9, device.gate_y)
+        via(cell, 30.9, device.gate_y, "Metal2", "Metal3")
+    wire(cell, "Metal3", 30.9, delayn.gate_y, 30.9, low_range)               # low_range
+    via(cell, 30.9, low_range, "Metal3", "Metal4")
 
     # UNDERSHOOT PULSE
     place(cell, pcell("cmim", w=f"{couple_under}u", l=f"{couple_under}u"), 4.0, 74.5)
