@@ -39,8 +39,9 @@ passives wcs) and ff_hot (1.8 V, 85 C, passives bcs). Two views are given side b
 - Extracted: ldo_core drawn (layout/ldo_core.py) and extracted by signoff, beside the schematic
   pass device, bias and divider. These figures come from `signoff run signoff/bilevel_ldo.toml`
   with ldo_core's layout key set, inside `.ci/run` on a fresh clone of commit 3360fd9. That run
-  took 2102 s for its rows and missed range_switch_deviation, so the layout key is off in the
-  configuration for now (signoff/pending). signoff/ldo_core.toml signs off the extracted core on
+  took 2102 s for its rows, so the layout key is off in the configuration for now
+  (signoff/pending). It also missed range_switch_deviation, which the damper's load hold switch
+  has mended since. signoff/ldo_core.toml signs off the extracted core on
   its own: drc, lvs, pex and undershoot_high at every corner.
 
 | Row | Limit | Schematic | Extracted |
@@ -71,17 +72,22 @@ The project's own rows:
 | Rebound after a high-range load edge | at most 250 mV | 164.8 mV, ss_cold | 160.3 mV, ss_cold |
 | Rebound after a low-range load edge | at most 150 mV | 24.4 mV, ff_hot | 23.6 mV, ff_hot |
 | Low-range overshoot | at most 200 mV | 173.7 mV, ff_hot | 170.4 mV, ff_hot |
-| Range switched at 0 and 2 mA, deviation | at most 150 mV | 75.6 mV, ss_cold | 197.9 mV, ss_cold, missed |
-| Range switched, settling | at most 10 us | 2.41 us, ss_cold | 5.27 us, ss_cold |
+| Range switched at 0 and 2 mA, deviation | at most 150 mV | 52.7 mV, ff_hot | 50.8 mV, ff_hot |
+| Range switched, settling | at most 10 us | 1.66 us, tt | 1.62 us, ff_hot |
 | Burst 5 us after range rises, undershoot | at most 250 mV | 233.6 mV, ff_hot | 227.5 mV, ff_hot |
 | Burst ending 5 us before range falls, overshoot | at most 200 mV | 171.9 mV, ff_hot | 161.5 mV, ff_hot |
 | Swings after a high-range load edge | at most 4 | 4, every corner | 4, every corner |
 | Swings after a low-range load edge | at most 4 | 3 | 3 |
-| Swings after a range change | at most 4 | 3 | 3 |
+| Swings after a range change | at most 4 | 1 | 1 |
 | Swings after a burst edge | at most 4 | 4 | 4 |
 | High-range undershoot, 10 mismatch samples at tt | at most 250 mV | 164.6 mV | 155.7 mV |
 | Low-range undershoot, 10 mismatch samples at tt | at most 150 mV | 123.4 mV | 120.1 mV |
 | High-range quiescent current, 10 mismatch samples at tt | at most 170 uA | 118.0 uA | 117.9 uA |
+
+The three range-change rows come from `signoff sim` on range_switch at tt, ss_cold and ff_hot
+at commit 9e06a22, after the load hold switch was added to the damper (note "Range change
+fires the undershoot path"). The extracted column there uses a copy of the configuration with
+ldo_core's layout key set.
 
 Before the damper's hold-off and its damped overshoot sense, the high-range step reversed vout
 26 times at tt and 47 times at ss_cold within 2 us of an edge (doc/failures/damper-ringing.md).
@@ -99,14 +105,14 @@ The core is 495 um by 161 um (79,695 um2). The amplifier sits on the west side w
 pair as a common-centroid quad (ABBA over BAAB, a dummy at each row end) and interdigitated
 mirrors. The Miller capacitor, soft-start capacitor and bleed are in the middle, and the damper
 on the east side faces the pass device, with gate and vout leaving on that side. The extracted
-core holds 176 MOS devices, one per finger. The wiring capacitance of the nets that the damper
+core holds 179 MOS devices, one per finger. The wiring capacitance of the nets that the damper
 depends on, from `signoff extract signoff/ldo_core.toml ldo_core`:
 
 | Net | Wiring capacitance |
 |---|---|
-| under_in (1 pF sense) | 18.5 fF |
-| under_out | 30.7 fF |
-| under_gate (1 pF coupling) | 13.2 fF |
+| under_in (1 pF sense) | 18.8 fF |
+| under_out | 31.4 fF |
+| under_gate (1 pF coupling) | 13.3 fF |
 | over_in (2 pF sense) | 24.8 fF |
 | over_out | 47.4 fF |
 | over_gate (2 pF coupling) | 23.6 fF |
