@@ -12,8 +12,7 @@ sys.path.insert(0, str(ROOT))
 from records import plots  # noqa: E402
 
 BUILD = ROOT / "build" / "datasheet"
-CONFIGURATION = BUILD / "bilevel_ldo.toml"
-LAYOUT_KEY = '[[cell]]\nname = "ldo_core"\nlayout = "build/gds/{cell}.gds"\n\n'
+CONFIGURATION = ROOT / "records" / "extracted.toml"
 EXTRACTED_MARK = "* ldo_core, extracted by Magic"
 
 # RUNS
@@ -26,15 +25,6 @@ RUNS = [
     ("loop_gain_tt", ["loop_gain"], ["--corner", "tt", "--at", "load_fraction=0,1"]),
     ("startup_tt", ["startup"], ["--corner", "tt"]),
 ]
-
-
-def write_configuration():
-    """The models configuration with ldo_core's layout key, generated so that it never drifts from the original."""
-    text = (ROOT / "signoff" / "bilevel_ldo.toml").read_text()
-    if text.count("\n[spice]\n") != 1:
-        raise SystemExit("signoff/bilevel_ldo.toml: no single [spice] table to put the layout key before")
-    BUILD.mkdir(parents=True, exist_ok=True)
-    CONFIGURATION.write_text(text.replace("\n[spice]\n", "\n" + LAYOUT_KEY + "[spice]\n"))
 
 
 def commit():
@@ -111,8 +101,8 @@ def record(revision, results, drawn, wall):
     lines = ["# Datasheet runs", "",
              "Written by `make datasheet` (records/datasheet.py, plots drawn by records/plots.py); do not edit "
              "by hand. Every run simulates ldo_core extracted by signoff from build/gds/ldo_core.gds, beside "
-             "the schematic pass device, bias and divider, through a copy of signoff/bilevel_ldo.toml with "
-             "ldo_core's layout key that the target generates under build/datasheet/. The status column of "
+             "the schematic pass device, bias and divider, through records/extracted.toml, which adds "
+             "ldo_core's layout key to signoff/bilevel_ldo.toml. The status column of "
              "signoff's tables reads 'on the schematic' because those three blocks are schematics.", "",
              f"Made at {revision}. The runs took {wall:.0f} s.", "",
              "## Plots", "", "| Plot | Runs | Status |", "|---|---|---|"]
@@ -151,7 +141,7 @@ def main(argv=None):
     parser.add_argument("-j", "--jobs", type=int, default=2)
     arguments = parser.parse_args(argv)
     revision = commit()
-    write_configuration()
+    BUILD.mkdir(parents=True, exist_ok=True)
     start = time.monotonic()
     results = simulate(arguments.jobs)
     wall = time.monotonic() - start

@@ -28,7 +28,7 @@ def crossings():
 
 
 def mismatch():
-    configuration = "signoff/bilevel_ldo.toml"
+    configuration = "records/extracted.toml"
     return [(f"{corner}, 10 samples", configuration, ["step_high", "step_low", "quiescent"],
              ["--corner", corner, "--samples", "10"]) for corner in ("ss_cold", "ff_hot")]
 
@@ -42,7 +42,8 @@ RECORDS = {
     "mismatch": (mismatch, "Mismatch on the load steps and the quiescent current",
                  "The mismatch rows of the project's configuration (high- and low-range undershoot and "
                  "high-range quiescent current) with 10 fixed-seed samples at ss_cold and ff_hot, "
-                 "where CI runs them at tt. Rows without samples are left out of these runs."),
+                 "where CI runs them at tt on the schematic core. The tables also judge the rows without samples "
+                 "that the same testbenches print, each on the nominal run."),
 }
 
 
@@ -55,8 +56,9 @@ def main(argv=None):
     runs = make_runs()
     lines = [f"# {title}", "",
              f"Written by `make {arguments.record}` (records/write.py), which runs `signoff sim` below; "
-             "do not edit by hand. Every figure comes from the netlists that the configuration names "
-             "(the schematic, or the extracted core where ldo_core has a layout).", "", summary, ""]
+             "do not edit by hand. Every figure comes from ldo_core extracted from its layout, beside the "
+             "schematic pass device, bias and divider (records/extracted.toml). signoff's tables say "
+             "'schematic' for every row because those three blocks are schematics.", "", summary, ""]
     failed = 0
     for heading, configuration, benches, options in runs:
         out = BUILD / arguments.record / heading.split(":")[0].split(",")[0]
