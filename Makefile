@@ -3,9 +3,9 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: all gds layout-png pytest signoff test typical crossings mismatch clean
+.PHONY: all gds model layout-png pytest signoff test typical crossings mismatch clean
 
-all: gds
+all: gds model
 
 # LAYOUT
 # The script takes under a second, so it runs on every build and a patched copy always remakes it.
@@ -13,6 +13,13 @@ gds:
 	@"$(KLAYOUT_PYTHON)" -c "import klayout.db" 2>/dev/null || \
 		{ echo "KLAYOUT_PYTHON='$(KLAYOUT_PYTHON)' can't import klayout; set PYTHON_EXE or KLAYOUT_PYTHON" >&2; exit 1; }
 	$(KLAYOUT_PYTHON) layout/ldo_core.py
+
+# MODEL
+model: build/model/bilevel_ldo.osdi
+
+build/model/bilevel_ldo.osdi: model/bilevel_ldo.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 # Picture for the documentation, not part of the build
 layout-png: gds

@@ -1,0 +1,284 @@
+"""Block runs at the ports of the sign-off cells, and the regulator steps on both views."""
+
+import numpy as np
+
+from . import spice
+
+# Starting values near the regulated point for the operating-point solver
+STEP_NODESET = (".nodeset v(vout)=1.2 v(xldo.gate)=1.25 v(xldo.fb)=1.0 v(xldo.xregulator.nbias)=0.61 "
+                "v(xldo.xregulator.pbias)=0.91")
+
+
+def core_copy(name, range_level, fb, vout, gate):
+    """Lines of one bias and core pair, with the gate taken through an ammeter named v<name>."""
+    return [
+        f"xbias_{name} vin 0 nbias_{name} pbias_{name} ready_{name} ldo_bias",
+        f"xcore_{name} vin 0 vref {fb} {vout} gate_{name} nbias_{name} pbias_{name} ready_{name} range_{name} ldo_core",
+        f"xwiren_{name} nbias_{name} 0 cparasitic c=30f",
+        f"xwirep_{name} pbias_{name} vin cparasitic c=30f",
+        f"vrange_{name} rangedrive_{name} 0 {range_level}",
+        f"rrange_{name} rangedrive_{name} range_{name} 1k",
+        f"v{name} gate_{name} {gate} 0",
+        f".nodeset v(nbias_{name})=0.61 v(pbias_{name})=0.91",
+    ]
+
+
+def bias_guard(names):
+    """Control lines that print each copy's ready and nbias after the operating point."""
+    lines = []
+    for name in names:
+        lines += [f"echo ready_{name}_v = $&v(ready_{name})", f"echo nbias_{name}_v = $&v(nbias_{name})"]
+    return lines
+
+
+def check_bias(text, names, vdd):
+    for name in names:
+        ready = spice.printed(text, f"ready_{name}_v")
+        nbias = spice.printed(text, f"nbias_{name}_v")
+        if ready < vdd - 0.2 or not 0.4 < nbias < 0.9:
+            raise spice.SimulationError(f"bias of copy {name} not settled: ready {ready:.3f} V, nbias {nbias:.3f} V")
+
+
+def supplies(vdd):
+    return [f"vsupply vin 0 {vdd}", "vreference vref 0 {vref}"]
+
+
+def divider(runner):
+    lines = runner.preamble("divider ratio at the regulated level")
+    lines += ["vout vout 0 1.2", "xdivider vout fb 0 ldo_divider",
+              ".control", "op", "print v(fb) i(vout)", "echo fb_v = $&v(fb)", "echo divider_a = $&i(vout)",
+              ".endc"]
+    _, text = runner.run("divider", lines)
+    fb = spice.printed(text, "fb_v")
+    current = -spice.printed(text, "divider_a")
+    return {"fb": fb, "vout": 1.2, "current": current}
+
+
+def pass_device(runner, vdd, vout=1.2):
+    """Drain current of the pass device against its gate, at the regulated output."""
+    lines = runner.preamble("pass device curve")
+    lines += [f"vsupply vin 0 {vdd}", "vgate gate 0 0", f"vout vout 0 {vout}", "xpass vin gate vout ldo_pass",
+              ".control", "save i(vout) v(gate)", f"dc vgate {vdd - 1.3:.4f} {vdd:.4f} 5m", "write pass.raw i(vout) v(gate)",
+              ".endc"]
+    result, _ = runner.run("pass", lines, raws=["pass.raw"])
+    raw = result["pass.raw"]
+    gate = raw["v(gate)"].real
+    return {"vsg": vdd - gate, "vsd": np.full_like(gate, vdd - vout), "current": raw["i(vout)"].real}
+
+
+def pass_capacitance(runner, vdd, gates, vout=1.2, frequency=1e6):
+    """Gate-to-vin and gate-to-vout capacitance of the pass device at each gate voltage."""
+    found = []
+    for index, gate in enumerate(gates):
+        lines = runner.preamble("pass device capacitance")
+        lines += [f"vsupply vin 0 {vdd}", f"vgate gate 0 {gate:.6f} ac 1", f"vout vout 0 {vout}",
+                  "xpass vin gate vout ldo_pass",
+                  ".control", f"ac lin 1 {frequency} {frequency}", "write passac.raw i(vgate) i(vout)", ".endc"]
+        result, _ = runner.run(f"pass_ac{index}", lines, raws=["passac.raw"])
+        raw = result["passac.raw"]
+        omega = 2 * np.pi * frequency
+        total = -raw["i(vgate)"][0].imag / omega
+        drain = raw["i(vout)"][0].imag / omega
+        found.append((total - drain, drain))
+    return found
+
+
+# fb offsets against time, from the balance where the operating point is found, and whether the
+# gate is at its second level. fb first drops well below the balance, because the low-range
+# amplifier recovers over tens of microseconds once its pull-up has fired, as it does during the
+# power-up. It then passes the balance at 1 mV/us, slow against the amplifier's internal poles,
+# so each rise reads as a DC sweep. The second rise, at the full-load gate voltage, gives the
+# amplifier's DC gain through the shift of its balance.
+AMPLIFIER_SCHEDULE = ((0.0, 0.0, 0), (5e-6, -0.1, 0), (35e-6, -0.1, 0), (45e-6, -0.02, 0), (85e-6, 0.02, 0),
+                      (95e-6, 0.1, 0), (100e-6, 0.1, 0), (105e-6, -0.1, 1), (135e-6, -0.1, 1),
+                      (145e-6, -0.02, 1), (185e-6, 0.02, 1))
+FIRST_RISE = (35e-6, 95e-6)
+SOURCE_HOLD = (96e-6, 100e-6)
+SINK_HOLD = (130e-6, 135e-6)
+SECOND_RISE = (135e-6, 185e-6)
+
+# Operating point of the low range with the gate held. Newton and stepping fail there, and the
+# default transient fallback is too short for the 10 us soft-start RC, so these decks power up
+# inside optran as the testbenches do.
+OPTRAN = "optran 1 1 1 20n 120u 20u"
+# At ss_cold the 20 us supply ramp can stop on a time-step error in the damper; a slower ramp
+# with finer steps gets through there and is tried second.
+OPTRAN_SLOW = "optran 1 1 1 10n 150u 40u"
+
+
+def power_up_variants(lines, plain=False):
+    """The deck with each way of finding its operating point, fastest first."""
+    ways = ([] if not plain else [None]) + [OPTRAN, OPTRAN_SLOW]
+    variants = []
+    for way in ways:
+        variant = [line for line in lines if line != OPTRAN]
+        if way is not None:
+            variant.insert(variant.index(".control") + 1, way)
+        variants.append(variant)
+    return variants
+
+
+def amplifier(runner, vdd, vcore, gates, vref):
+    """Gate current of the core against fb in each range, at two gate voltages (gates[label])."""
+    found = {}
+    for label, level in (("low", 0), ("high", vcore)):
+        light, full = gates[label]
+        fb = " ".join(f"{time:.4e} {vref + offset:.6f}" for time, offset, _ in AMPLIFIER_SCHEDULE)
+        held = " ".join(f"{time:.4e} {full if second else light:.6f}" for time, _, second in AMPLIFIER_SCHEDULE)
+        lines = runner.preamble(f"error amplifier at the core's ports, {label} range")
+        lines += supplies(vdd)
+        lines += [f"vfb fb 0 pwl({fb})", "vout out 0 1.2", f"vgatehold gatehold 0 pwl({held})"]
+        lines += core_copy(label, level, "fb", "out", "gatehold")
+        lines += [".control", OPTRAN, "op", *bias_guard([label]), "echo load_a = $&i(vout)",
+                  f"save i(v{label}) v(fb)",
+                  f"tran 20n {AMPLIFIER_SCHEDULE[-1][0]:.4e} 0 50n",
+                  f"write amplifier_{label}.raw i(v{label}) v(fb)", ".endc"]
+        raws, text = runner.run_with_fallbacks(f"amplifier_{label}", power_up_variants(lines),
+                                               raws=[f"amplifier_{label}.raw"],
+                                               check=lambda text: check_bias(text, [label], vdd))
+        raw = raws[f"amplifier_{label}.raw"]
+        time = raw["time"].real
+        current = raw[f"i(v{label})"].real
+        voltage = raw["v(fb)"].real
+
+        def during(span):
+            return (time >= span[0]) & (time <= span[1])
+
+        found[label] = {
+            "sink": -float(np.mean(current[during(SINK_HOLD)])),
+            "source": float(np.mean(current[during(SOURCE_HOLD)])),
+            "fb": voltage[during(FIRST_RISE)], "current": current[during(FIRST_RISE)],
+            "fb_full": voltage[during(SECOND_RISE)], "current_full": current[during(SECOND_RISE)],
+            "gates": (light, full), "load": -spice.printed(text, "load_a"),
+        }
+    found["bleed"] = found["high"]["load"] - found["low"]["load"]
+    return found
+
+
+def miller(runner, vdd, vcore, gate, fb, frequency=1e4):
+    """Current from vout into the held gate at a low frequency, where Cc carries it."""
+    lines = runner.preamble("Miller capacitance at the core's ports")
+    lines += supplies(vdd)
+    lines += [f"vfb fb 0 {fb:.6f}", "vout vout 0 1.2 ac 1", f"vgatehold gatehold 0 {gate:.6f}"]
+    lines += core_copy("high", vcore, "fb", "vout", "gatehold")
+    lines += [".control", "op", *bias_guard(["high"]), f"ac lin 1 {frequency} {frequency}",
+              "write miller.raw i(vhigh)", ".endc"]
+    result, _ = runner.run_with_fallbacks("miller", power_up_variants(lines, plain=True), raws=["miller.raw"],
+                                          check=lambda text: check_bias(text, ["high"], vdd))
+    return result["miller.raw"]["i(vhigh)"][0], frequency
+
+
+def ramp(start, slope, depth, hold):
+    """PWL points of a vout ramp from 1.2 V by depth at slope (V/s), held afterwards."""
+    duration = abs(depth / slope)
+    return [(0.0, 1.2), (start, 1.2), (start + duration, 1.2 + depth), (start + duration + hold, 1.2 + depth)]
+
+
+DAMPER_START = 20e-9
+DAMPER_STOP = 320e-9
+
+
+def damper_waveforms():
+    """Falling and rising vout ramps of 150 mV, at 10 and 3 mV/ns."""
+    shapes = {}
+    for path, sign in (("under", -1), ("over", 1)):
+        for label, slope in (("fast", 10e6), ("slow", 3e6)):
+            shapes[f"{path}_{label}"] = ramp(DAMPER_START, slope, sign * 0.15, DAMPER_STOP)
+    return shapes
+
+
+def damper(runner, vdd, vcore, gate, fb):
+    """Gate current of the high-range core with the gate held and vout driven by each ramp.
+
+    The high range finds its operating point by Newton, so these decks skip the power-up. A
+    fallback point is caught by the bias guard and by the gate current at rest, which must be
+    the small balance current with fb held at the balance.
+    """
+    time = None
+    currents = {}
+    shapes = damper_waveforms()
+    for name, points in shapes.items():
+        pwl = " ".join(f"{moment:.4e} {value:.6f}" for moment, value in points)
+        lines = runner.preamble(f"damper alone at the core's ports, gate held, {name}")
+        lines += supplies(vdd)
+        lines += [f"vfb fb 0 {fb:.6f}", f"vgatehold gatehold 0 {gate:.6f}", f"vout out 0 pwl({pwl})"]
+        lines += core_copy(name, vcore, "fb", "out", "gatehold")
+        lines += [".control", "op", *bias_guard([name]), f"echo rest_a = $&i(v{name})", f"save i(v{name})",
+                  f"tran 0.05n {DAMPER_STOP:.4e} 0 0.05n", f"write damper_{name}.raw i(v{name})", ".endc"]
+
+        def at_rest(text, name=name):
+            check_bias(text, [name], vdd)
+            if abs(spice.printed(text, "rest_a")) > 2e-6:
+                raise spice.SimulationError(f"damper_{name}: the amplifier is off its balance at rest")
+
+        result, _ = runner.run_with_fallbacks(f"damper_{name}", power_up_variants(lines, plain=True),
+                                              raws=[f"damper_{name}.raw"], check=at_rest)
+        raw = result[f"damper_{name}.raw"]
+        step_time = raw["time"].real
+        grid = np.arange(0, DAMPER_STOP, 0.05e-9) if time is None else time
+        time = grid
+        currents[name] = np.interp(grid, step_time, raw[f"i(v{name})"].real)
+    return time, currents, shapes
+
+
+# REGULATOR STEP
+
+STEP_PROFILE = "pwl(0 0.2 10u 0.2 10.1u 20 10.6u 20)"
+STEP_WINDOW = (9e-6, 10.6e-6)
+# The time steps of the step_high testbench, so the transistor figure is that bench's own
+STEP_TRAN = f"tran 1n {STEP_WINDOW[1]:.4e} {STEP_WINDOW[0]:.4e} 20n"
+
+
+def step_lines(device_lines, title):
+    return [
+        title,
+        *device_lines,
+        f".include {spice.ROOT / 'bench' / 'fixture.spice'}",
+        "vsupply vin 0 {vdd}",
+        "vreference reference 0 {vref}",
+        "rreference reference vref 10k",
+        "erange range_drive 0 vout 0 {vcore/1.2}",
+        "rrange range_drive range 1k",
+        f"vprofile profile 0 {STEP_PROFILE}",
+        "xload vout 0 profile bench_load",
+    ]
+
+
+def transistor_step(runner):
+    lines = step_lines(runner.preamble("")[1:] + spice.top_level(), "high-range step on the transistors")
+    lines += ["xldo vin 0 vref range vout bilevel_ldo", STEP_NODESET + " v(xldo.xregulator.xcore.ref_soft)=1.0",
+              ".control", "optran 1 1 1 20n 120u 20u", "save v(vout) v(profile) v(xldo.fb) v(vref)",
+              STEP_TRAN,
+              "meas tran fb_start find v(xldo.fb) at=9.9u", "meas tran vref_start find v(vref) at=9.9u",
+              "let fb_error = abs(fb_start - vref_start)", "echo fb_error_v = $&fb_error",
+              "write transistor_step.raw v(vout) v(profile)", ".endc"]
+    result, text = runner.run("transistor_step", lines, raws=["transistor_step.raw"])
+    if spice.printed(text, "fb_error_v") > 5e-3:
+        raise spice.SimulationError("transistor step: fb is off the reference before the edge")
+    return result["transistor_step.raw"]
+
+
+def model_lines(parameters):
+    body = " ".join(f"{name}={value:.8g}" for name, value in sorted(parameters.items()))
+    return ["nldo vin 0 vref range vout ldo_model", f".model ldo_model bilevel_ldo {body}"]
+
+
+def model_step(runner, parameters):
+    lines = step_lines([f".include {runner.header}"] + model_lines(parameters), "high-range step on the model")
+    lines += [".control", "save v(vout) v(profile)", STEP_TRAN,
+              "write model_step.raw v(vout) v(profile)", ".endc"]
+    result, _ = runner.run("model_step", lines, raws=["model_step.raw"])
+    return result["model_step.raw"]
+
+
+def model_levels(runner, parameters, loads):
+    """Settled model output at each (range level, load current) pair."""
+    levels = []
+    for index, (range_level, load) in enumerate(loads):
+        lines = [f"model output at {load} A", f".include {runner.header}", *model_lines(parameters),
+                 "vsupply vin 0 {vdd}", "vreference reference 0 {vref}", "rreference reference vref 10k",
+                 f"vrange range 0 {range_level}", f"iload vout 0 {load}",
+                 ".control", "op", "echo vout_level = $&v(vout)", ".endc"]
+        _, text = runner.run(f"model_level{index}", lines)
+        levels.append(spice.printed(text, "vout_level"))
+    return levels

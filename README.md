@@ -152,11 +152,12 @@ every configuration):
 
     make test
 
-`make all` builds build/gds/ldo_core.gds from layout/ldo_core.py. The records that are too long
+`make all` builds build/gds/ldo_core.gds from layout/ldo_core.py and compiles the Verilog-A
+model into build/model/bilevel_ldo.osdi with OpenVAF. The records that are too long
 for CI are `make crossings` and `make mismatch`, which write doc/records/, and
 `make layout-png` redraws the layout picture.
 
-They need ngspice, KLayout with its Python module (`$PYTHON_EXE`), Magic, Netgen, the IHP
+They need ngspice, OpenVAF, KLayout with its Python module (`$PYTHON_EXE`), Magic, Netgen, the IHP
 SG13G2 PDK under `$PDK_ROOT` and `signoff`, the project's sign-off command. `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failure is listed in signoff/pending with its reason. Python 3 with numpy runs
 the extractors in measure/, and pytest runs their tests.
@@ -170,6 +171,7 @@ the extractors in measure/, and pytest runs their tests.
 | records/ | the generator of the long records in doc/records/ |
 | bench/ | ngspice testbenches, one per bench of the configuration |
 | measure/ | step, settling and loop-gain extractors that read ngspice raw files |
+| model/ | the Verilog-A model and the benches that fit it from block runs at each corner |
 | signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | pytest cases for the extractors, inputs in tests/cases/ |
 | doc/ | the design review, notes on each design failure, the records and the layout picture |
