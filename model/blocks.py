@@ -84,18 +84,18 @@ def pass_capacitance(runner, vdd, gates, vout=1.2, frequency=1e6):
 
 
 # fb offsets against time, from the balance where the operating point is found, and whether the
-# gate is at its second level. fb first drops well below the balance, because the low-range
-# amplifier recovers over tens of microseconds once its pull-up has fired, as it does during the
-# power-up. It then passes the balance at 1 mV/us, slow against the amplifier's internal poles,
-# so each rise reads as a DC sweep. The second rise, at the full-load gate voltage, gives the
-# amplifier's DC gain through the shift of its balance.
-AMPLIFIER_SCHEDULE = ((0.0, 0.0, 0), (5e-6, -0.1, 0), (35e-6, -0.1, 0), (45e-6, -0.02, 0), (85e-6, 0.02, 0),
-                      (95e-6, 0.1, 0), (100e-6, 0.1, 0), (105e-6, -0.1, 1), (135e-6, -0.1, 1),
-                      (145e-6, -0.02, 1), (185e-6, 0.02, 1))
-FIRST_RISE = (35e-6, 95e-6)
-SOURCE_HOLD = (96e-6, 100e-6)
-SINK_HOLD = (130e-6, 135e-6)
-SECOND_RISE = (135e-6, 185e-6)
+# gate is at its second level. fb first drops well below the balance for 60 us, because the
+# low-range amplifier recovers over 30 us or more (ss_cold) once its pull-up has fired, as it
+# does during the power-up. It then passes the balance at 1 mV/us, slow against the amplifier's
+# internal poles, so each rise reads as a DC sweep. The second rise, at the full-load gate
+# voltage, gives the amplifier's DC gain through the shift of its balance.
+AMPLIFIER_SCHEDULE = ((0.0, 0.0, 0), (5e-6, -0.1, 0), (65e-6, -0.1, 0), (75e-6, -0.02, 0), (115e-6, 0.02, 0),
+                      (125e-6, 0.1, 0), (130e-6, 0.1, 0), (135e-6, -0.1, 1), (165e-6, -0.1, 1),
+                      (175e-6, -0.02, 1), (215e-6, 0.02, 1))
+FIRST_RISE = (65e-6, 125e-6)
+SOURCE_HOLD = (126e-6, 130e-6)
+SINK_HOLD = (160e-6, 165e-6)
+SECOND_RISE = (165e-6, 215e-6)
 
 # Operating point of the low range with the gate held. Newton and stepping fail there, and the
 # default transient fallback is too short for the 10 us soft-start RC, so these decks power up
