@@ -46,7 +46,7 @@ def supplies(vdd):
 def divider(runner):
     lines = runner.preamble("divider ratio at the regulated level")
     lines += ["vout vout 0 1.2", "xdivider vout fb 0 ldo_divider",
-              ".control", "op", "print v(fb) i(vout)", "echo fb_v = $&v(fb)", "echo divider_a = $&i(vout)",
+              ".control", "op", "echo fb_v = $&v(fb)", "echo divider_a = $&i(vout)",
               ".endc"]
     _, text = runner.run("divider", lines)
     fb = spice.printed(text, "fb_v")
@@ -190,9 +190,9 @@ def damper_waveforms():
 def damper(runner, vdd, vcore, gate, fb):
     """Gate current of the high-range core with the gate held and vout driven by each ramp.
 
-    The high range finds its operating point by Newton, so these decks skip the power-up. A
-    fallback point is caught by the bias guard and by the gate current at rest, which must be
-    the small balance current with fb held at the balance.
+    The high range usually finds its operating point by Newton, so these decks power up inside
+    optran only when that fails. A transient fallback point is caught by the bias guard and by
+    the gate current at rest, which must be the small balance current with fb at the balance.
     """
     time = None
     currents = {}
