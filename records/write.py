@@ -33,12 +33,24 @@ def mismatch():
              ["--corner", corner, "--samples", "10"]) for corner in ("ss_cold", "ff_hot")]
 
 
+def extracted():
+    configuration = "records/extracted.toml"
+    benches = [bench["name"] for bench in tomllib.loads((ROOT / "signoff" / "bilevel_ldo.toml").read_text())["bench"]
+               if "deck" in bench]
+    return [("tt, ss_cold and ff_hot, with the rows' own samples", configuration, benches, [])]
+
+
 RECORDS = {
     "crossings": (crossings, "Block testbenches at the crossings",
                   "Each block's shortest testbenches (bias start-up, regulation, quiescent current, start-up, "
                   "loop gain, both load steps) at the corners that the specification's ranges allow besides "
                   "tt, ss_cold and ff_hot. Every row of the project's configuration that these testbenches "
                   "print is judged at each corner, including rows that CI holds at tt alone."),
+    "extracted": (extracted, "Every testbench row on the extracted core",
+                  "Every row of the models configuration that a SPICE testbench prints, at the sign-off corners "
+                  "and with the rows' own mismatch samples, as CI runs them but with ldo_core extracted from "
+                  "its layout. The model benches are left out here; the model's own record compares it "
+                  "with the extracted core."),
     "mismatch": (mismatch, "Mismatch on the load steps and the quiescent current",
                  "The mismatch rows of the project's configuration (high- and low-range undershoot and "
                  "high-range quiescent current) with 10 fixed-seed samples at ss_cold and ff_hot, "
@@ -61,7 +73,7 @@ def main(argv=None):
              "'schematic' for every row because those three blocks are schematics.", "", summary, ""]
     failed = 0
     for heading, configuration, benches, options in runs:
-        out = BUILD / arguments.record / heading.split(":")[0].split(",")[0]
+        out = BUILD / arguments.record / heading.split(":")[0].split(",")[0].split(" ")[0]
         command = ["signoff", "sim", "-j", str(arguments.jobs), "--out", str(out), *options, configuration, *benches]
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         table = out / "spec" / "table.md"
