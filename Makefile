@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 VENV := build/venv
 
-.PHONY: all gds model layout-png pytest signoff test typical crossings mismatch datasheet clean
+.PHONY: all gds model layout-png pytest signoff test typical crossings mismatch datasheet model-records clean
 
 all: gds model
 
@@ -62,6 +62,11 @@ $(VENV)/.plots:
 
 datasheet: all $(VENV)/.plots
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(VENV)/bin/python records/datasheet.py -j 2
+
+# The model fitted at tt, then its range-switch, PSRR and regulation records and plots. The fit and
+# the range_burst testbench on the transistors take most of the time; the model runs take seconds.
+model-records: all $(VENV)/.plots
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(VENV)/bin/python records/model.py -j 2
 
 clean:
 	rm -rf build

@@ -128,3 +128,54 @@ def startup(points, target, title, source):
     axis.grid(alpha=0.3)
     axis.legend(fontsize=8, loc="lower right")
     _save(figure, target, title, source)
+
+
+# PSRR
+# Each curve is (label, frequency, PSRR in dB, colour, line style).
+
+def psrr(curves, target, title, source):
+    if not curves:
+        raise PlotError("no PSRR curve to draw")
+    figure, axis = plt.subplots(figsize=SIZE)
+    for label, frequency, value, colour, style in curves:
+        axis.semilogx(frequency, value, color=colour, ls=style, lw=1, label=label)
+    axis.axvline(1e4, color="0.5", lw=0.8, ls=":")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("PSRR, -20 log |vout/vin| (dB)")
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=8, loc="lower left")
+    _save(figure, target, title, source)
+
+
+# RANGE SWITCH
+# series[(direction, level)] holds (delay in us, largest distance from 1.2 V in mV); marker gives
+# the transistors' point per direction, or None.
+
+LEVEL_COLOURS = {0.0: "0.4", 2.0: "tab:green", 5.0: "tab:blue", 10.0: "tab:orange", 20.0: "tab:red"}
+
+
+def range_delays(data, minimum, target, title, source):
+    series, marker = data
+    if not any(series.values()):
+        raise PlotError("no range-switch case to draw")
+    figure, axes = plt.subplots(1, 2, figsize=SIZE, sharey=True)
+    for axis, direction, name in ((axes[0], "up", "range rises, then the burst"),
+                                  (axes[1], "down", "burst ends, then range falls")):
+        for (which, level), points in series.items():
+            if which != direction or not points:
+                continue
+            delays, values = zip(*sorted(points))
+            axis.semilogx(delays, values, marker="o", ms=3, lw=1, color=LEVEL_COLOURS.get(level),
+                          label=f"{level:g} mA")
+        if marker is not None:
+            axis.plot(*marker[direction], marker="x", ms=8, color="k", ls="none",
+                      label="20 mA, transistors (schematic core)")
+        axis.axvspan(min(delay for points in series.values() for delay, _ in points) * 0.8, minimum,
+                     color="0.92", zorder=0)
+        axis.axhline(BAND * 1e3, color="0.5", lw=0.8, ls=":")
+        axis.set_title(name, fontsize=9)
+        axis.set_xlabel("delay (us), shaded below the minimum")
+        axis.grid(alpha=0.3, which="both")
+    axes[0].set_ylabel("largest distance of vout from 1.2 V (mV)")
+    axes[1].legend(fontsize=7, loc="upper right")
+    _save(figure, target, title, source)
