@@ -414,7 +414,19 @@ def record(state):
     lines += ["## Plots", "", "| Plot | Status |", "|---|---|"]
     for name, error in state["plots"]:
         lines.append(f"| doc/plots/{name} | {'drawn' if error is None else 'not drawn: ' + error} |")
-    lines += ["", "## Failures", ""]
+    lines += ["", "## Rows missed on the model", ""]
+    missed = [(case, direction) for case in cases for direction in ("up", "down")
+              if case["error"] is None and inside(case["delay"]) and verdict(case, direction) != "met"]
+    total = sum(2 for case in cases if case["error"] is None and inside(case["delay"]))
+    lines.append(f"Inside the operating conditions, {len(missed)} of {total} phases miss a row on the model:")
+    lines.append("")
+    for level in LEVELS:
+        for direction, title in (("up", "range rises, then burst"), ("down", "burst ends, then range falls")):
+            found = [case for case, which in missed if case["level"] == level and which == direction]
+            if found:
+                delays = ", ".join(f"{case['delay']:g}" for case in found)
+                lines.append(f"- {level:g} mA, {title}, at {delays} us: {verdict(found[-1], direction)}")
+    lines += ["", "## Runs that failed", ""]
     lines += [f"- {failure}" for failure in state["failures"]] or ["None: every run gave its figures and every "
                                                                    "plot was drawn."]
     return lines

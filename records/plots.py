@@ -177,5 +177,5 @@ def range_delays(data, minimum, target, title, source):
         axis.set_xlabel("delay (us), shaded below the minimum")
         axis.grid(alpha=0.3, which="both")
     axes[0].set_ylabel("largest distance of vout from 1.2 V (mV)")
-    axes[1].legend(fontsize=7, loc="upper right")
+    axes[1].legend(fontsize=7, loc="center right")
     _save(figure, target, title, source)
