@@ -31,6 +31,14 @@ nanoseconds of an output edge, long before the loop can. Every device is sg13_hv
 | Load decoupling | 100 pF of cap_cmim, brought by the load; the regulator has no output capacitor of its own |
 | Load edges as characterised | 100 ns |
 
+The 5 us delays between range and a burst are held on the transistors at that delay alone (the
+range_burst testbench). The model's range-switch record at tt (doc/records/model.md, from
+`make model-records` at c95a134) sweeps the delay from 0.5 to 20 us. On the model the undershoot
+of a 20 mA burst stays between 132 and 136 mV for delays of 2 us and more and grows to 155 mV at
+0.5 us, which is still inside 250 mV. A delay below 5 us is nevertheless not offered, because the
+model's figures after a burst ends and at no load do not match the transistors (below), and no
+shorter delay has been run on the transistors.
+
 Every figure below is the worst over the sign-off corners tt (1.65 V, 27 C), ss_cold (1.5 V,
 -20 C, passives wcs) and ff_hot (1.8 V, 85 C, passives bcs) unless a row names fewer.
 
@@ -135,6 +143,28 @@ Start-up at tt on the 1 us and 20 us input ramps with no load, in both ranges. T
 the band 55.2 us after the start of the ramp at the latest and peaks at 1.2002 V:
 
 ![Start-up](plots/startup.png)
+
+### Model records
+
+These two plots come from the Verilog-A model fitted at tt, simulated alone by
+`make model-records` at commit c95a134. Their runs, tables and the transistor runs set beside
+them are in doc/records/model.md.
+
+PSRR of the model from 10 Hz to 100 MHz in both ranges at no load, 10 % and full load. At 10 kHz
+it is 23.9 dB in the low range and 37.1 dB in the high range at every load. The psrr testbench on
+the transistors (schematic core, tt, 10 mA) gives 37.9 dB there:
+
+![PSRR, model](plots/psrr_model.png)
+
+Largest distance of the output from 1.2 V against the delay between range and a burst, for each
+burst level (model, tt). The crosses are the range_burst testbench on the transistors (schematic
+core) at 20 mA and 5 us, 177 mV as range rises and 143 mV as it falls. As range rises the model's
+undershoot is 31 mV short of the transistors' (145 against 176 mV by the testbench's own
+measure). After the burst ends the model rings at 10 and 20 mA (218 to 325 mV, up to 22 swings),
+and at no load it oscillates in the high range, where the range_switch testbench on the
+transistors stays within 40 mV. Those curves describe the model and not the regulator:
+
+![Range switch, model](plots/range_switch_model.png)
 
 ## Layout
 
