@@ -18,6 +18,7 @@ FULL_LOAD = 20e-3
 LOW_LIGHT_LOAD = 10e-6       # divider alone
 LOW_FULL_LOAD = 2e-3 + 10e-6
 NULLING_RESISTANCE = 1e3      # the core's rppd in series with Cc, not fitted
+OVERSHOOT_FEEDBACK = 0.07     # 0.15 pF of inverter feedback against 2 pF of sense coupling
 LEVEL_LOADS = ((False, 0.0), (False, 2e-3), (True, 0.0), (True, 20e-3))
 
 
@@ -89,29 +90,43 @@ def dynamic_parameters(runner, env, parameters, gates, report):
 
     # DAMPER
     # The held gate also takes the Miller current, which is removed through Cc and the nulling
-    # resistor before the paths are fitted.
-    time, currents, shapes = blocks.damper(runner, env["vdd"], env["vcore"], gates["light_gate"], balance)
+    # resistor before the paths are fitted. The undershoot path answers a rising load and is run
+    # at the light-load gate, the overshoot path at the full-load gate of the falling edge, where
+    # the balance has moved along the amplifier's gain.
+    full_balance = balance + (gates["full_gate"] - gates["light_gate"]) / (parameters["gm_high"] * parameters["rout_high"])
+    held = {"under": gates["light_gate"], "over": gates["full_gate"]}
+    time, currents, shapes = blocks.damper(runner, env["vdd"], env["vcore"], held,
+                                           {"under": balance, "over": full_balance})
+    fixed = {"under": {}, "over": {"feedback": OVERSHOOT_FEEDBACK}}
     for path, sign in (("under", -1), ("over", 1)):
         records = []
-        for label in ("fast", "slow"):
+        for label in ("fast", "slow", "return"):
             points = shapes[f"{path}_{label}"]
             vout = np.interp(time, [p[0] for p in points], [p[1] for p in points])
             measured = currents[f"{path}_{label}"]
             pulse = measured - measured[0] - fit.miller_current(time, vout, parameters["cc"], parameters["rz"])
             records.append((time, vout, -pulse if sign < 0 else pulse))
-        found, rms = fit.damper_fit(records, sign)
+        found, rms = fit.damper_fit(records, sign, fixed=fixed[path])
         report[f"damper_{path}_fit_rms"] = rms
-        parameters.update({f"{path}_{name}": value for name, value in found.items()})
+        parameters.update({f"{path}_{name}": value for name, value in {**fixed[path], **found}.items()})
     return parameters
 
 
-def dip_figures(raw, edge=10e-6, window=0.8e-6):
+def step_figures(raw, window=0.8e-6, span=0.6e-6):
+    """Dip at 10 ns and undershoot after the rising edge, overshoot and rebound after the falling one, in mV.
+
+    Each edge is judged from its own settled level over span, so the rising edge keeps the
+    window of the shorter step that the model_agreement row was set on.
+    """
     time = raw["time"].real
     value = raw["v(vout)"].real
-    level = transient.settled_level(time, value, edge, window)
-    dip = level - float(np.interp(edge + 10e-9, time, value))
-    undershoot = transient.undershoot(time, value, edge, float(time[-1]), window)
-    return dip * 1e3, undershoot * 1e3
+    rise, fall = blocks.STEP_EDGES
+    level = transient.settled_level(time, value, rise, window)
+    dip = level - float(np.interp(rise + 10e-9, time, value))
+    undershoot = transient.undershoot(time, value, rise, rise + span, window)
+    overshoot = transient.overshoot(time, value, fall, float(time[-1]), window)
+    rebound = transient.undershoot(time, value, fall, float(time[-1]), window)
+    return {"dip": dip * 1e3, "undershoot": undershoot * 1e3, "overshoot": overshoot * 1e3, "rebound": rebound * 1e3}
 
 
 def print_figures(figures):
@@ -124,7 +139,7 @@ def print_figures(figures):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("mode", choices=("step", "dc"),
-                        help="step: every fit, then the high-range step on the model and the transistors; "
+                        help="step: every fit, then the high-range step up and down on the model and the transistors; "
                              "dc: the DC fits and the model's settled output")
     arguments = parser.parse_args(argv)
     try:
@@ -143,12 +158,15 @@ def main(argv=None):
         (Path(env["folder"]) / "parameters.json").write_text(json.dumps(parameters, indent=1, sort_keys=True))
         print_figures(sorted(report.items()))
         print_figures(sorted(parameters.items()))
-        model_dip, model_under = dip_figures(blocks.model_step(runner, parameters))
-        transistor_dip, transistor_under = dip_figures(blocks.transistor_step(runner))
+        model = step_figures(blocks.model_step(runner, parameters))
+        transistor = step_figures(blocks.transistor_step(runner))
         print_figures([
-            ("dip_10ns_model_mv", model_dip), ("dip_10ns_transistor_mv", transistor_dip),
-            ("undershoot_model_mv", model_under), ("undershoot_transistor_mv", transistor_under),
-            ("undershoot_error_mv", abs(model_under - transistor_under)),
+            ("dip_10ns_model_mv", model["dip"]), ("dip_10ns_transistor_mv", transistor["dip"]),
+            ("undershoot_model_mv", model["undershoot"]), ("undershoot_transistor_mv", transistor["undershoot"]),
+            ("undershoot_error_mv", abs(model["undershoot"] - transistor["undershoot"])),
+            ("overshoot_model_mv", model["overshoot"]), ("overshoot_transistor_mv", transistor["overshoot"]),
+            ("overshoot_error_mv", abs(model["overshoot"] - transistor["overshoot"])),
+            ("rebound_model_mv", model["rebound"]), ("rebound_transistor_mv", transistor["rebound"]),
         ])
     except (spice.SimulationError, fit.FitError, transient.MeasureError, OSError) as error:
         print(f"model.bench: {error}", file=sys.stderr)

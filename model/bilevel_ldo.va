@@ -5,7 +5,7 @@
 module bilevel_ldo(vin, vss, vref, range, vout);
     inout vin, vss, vref, range, vout;
     electrical vin, vss, vref, range, vout;
-    electrical gate, miller, ref_soft, ready;
+    electrical gate, miller, ref_soft, ready, bleed_on;
     electrical under_sense, under_out, under_gate, under_hold;
     electrical over_sense, over_out, over_gate, over_hold;
 
@@ -17,6 +17,8 @@ module bilevel_ldo(vin, vss, vref, range, vout);
     parameter real iq_low = 15e-6 from [0:inf);     // supply current less divider and pass, low range
     parameter real iq_high = 47e-6 from [0:inf);
     parameter real bleed = 60e-6 from [0:inf);      // high-range minimum load on vout
+    parameter real tau_bleed_on = 4e-6 from (0:inf);   // sink gate charged through 1 Mohm
+    parameter real tau_bleed_off = 1e-6 from (0:inf);  // sink gate discharged by 0.25 uA, weak inversion
 
     // DIVIDER
     parameter real divider_ratio = 0.8333 from (0:1);
@@ -53,9 +55,11 @@ module bilevel_ldo(vin, vss, vref, range, vout);
 
     // DAMPER, UNDERSHOOT PATH
     parameter real under_tau_sense = 150e-9 from (0:inf);
+    parameter real under_feedback = 0 from [0:1);     // share of the inverter output fed back onto the sense node
     parameter real under_onset = 0.04 from (0:inf);  // switching-device slope, V per e-fold
     parameter real under_slew = 1e6 from (0:inf);    // inverter output slew at one e-fold, V/s
     parameter real under_swing = 0.6 from (0:inf);   // inverter output headroom above rest
+    parameter real under_floor = 0.8 from (0:inf);   // headroom the other way, where the load pulls
     parameter real under_tau_out = 200e-9 from (0:inf);
     parameter real under_tau_couple = 1e-6 from (0:inf);
     parameter real under_threshold = 0.2;            // pulse gate rise to threshold
@@ -64,9 +68,11 @@ module bilevel_ldo(vin, vss, vref, range, vout);
 
     // DAMPER, OVERSHOOT PATH
     parameter real over_tau_sense = 150e-9 from (0:inf);
+    parameter real over_feedback = 0 from [0:1);
     parameter real over_onset = 0.04 from (0:inf);
     parameter real over_slew = 1e6 from (0:inf);
     parameter real over_swing = 0.6 from (0:inf);
+    parameter real over_floor = 0.8 from (0:inf);
     parameter real over_tau_out = 200e-9 from (0:inf);
     parameter real over_tau_couple = 1e-6 from (0:inf);
     parameter real over_threshold = 0.2;
@@ -86,7 +92,7 @@ module bilevel_ldo(vin, vss, vref, range, vout);
     real gm, rout, offset, limit, pull, onset, width, error, drive, ota;
     real vsg, vsd, forward, reverse, pass;
     real under_drive, under_pulse, over_drive, over_pulse, under_blocked, over_blocked;
-    real scale;
+    real scale, bleed_target, tau_bleed;
 
     analog function real softsquare;
         input x, width;
@@ -108,7 +114,12 @@ module bilevel_ldo(vin, vss, vref, range, vout);
         enable = min(max(V(ready, vss), 0), 1);
         I(ref_soft, vss) <+ scale * (V(ref_soft, vss) - V(vref, vss) * enable) / tau_soft + ddt(scale * V(ref_soft, vss));
         I(vin, vss) <+ (iq_low + high * (iq_high - iq_low)) * enable;
-        I(vout, vss) <+ high * bleed * enable;
+        // The bleed sink's gate is filtered, so the bleed fades in over microseconds and out
+        // faster. Switched in 1 ns it would be a 60 uA step that the transistors never see.
+        bleed_target = high * enable;
+        tau_bleed = tau_bleed_off + (tau_bleed_on - tau_bleed_off) * 0.5 * (1 + tanh((bleed_target - V(bleed_on, vss)) / 0.02));
+        I(bleed_on, vss) <+ ddt(scale * V(bleed_on, vss)) + scale * (V(bleed_on, vss) - bleed_target) / tau_bleed;
+        I(vout, vss) <+ bleed * V(bleed_on, vss);
 
         // DIVIDER
         I(vout, vss) <+ V(vout, vss) / divider_resistance;
@@ -149,9 +160,14 @@ module bilevel_ldo(vin, vss, vref, range, vout);
         // Sense is the output drop, high-passed. The inverter output rises with the switching
         // device's exponential onset against its load, up to its headroom, and couples onto the
         // pulse gate. The pulse device conducts above its threshold up to its limit.
-        I(under_sense, vss) <+ ddt(scale * (V(under_sense, vss) + V(vout, vss))) + scale * V(under_sense, vss) / under_tau_sense;
+        // When the output moves the other way the load pulls the inverter output down to its
+        // floor and no further. Unbounded, it ran volts below rest and its recovery fired the
+        // pulse through the coupling capacitor.
+        I(under_sense, vss) <+ ddt(scale * (V(under_sense, vss) + V(vout, vss) + under_feedback * V(under_out, vss)))
+                               + scale * V(under_sense, vss) / under_tau_sense;
         under_drive = under_slew * (exp(min(V(under_sense, vss) / under_onset, 80))
-                      * (1 - exp(min((V(under_out, vss) - under_swing) / clamp_softness, 80))) - 1);
+                      * (1 - exp(min((V(under_out, vss) - under_swing) / clamp_softness, 80)))
+                      - 1 + exp(min((-under_floor - V(under_out, vss)) / clamp_softness, 80)));
         I(under_out, vss) <+ ddt(scale * V(under_out, vss)) - scale * under_drive + scale * V(under_out, vss) / under_tau_out;
         I(under_gate, vss) <+ ddt(scale * (V(under_gate, vss) - V(under_out, vss))) + scale * V(under_gate, vss) / under_tau_couple;
         under_blocked = 1 - min(max(V(over_hold, vss), 0), 1);
@@ -159,9 +175,13 @@ module bilevel_ldo(vin, vss, vref, range, vout);
         I(gate, vss) <+ under_pulse;
 
         // OVERSHOOT PATH
-        I(over_sense, vss) <+ ddt(scale * (V(over_sense, vss) - V(vout, vss))) + scale * V(over_sense, vss) / over_tau_sense;
+        // The feedback capacitor makes this inverter a charge amplifier, so its output falls back
+        // as soon as vout turns, and the pulse ends at the peak instead of tens of ns later.
+        I(over_sense, vss) <+ ddt(scale * (V(over_sense, vss) - V(vout, vss) + over_feedback * V(over_out, vss)))
+                              + scale * V(over_sense, vss) / over_tau_sense;
         over_drive = over_slew * (exp(min(V(over_sense, vss) / over_onset, 80))
-                     * (1 - exp(min((V(over_out, vss) - over_swing) / clamp_softness, 80))) - 1);
+                     * (1 - exp(min((V(over_out, vss) - over_swing) / clamp_softness, 80)))
+                     - 1 + exp(min((-over_floor - V(over_out, vss)) / clamp_softness, 80)));
         I(over_out, vss) <+ ddt(scale * V(over_out, vss)) - scale * over_drive + scale * V(over_out, vss) / over_tau_out;
         I(over_gate, vss) <+ ddt(scale * (V(over_gate, vss) - V(over_out, vss))) + scale * V(over_gate, vss) / over_tau_couple;
         over_blocked = 1 - min(max(V(under_hold, vss), 0), 1);

@@ -178,17 +178,28 @@ DAMPER_START = 20e-9
 DAMPER_STOP = 320e-9
 
 
+# An excursion that turns back as the regulator's own does after a 100 ns load edge, so the fit
+# also sees each pulse end: (time after the start, move from 1.2 V in the path's direction).
+DAMPER_RETURN = ((20e-9, 0.055), (90e-9, 0.11), (140e-9, 0.02), (190e-9, -0.07))
+
+
 def damper_waveforms():
-    """Falling and rising vout ramps of 150 mV, at 10 and 3 mV/ns."""
+    """Falling and rising vout ramps of 150 mV at 10 and 3 mV/ns, and a return excursion each way."""
     shapes = {}
     for path, sign in (("under", -1), ("over", 1)):
         for label, slope in (("fast", 10e6), ("slow", 3e6)):
             shapes[f"{path}_{label}"] = ramp(DAMPER_START, slope, sign * 0.15, DAMPER_STOP)
+        shapes[f"{path}_return"] = ([(0.0, 1.2), (DAMPER_START, 1.2)]
+                                    + [(DAMPER_START + moment, 1.2 + sign * move) for moment, move in DAMPER_RETURN]
+                                    + [(DAMPER_START + DAMPER_STOP, 1.2 + sign * DAMPER_RETURN[-1][1])])
     return shapes
 
 
 def damper(runner, vdd, vcore, gate, fb):
     """Gate current of the high-range core with the gate held and vout driven by each ramp.
+
+    gate and fb map each path ("under", "over") to its held gate and its balance, so each path
+    is run at the load of the edge it answers.
 
     The high range usually finds its operating point by Newton, so these decks power up inside
     optran only when that fails. A transient fallback point is caught by the bias guard and by
@@ -201,7 +212,8 @@ def damper(runner, vdd, vcore, gate, fb):
         pwl = " ".join(f"{moment:.4e} {value:.6f}" for moment, value in points)
         lines = runner.preamble(f"damper alone at the core's ports, gate held, {name}")
         lines += supplies(vdd)
-        lines += [f"vfb fb 0 {fb:.6f}", f"vgatehold gatehold 0 {gate:.6f}", f"vout out 0 pwl({pwl})"]
+        path = name.split("_")[0]
+        lines += [f"vfb fb 0 {fb[path]:.6f}", f"vgatehold gatehold 0 {gate[path]:.6f}", f"vout out 0 pwl({pwl})"]
         lines += core_copy(name, vcore, "fb", "out", "gatehold")
         lines += [".control", "op", *bias_guard([name]), f"echo rest_a = $&i(v{name})", f"save i(v{name})",
                   f"tran 0.05n {DAMPER_STOP:.4e} 0 0.05n", f"write damper_{name}.raw i(v{name})", ".endc"]
@@ -223,8 +235,9 @@ def damper(runner, vdd, vcore, gate, fb):
 
 # REGULATOR STEP
 
-STEP_PROFILE = "pwl(0 0.2 10u 0.2 10.1u 20 10.6u 20)"
-STEP_WINDOW = (9e-6, 10.6e-6)
+STEP_PROFILE = "pwl(0 0.2 10u 0.2 10.1u 20 14u 20 14.1u 0.2)"
+STEP_EDGES = (10e-6, 14e-6)
+STEP_WINDOW = (9e-6, 16e-6)
 # The time steps of the step_high testbench, so the transistor figure is that bench's own
 STEP_TRAN = f"tran 1n {STEP_WINDOW[1]:.4e} {STEP_WINDOW[0]:.4e} 20n"
 

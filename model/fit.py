@@ -187,11 +187,19 @@ def miller_current(time, vout, cc, rz):
 
 # DAMPER PATH
 
-DAMPER_FIXED = {"tau_out": 200e-9, "tau_couple": 1e-6, "clamp": 0.03, "softness": 0.03}
+DAMPER_FIXED = {"tau_out": 200e-9, "tau_couple": 1e-6, "floor": 0.8, "feedback": 0.0, "clamp": 0.03,
+                "softness": 0.03}
 DAMPER_FITTED = ("tau_sense", "onset", "slew", "swing", "threshold", "beta", "limit")
 DAMPER_LOG = {"tau_sense", "onset", "slew", "swing", "beta", "limit"}
 DAMPER_START = {"tau_sense": 150e-9, "onset": 0.04, "slew": 1e7, "swing": 0.6, "threshold": 0.2,
                 "beta": 2e-3, "limit": 100e-6}
+# The ramps show only the firing direction, and unbounded fits traded a slow onset for an
+# inverter slewing at hundreds of V/us, or a pulse device conducting from rest. The bounds are
+# the circuit's: a weak-inversion onset seen through C1, an inverter load of 4 to 15 uA into
+# about 1 pF, the output headroom to the rail, and a pulse gate resting 0.1 to 0.4 V below
+# threshold on its replica.
+DAMPER_BOUNDS = {"tau_sense": (10e-9, 1e-6), "onset": (0.02, 0.12), "slew": (3e6, 1e8), "swing": (0.3, 0.9),
+                 "threshold": (0.1, 0.4), "beta": (1e-5, 1e-2), "limit": (10e-6, 300e-6)}
 
 
 def damper_path(time, vout, sign, parameters, step=50e-12):
@@ -215,15 +223,19 @@ def damper_path(time, vout, sign, parameters, step=50e-12):
     out = np.zeros(width)
     gate = np.zeros(width)
     pulse = np.zeros((grid.size,) + width)
+    moved = np.zeros(width)
     for index in range(1, grid.size):
         change = drive[index] - drive[index - 1]
-        sense = (sense + sign * change) / (1 + step / get["tau_sense"])
+        # The output's own move feeds back one step late, which the 50 ps step keeps stable.
+        sense = (sense + sign * change - get["feedback"] * moved) / (1 + step / get["tau_sense"])
         onset = np.exp(np.minimum(sense / get["onset"], 80))
         clamp = np.exp(np.minimum((out - get["swing"]) / get["clamp"], 80))
-        slope = get["slew"] * (onset * (1 - clamp) - 1) - out / get["tau_out"]
-        stiffness = -get["slew"] * onset * clamp / get["clamp"] - 1 / get["tau_out"]
+        floor = np.exp(np.minimum((-get["floor"] - out) / get["clamp"], 80))
+        slope = get["slew"] * (onset * (1 - clamp) - 1 + floor) - out / get["tau_out"]
+        stiffness = -get["slew"] * (onset * clamp + floor) / get["clamp"] - 1 / get["tau_out"]
         new_out = out + step * slope / (1 - step * stiffness)
         gate = (gate + new_out - out) / (1 + step / get["tau_couple"])
+        moved = new_out - out
         out = new_out
         conduct = get["beta"] * softsquare(gate - get["threshold"], get["softness"])
         pulse[index] = get["limit"] * np.tanh(conduct / get["limit"])
@@ -233,21 +245,47 @@ def damper_path(time, vout, sign, parameters, step=50e-12):
     return np.stack([np.interp(time, grid, column) for column in columns]).reshape(width + time.shape)
 
 
+def squash(value, low, high, log=False):
+    """Map an unconstrained value into the open interval (low, high), on a log scale if asked."""
+    if not (math.isfinite(low) and math.isfinite(high)) or low >= high or (log and low <= 0):
+        raise FitError(f"bad interval ({low}, {high})")
+    value = np.asarray(value, dtype=float)
+    share = 0.5 * (1 + np.tanh(0.5 * value))
+    if log:
+        return np.exp(math.log(low) + share * (math.log(high) - math.log(low)))
+    return low + share * (high - low)
+
+
+def unsquash(value, low, high, log=False):
+    """Inverse of squash. The value must lie strictly inside its interval."""
+    if not (math.isfinite(low) and math.isfinite(high)) or low >= high or (log and low <= 0):
+        raise FitError(f"bad interval ({low}, {high})")
+    if not (math.isfinite(value) and low < value < high):
+        raise FitError(f"{value} lies outside ({low}, {high})")
+    if log:
+        share = (math.log(value) - math.log(low)) / (math.log(high) - math.log(low))
+    else:
+        share = (value - low) / (high - low)
+    return 2 * math.atanh(2 * share - 1)
+
+
 def _pack(parameters):
-    return np.array([math.log(parameters[name]) if name in DAMPER_LOG else parameters[name] for name in DAMPER_FITTED])
+    return np.array([unsquash(parameters[name], *DAMPER_BOUNDS[name], log=name in DAMPER_LOG)
+                     for name in DAMPER_FITTED])
 
 
 def _unpack(vector):
     vector = np.asarray(vector)
-    return {name: (np.exp(vector[..., index]) if name in DAMPER_LOG else vector[..., index])
+    return {name: squash(vector[..., index], *DAMPER_BOUNDS[name], log=name in DAMPER_LOG)
             for index, name in enumerate(DAMPER_FITTED)}
 
 
-def damper_fit(records, sign, start=None, iterations=30, bound=0.12):
+def damper_fit(records, sign, start=None, iterations=30, bound=0.12, fixed=None):
     """Fit one path to records [(time, vout, pulse current)] by Levenberg-Marquardt.
 
-    Parameters are fitted in log form where they must stay positive. The fit fails when the rms
-    error exceeds bound of the largest measured pulse current.
+    fixed overrides DAMPER_FIXED for this path. Every parameter is fitted through squash, so it stays inside DAMPER_BOUNDS, on a log scale
+    where it must stay positive. The fit fails when the rms error exceeds bound of the largest
+    measured pulse current.
     """
     if not records:
         raise FitError("no damper records")
@@ -259,7 +297,7 @@ def damper_fit(records, sign, start=None, iterations=30, bound=0.12):
         sets = _unpack(vectors)
         parts = []
         for time, vout, current in records:
-            model = damper_path(time, vout, sign, sets)
+            model = damper_path(time, vout, sign, {**(fixed or {}), **sets})
             parts.append((model - np.asarray(current)[None, :]) / scale)
         return np.concatenate(parts, axis=1)
 

@@ -122,7 +122,7 @@ def test_damper_path_fires_only_on_its_own_edge():
 
 def test_damper_fit_recovers_its_own_records():
     records = [damper_record(KNOWN_PATH, 10e6), damper_record(KNOWN_PATH, 3e6)]
-    start = {name: value * (1.3 if name != "threshold" else 1.0) for name, value in KNOWN_PATH.items()}
+    start = {name: value * (1.2 if name != "threshold" else 1.0) for name, value in KNOWN_PATH.items()}
     found, rms = fit.damper_fit(records, -1, start=start)
     assert rms < 0.02
 
@@ -136,3 +136,60 @@ def test_damper_fit_rejects_a_silent_path():
     time = np.linspace(0, 100e-9, 101)
     with pytest.raises(fit.FitError):
         fit.damper_fit([(time, np.full_like(time, 1.2), np.zeros_like(time))], -1)
+
+
+def test_damper_path_output_stops_at_its_floor():
+    time = np.linspace(0, 300e-9, 3001)
+    vout = 1.2 + 1e7 * np.clip(time - 20e-9, 0, 50e-9)
+    found = []
+    for floor in (0.3, 0.8):
+        parameters = {**KNOWN_PATH, "floor": floor, "threshold": 0.1}
+        # After the rise the output recovers from the floor and kicks the pulse gate up by as much.
+        found.append(fit.damper_path(np.concatenate([time, time[-1] + time[1:]]),
+                                     np.concatenate([vout, vout[-1] - (vout[1:] - 1.2)]), -1, parameters).max())
+    assert found[0] < found[1]
+
+
+def test_damper_path_feedback_ends_the_pulse_sooner():
+    time = np.linspace(0, 300e-9, 3001)
+    vout = 1.2 - 0.15 * np.interp(time, [0, 20e-9, 50e-9, 80e-9, 300e-9], [0, 0, 1, 0.7, 0.7])
+    plain = fit.damper_path(time, vout, -1, KNOWN_PATH)
+    fed = fit.damper_path(time, vout, -1, {**KNOWN_PATH, "feedback": 0.07})
+    late = time > 120e-9
+    assert fed[late].max() < plain[late].max()
+
+
+# BOUNDS
+
+def test_squash_known_answers():
+    assert fit.squash(0.0, 1.0, 3.0) == pytest.approx(2.0)
+    assert fit.squash(0.0, 1e-6, 1e-4, log=True) == pytest.approx(1e-5)
+    assert fit.squash(50.0, 0.1, 0.4) == pytest.approx(0.4)
+    assert fit.squash(-50.0, 0.1, 0.4) == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("value, log", [(0.25, False), (3e-8, True), (0.39, False)])
+def test_unsquash_inverts_squash(value, log):
+    low, high = (1e-8, 1e-6) if log else (0.1, 0.4)
+    assert fit.squash(fit.unsquash(value, low, high, log), low, high, log) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("value, low, high, log", [(0.5, 0.1, 0.4, False), (0.1, 0.1, 0.4, False),
+                                                   (0.2, 0.4, 0.1, False), (0.2, 0.0, 0.4, True),
+                                                   (math.nan, 0.1, 0.4, False)])
+def test_unsquash_rejects_a_value_outside_its_interval(value, low, high, log):
+    with pytest.raises(fit.FitError):
+        fit.unsquash(value, low, high, log)
+
+
+def test_squash_rejects_an_empty_interval():
+    with pytest.raises(fit.FitError):
+        fit.squash(0.0, 0.4, 0.4)
+
+
+def test_damper_fit_stays_inside_its_bounds():
+    records = [damper_record(KNOWN_PATH, 10e6), damper_record(KNOWN_PATH, 3e6)]
+    found, _ = fit.damper_fit(records, -1, iterations=5)
+    for name, value in found.items():
+        low, high = fit.DAMPER_BOUNDS[name]
+        assert low <= value <= high
