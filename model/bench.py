@@ -104,6 +104,7 @@ def dynamic_parameters(runner, env, parameters, gates, report):
             points = shapes[f"{path}_{label}"]
             vout = np.interp(time, [p[0] for p in points], [p[1] for p in points])
             measured = currents[f"{path}_{label}"]
+            fit.quiet(time, measured, blocks.DAMPER_START)
             pulse = measured - measured[0] - fit.miller_current(time, vout, parameters["cc"], parameters["rz"])
             records.append((time, vout, -pulse if sign < 0 else pulse))
         found, rms = fit.damper_fit(records, sign, fixed=fixed[path])

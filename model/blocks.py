@@ -215,16 +215,25 @@ def damper(runner, vdd, vcore, gate, fb):
         path = name.split("_")[0]
         lines += [f"vfb fb 0 {fb[path]:.6f}", f"vgatehold gatehold 0 {gate[path]:.6f}", f"vout out 0 pwl({pwl})"]
         lines += core_copy(name, vcore, "fb", "out", "gatehold")
-        lines += [".control", "op", *bias_guard([name]), f"echo rest_a = $&i(v{name})", f"save i(v{name})",
-                  f"tran 0.05n {DAMPER_STOP:.4e} 0 0.05n", f"write damper_{name}.raw i(v{name})", ".endc"]
+        tran = f"tran 0.05n {DAMPER_STOP:.4e} 0 0.05n"
+        write = f"write damper_{name}.raw i(v{name})"
+        plain = lines + [".control", "op", *bias_guard([name]), f"echo rest_a = $&i(v{name})", f"save i(v{name})",
+                         tran, write, ".endc"]
+        # After an op inside optran, ngspice starts the next tran from zero instead of from that
+        # point, so the power-up variants leave the op out and read the rest from the first sample.
+        first = [f"let start_{label} = {vector}[0]" for label, vector in
+                 (("ready", f"v(ready_{name})"), ("nbias", f"v(nbias_{name})"), ("rest", f"i(v{name})"))]
+        shown = [f"echo ready_{name}_v = $&start_ready", f"echo nbias_{name}_v = $&start_nbias",
+                 "echo rest_a = $&start_rest"]
+        variants = [plain] + [lines + [".control", way, f"save i(v{name}) v(ready_{name}) v(nbias_{name})", tran,
+                                       *first, *shown, write, ".endc"] for way in (OPTRAN, OPTRAN_SLOW)]
 
         def at_rest(text, name=name):
             check_bias(text, [name], vdd)
             if abs(spice.printed(text, "rest_a")) > 2e-6:
                 raise spice.SimulationError(f"damper_{name}: the amplifier is off its balance at rest")
 
-        result, _ = runner.run_with_fallbacks(f"damper_{name}", power_up_variants(lines, plain=True),
-                                              raws=[f"damper_{name}.raw"], check=at_rest)
+        result, _ = runner.run_with_fallbacks(f"damper_{name}", variants, raws=[f"damper_{name}.raw"], check=at_rest)
         raw = result[f"damper_{name}.raw"]
         step_time = raw["time"].real
         grid = np.arange(0, DAMPER_STOP, 0.05e-9) if time is None else time

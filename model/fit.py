@@ -202,6 +202,24 @@ DAMPER_BOUNDS = {"tau_sense": (10e-9, 1e-6), "onset": (0.02, 0.12), "slew": (3e6
                  "threshold": (0.1, 0.4), "beta": (1e-5, 1e-2), "limit": (10e-6, 300e-6)}
 
 
+def quiet(time, current, until, bound=2e-6):
+    """Largest gate current before until, which must stay within bound of zero.
+
+    A record whose held gate already carries current before its ramp did not start from rest.
+    """
+    time = _array(time, "time", 3)
+    current = _array(current, "current", 3)
+    if time.shape != current.shape:
+        raise FitError("time and current differ in length")
+    before = time < until
+    if not before.any():
+        raise FitError("the record starts after its ramp")
+    largest = float(np.max(np.abs(current[before])))
+    if largest > bound:
+        raise FitError(f"gate current of {largest:.3g} A before the ramp, so the record did not start at rest")
+    return largest
+
+
 def damper_path(time, vout, sign, parameters, step=50e-12):
     """Pulse current of one damper path driven by vout(time), as in the Verilog-A.
 

@@ -44,6 +44,7 @@ SETTLING_LIMIT = 10.0           # us, range_switch_settling and settling_high
 SWING_LIMIT = 4                 # range_burst_swing and range_switch_swing
 RANGE_SWITCH_LIMIT = 150.0      # mV, range_switch_deviation, at a fixed load of 0 or 2 mA
 MINIMUM_DELAY = 5.0             # us, range to burst and burst to range, architecture pin table
+PARTED = 50.0                   # mV, model against transistors, beyond which the record says so
 
 # RANGE-SWITCH CASES
 # Range rises at 10 us and the load steps from BASE_LOAD to the level after the delay. The level
@@ -456,8 +457,14 @@ def transistor_rows(state):
               f"{found['swings']} on the transistors. At 0 mA the model's rising phase reaches "
               f"{switch['figures']['up']['deviation_mv']:.1f} mV from 1.2 V with {switch['figures']['up']['swings']} "
               f"swings, against {state['switch_phases']['up']['deviation_mv']:.1f} mV and "
-              f"{state['switch_phases']['up']['swings']} on the transistors. Where the two views part this far, "
-              "the model's record describes the model and not the regulator."]
+              f"{state['switch_phases']['up']['swings']} on the transistors."]
+    parted = max(abs(model["undershoot_mv"] - found["undershoot_mv"]),
+                 abs(switch["figures"]["up"]["deviation_mv"] - state["switch_phases"]["up"]["deviation_mv"]))
+    if parted > PARTED:
+        lines[-1] += (f" The two views part by up to {parted:.0f} mV there, so the model's record describes the "
+                      "model and not the regulator.")
+    else:
+        lines[-1] += f" The two views agree within {parted:.0f} mV there."
     lines += ["", "The range_burst rows use that testbench's own measure (measure.step, each load edge from the "
               "output settled before it), the phase rows the figures of the tables above, read from each "
               "testbench's raw file.", ""]

@@ -193,3 +193,17 @@ def test_damper_fit_stays_inside_its_bounds():
     for name, value in found.items():
         low, high = fit.DAMPER_BOUNDS[name]
         assert low <= value <= high
+
+
+def test_quiet_passes_a_record_at_rest():
+    time = np.linspace(0, 100e-9, 101)
+    current = np.where(time < 20e-9, 1e-8, 100e-6)
+    assert fit.quiet(time, current, 20e-9) == pytest.approx(1e-8)
+
+
+def test_quiet_rejects_a_record_that_starts_off_rest():
+    time = np.linspace(0, 100e-9, 101)
+    with pytest.raises(fit.FitError):
+        fit.quiet(time, np.full_like(time, 262e-6), 20e-9)
+    with pytest.raises(fit.FitError):
+        fit.quiet(time, np.zeros_like(time), -1.0)
