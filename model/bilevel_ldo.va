@@ -17,8 +17,9 @@ module bilevel_ldo(vin, vss, vref, range, vout);
     parameter real iq_low = 15e-6 from [0:inf);     // supply current less divider and pass, low range
     parameter real iq_high = 47e-6 from [0:inf);
     parameter real bleed = 60e-6 from [0:inf);      // high-range minimum load on vout
-    parameter real tau_bleed_on = 4e-6 from (0:inf);   // sink gate charged through 1 Mohm
-    parameter real tau_bleed_off = 1e-6 from (0:inf);  // sink gate discharged by 0.25 uA, weak inversion
+    parameter real tau_bleed_on = 1.75e-6 from (0:inf);  // sink gate charged through 1 Mohm
+    parameter real tau_bleed_off = 6e-6 from (0:inf);    // sink gate discharged by 0.25 uA
+    parameter real bleed_depth = 17 from (0:inf);        // sink gate swing in weak-inversion slopes
 
     // DIVIDER
     parameter real divider_ratio = 0.8333 from (0:1);
@@ -114,12 +115,13 @@ module bilevel_ldo(vin, vss, vref, range, vout);
         enable = min(max(V(ready, vss), 0), 1);
         I(ref_soft, vss) <+ scale * (V(ref_soft, vss) - V(vref, vss) * enable) / tau_soft + ddt(scale * V(ref_soft, vss));
         I(vin, vss) <+ (iq_low + high * (iq_high - iq_low)) * enable;
-        // The bleed sink's gate is filtered, so the bleed fades in over microseconds and out
-        // faster. Switched in 1 ns it would be a 60 uA step that the transistors never see.
+        // The bleed sink's gate is filtered and the sink runs in weak inversion, so the bleed
+        // starts about 3 us after range rises and fades within about 1 us after it falls.
+        // Switched in 1 ns it would be a 60 uA step that the transistors never see.
         bleed_target = high * enable;
         tau_bleed = tau_bleed_off + (tau_bleed_on - tau_bleed_off) * 0.5 * (1 + tanh((bleed_target - V(bleed_on, vss)) / 0.02));
         I(bleed_on, vss) <+ ddt(scale * V(bleed_on, vss)) + scale * (V(bleed_on, vss) - bleed_target) / tau_bleed;
-        I(vout, vss) <+ bleed * V(bleed_on, vss);
+        I(vout, vss) <+ bleed * exp(-bleed_depth * (1 - min(max(V(bleed_on, vss), 0), 1)));
 
         // DIVIDER
         I(vout, vss) <+ V(vout, vss) / divider_resistance;

@@ -17,13 +17,19 @@ and absdelay never appear.
   softly at the rails, since the DC solver otherwise settles on a gate kilovolts below vss.
 - The pass device is an EKV-style square law, forward less reverse, so it is smooth through
   weak inversion and into the linear region. Cgs goes to vin and Cgd to vout.
-- The divider is its ratio and its total resistance, and the high-range bleed a constant
-  current.
+- The divider is its ratio and its total resistance. The high-range bleed follows the range
+  through its sink's gate, a lag of 1.75 us on (1 Mohm) and 6 us off (0.25 uA), and the sink's
+  current falls by e for every seventeenth of that gate's swing, as in weak inversion. The bleed
+  therefore starts about 3 us after range rises and has faded about 1 us after range falls, as on
+  the transistors. A bleed switched in 1 ns was a 60 uA step that the transistors never see.
 - Each damper path has three states. The sense node is the output's move (down for the
   undershoot path), high-passed. The inverter output slews with the switching device's
-  exponential onset against its load and stops softly at its headroom. The pulse gate is that
-  output coupled through a second high-pass. The pulse current is a square law above a
-  threshold, limited by a tanh.
+  exponential onset against its load and stops softly at its headroom. When the output moves
+  the other way, the load pulls the inverter output down to a floor 0.8 V below rest and no
+  further. The pulse gate is that output coupled through a second high-pass. The pulse current
+  is a square law above a threshold, limited by a tanh.
+- The overshoot inverter has its feedback capacitor, so 0.07 of its output move is fed back onto
+  its sense node. It then works as a charge amplifier and its pulse ends as vout turns.
 - A conducting path charges a hold state within a few ns, which releases over 350 ns and holds
   the other path off, as the damper's busy nodes do.
 
@@ -40,15 +46,35 @@ core. Every run and fit stays inside the bench's run folder.
 | cgs, cgd | ldo_pass, AC at 1 MHz, light and full load | mean of the two points |
 | gm, offset, limit, pull-up, rout per range | bias and core, gate held at the light-load and full-load gate voltages, fb ramped at 1 mV/us through the balance | zero crossing, slope, extremes, balance shift; rms below 0.2 of the pull-up current |
 | cc | bias and core, high range, AC on vout at 10 kHz with the gate held | imaginary part |
-| damper paths | bias and core, high range, gate held, vout ramped by 150 mV at 10 and 3 mV/ns each way | Levenberg-Marquardt on a Python copy of the path equations, after the Miller current is removed; rms below 0.12 of the peak current |
+| damper paths | bias and core, high range, vout ramped by 150 mV at 10 and 3 mV/ns, and a 110 mV excursion that turns back within 190 ns, each way; the undershoot path with the gate held at the light-load voltage, the overshoot path at the full-load voltage of the falling edge, each with fb at its own balance | Levenberg-Marquardt on a Python copy of the path equations, after the Miller current is removed, every parameter inside its bound below; rms below 0.12 of the peak current |
+
+The damper's block runs show each path only while it fires. Fitted freely, the undershoot path
+traded a slow onset (0.26 V per e-fold) for an inverter slewing at 590 V/us, and the overshoot
+path's threshold fell to 9 mV, so its pulse device conducted from rest. Each damper parameter is
+therefore held inside the range that the circuit allows:
+
+| Parameter | Bound | From |
+|---|---|---|
+| tau_sense | 10 ns to 1 us | C1 against the self-biased inverter input |
+| onset | 0.02 to 0.12 V per e-fold | a weak-inversion switching device seen through C1 |
+| slew | 3 to 100 V/us | an inverter load of 4 to 15 uA into about 1 pF |
+| swing | 0.3 to 0.9 V | inverter output headroom to the rail |
+| threshold | 0.1 to 0.4 V | pulse gate resting about 0.2 V below threshold on its replica |
+| beta | 1e-5 to 1e-2 A/V2 | pulse device and its source resistor |
+| limit | 10 to 300 uA | the current limits of both ranges |
+
+Every damper record must start at rest, with less than 2 uA on the held gate before its ramp.
+Where the operating point needs the power-up inside optran, the deck runs no separate op,
+because ngspice then starts the following transient from zero instead of from that point.
 
 The low range's operating point with the gate held needs the same power-up inside optran as the
 testbenches, and at ss_cold a slower power-up is tried when the first stops on a time-step
 error. Each deck checks that its bias is up before its figures are used.
 
 Parameters that are not fitted keep their defaults: the nulling resistor (1 kohm, as drawn), the
-lags of the bias and the soft start, the quiescent current, the range trip, the inverter's
-output and coupling time constants, the hold-off times and the soft corners. The damper is
+lags of the bias, the soft start and the bleed, the quiescent current, the range trip, the
+inverter's output and coupling time constants, its floor (0.8 V), the overshoot inverter's
+feedback share (0.07, 0.15 pF against 2 pF), the hold-off times and the soft corners. The damper is
 fitted in the high range only, so the model's low-range steps are not yet held to the
 transistors.
 
@@ -56,26 +82,36 @@ transistors.
 
 | Bench | Prints | Row |
 |---|---|---|
-| model | every fitted parameter and fit residual, dip_10ns_model_mv, dip_10ns_transistor_mv, undershoot_model_mv, undershoot_transistor_mv, undershoot_error_mv | model_agreement (at most 25 mV) |
+| model | every fitted parameter and fit residual, dip_10ns_model_mv, dip_10ns_transistor_mv, undershoot_model_mv, undershoot_transistor_mv, undershoot_error_mv; overshoot_model_mv, overshoot_transistor_mv, overshoot_error_mv, rebound_model_mv and rebound_transistor_mv for information | model_agreement (at most 25 mV) |
 | model_dc | the DC parameters and vout_v at no load and full load in both ranges | model_output (1.164 to 1.236 V) |
 
-The model bench runs the high-range step of step_high (0.2 to 20 mA in 100 ns, same load,
-source impedances, range driven from vout and the same time steps) on the model and on the
-transistors, and takes each undershoot from its own settled level. The dip at 10 ns shows
-whether a disagreement starts before the damper trips or after.
+The model bench runs the high-range step of step_high (0.2 to 20 mA in 100 ns and back after
+4 us, same load, source impedances, range driven from vout and the same time steps) on the model
+and on the transistors. Each figure is taken from the level settled before its own edge. The
+undershoot is read within 600 ns of the rising edge, as before the falling edge was added, and
+the overshoot and the rebound below the settled level after the falling edge. The dip at 10 ns
+shows whether a disagreement starts before the damper trips or after.
 
 The planted fault tests/faults/divider_four_units.patch leaves four divider units below fb.
 The model fitted from it settles near 1.25 V, so model_output fails without a transistor step.
 
 ## Results
 
-Schematic core, `signoff sim` of each bench at each corner.
+Schematic core, `signoff sim -j 1 --samples 0` of each bench at each corner (runs fix2_tt, fix4_ss_cold and
+fix4_ff_hot of the model bench, and the model_dc runs at the same commits). Both columns of a
+figure come from one run: the model fitted at that corner, and the transistors.
 
 | Corner | Dip at 10 ns, model / transistors | Undershoot, model / transistors | Error |
 |---|---|---|---|
-| tt | 86.6 / 87.0 mV | 146.2 / 156.9 mV | 10.7 mV |
-| ss_cold | 76.6 / 80.2 mV | 136.7 / 144.1 mV | 7.4 mV |
-| ff_hot | 98.1 / 95.4 mV | 197.0 / 214.5 mV | 17.5 mV |
+| tt | 86.7 / 87.0 mV | 140.5 / 156.5 mV | 16.0 mV |
+| ss_cold | 76.6 / 80.2 mV | 123.9 / 143.7 mV | 19.8 mV |
+| ff_hot | 98.1 / 95.4 mV | 196.4 / 213.5 mV | 17.1 mV |
+
+| Corner | Overshoot, model / transistors | Error | Rebound, model / transistors |
+|---|---|---|---|
+| tt | 92.9 / 115.8 mV | 23.0 mV | 178.1 / 141.1 mV |
+| ss_cold | 80.0 / 104.9 mV | 24.9 mV | 192.7 / 164.5 mV |
+| ff_hot | 142.9 / 174.1 mV | 31.2 mV | 77.9 / 106.1 mV |
 
 | Corner | vout_v, low range, 0 / 2 mA | vout_v, high range, 0 / 20 mA |
 |---|---|---|
@@ -86,5 +122,8 @@ Schematic core, `signoff sim` of each bench at each corner.
 With the divider fault the model settles at 1.2432 to 1.2500 V at ss_cold, so model_output
 fails there (and at tt, 1.2389 to 1.2504 V).
 
-The model's undershoot is the smaller at every corner. Its damper pulls slightly harder in the
-first 10 ns after the trip, so its trough comes about 2 ns early.
+The model's undershoot is the smaller at every corner, by 16 to 20 mV. It agrees at 10 ns, so the
+difference arises once the damper has tripped. On the falling edge the model's overshoot is 23 to
+31 mV smaller. Its overshoot pulse still ends 20 to 30 ns after the transistors' at tt, so the
+pass gate rises further (1.39 V against 1.26 V) and the rebound is deeper. At ff_hot the order is
+reversed.
