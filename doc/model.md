@@ -97,9 +97,11 @@ The model fitted from it settles near 1.25 V, so model_output fails without a tr
 
 ## Results
 
-Schematic core, `signoff sim -j 1 --samples 0` of each bench at each corner (runs fix2_tt, fix4_ss_cold and
-fix4_ff_hot of the model bench, and the model_dc runs at the same commits). Both columns of a
-figure come from one run: the model fitted at that corner, and the transistors.
+Schematic core. The tt figures come from the fit that `make model-records` runs at 4729e3f
+(`signoff sim -j 1 --corner tt --samples 0 signoff/bilevel_ldo.toml model`), and those at ss_cold
+and ff_hot from the same command at fdf38cc, whose model differs only in the bleed, which these
+runs hold on throughout. The DC figures come from model_dc at da1b7b2. Each row pairs the model
+fitted at its corner with the transistors of the same run.
 
 | Corner | Dip at 10 ns, model / transistors | Undershoot, model / transistors | Error |
 |---|---|---|---|
