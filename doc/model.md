@@ -50,8 +50,10 @@ core. Every run and fit stays inside the bench's run folder.
 
 The damper's block runs show each path only while it fires. Fitted freely, the undershoot path
 traded a slow onset (0.26 V per e-fold) for an inverter slewing at 590 V/us, and the overshoot
-path's threshold fell to 9 mV, so its pulse device conducted from rest. Each damper parameter is
-therefore held inside the range that the circuit allows:
+path's threshold fell to 9 mV, so its pulse device conducted from rest. That 0.1 uA into the gate
+held the low-range output 10 mV low at tt, and the unbounded inverter kept both paths firing each
+other at no load in the high range. Each damper parameter is therefore held inside the range that
+the circuit allows:
 
 | Parameter | Bound | From |
 |---|---|---|
@@ -97,7 +99,7 @@ The model fitted from it settles near 1.25 V, so model_output fails without a tr
 
 ## Results
 
-Schematic core. The tt figures come from the fit that `make model-records` runs at 4729e3f
+Schematic core. The tt figures come from the fit that `make model-records` runs at 5cbdf41
 (`signoff sim -j 1 --corner tt --samples 0 signoff/bilevel_ldo.toml model`), and those at ss_cold
 and ff_hot from the same command at fdf38cc, whose model differs only in the bleed, which these
 runs hold on throughout. The DC figures come from model_dc at da1b7b2. Each row pairs the model

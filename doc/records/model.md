@@ -2,7 +2,7 @@
 
 Written by `make model-records` (records/model.py, plots drawn by records/plots.py); do not edit by hand. Every figure below comes from the Verilog-A model (model/bilevel_ldo.va) fitted at tt by the model bench, simulated alone in ngspice with the testbench fixture's 100 pF load, unless a row says it comes from the transistors.
 
-Made at c95a134. The make target took 133 s up to the writing of this record.
+Made at 5cbdf41. The make target took 187 s up to the writing of this record.
 
 The model's damper is fitted in the high range only, so the low-range parts of these records (steps in the low range and the moments after range falls) are not held to the transistors.
 
@@ -10,11 +10,11 @@ The model's damper is fitted in the high range only, so the low-range parts of t
 
     signoff sim -j 1 --corner tt --samples 0 --out build/records/model_fit signoff/bilevel_ldo.toml model
 
-signoff sim exited with status 0 after 70 s.
+signoff sim exited with status 0 after 124 s.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| high-range undershoot of the Verilog-A model against the transistors with the extracted core | at most 25 | 10.959 | mV | tt | 10.959 | 10.959 | met on the schematic |
+| high-range undershoot of the Verilog-A model against the transistors with the extracted core | at most 25 | 16.004 | mV | tt | 16.004 | 16.004 | met on the schematic |
 
 ## Range switch and bursts
 
@@ -26,81 +26,81 @@ Each phase is judged from the settled output before its first edge up to the nex
 
 | Level (mA) | Delay (us) | From 1.2 V (mV) | Undershoot (mV) | Overshoot (mV) | Settling (us) | Swings | Rows |
 |---|---|---|---|---|---|---|---|
-| 0 | 0.5 (outside) | 449.7 | 100.1 (149.9) | 461.3 (-261.3, -311.3 to 150 mV) | 21.09 (-11.09) | 12 | missed: overshoot, range_switch, settling, swings |
-| 0 | 1 (outside) | 449.7 | 99.5 (150.5) | 461.3 (-261.3, -311.3 to 150 mV) | > 22.10 (-12.10) | 12 | missed: overshoot, range_switch, settling, swings |
-| 0 | 2 (outside) | 449.7 | 99.9 (150.1) | 461.3 (-261.3, -311.3 to 150 mV) | > 24.10 (-14.10) | 12 | missed: overshoot, range_switch, settling, swings |
-| 0 | 3 (outside) | 449.7 | 99.9 (150.1) | 461.3 (-261.3, -311.3 to 150 mV) | > 26.10 (-16.10) | 12 | missed: overshoot, range_switch, settling, swings |
-| 0 | 5 | 449.7 | 99.9 (150.1) | 461.3 (-261.3, -311.3 to 150 mV) | > 30.10 (-20.10) | 12 | missed: overshoot, range_switch, settling, swings |
-| 0 | 10 | 449.7 | 99.9 (150.1) | 461.3 (-261.3, -311.3 to 150 mV) | 40.05 (-30.05) | 12 | missed: overshoot, range_switch, settling, swings |
-| 0 | 20 | 449.7 | 99.9 (150.1) | 461.3 (-261.3, -311.3 to 150 mV) | > 60.10 (-50.10) | 12 | missed: overshoot, range_switch, settling, swings |
-| 2 | 0.5 (outside) | 61.9 | 49.9 (200.1) | 33.5 (166.5) | 0.10 (9.90) | 5 | missed: swings |
-| 2 | 1 (outside) | 56.4 | 44.4 (205.6) | 40.0 (160.0) | 0.09 (9.91) | 5 | missed: swings |
-| 2 | 2 (outside) | 48.7 | 36.7 (213.3) | 48.5 (151.5) | 0.05 (9.95) | 4 | met |
-| 2 | 3 (outside) | 47.3 | 35.2 (214.8) | 49.2 (150.8) | 0.05 (9.95) | 4 | met |
-| 2 | 5 | 48.9 | 36.9 (213.1) | 47.2 (152.8) | 0.03 (9.97) | 4 | met |
-| 2 | 10 | 49.3 | 37.3 (212.7) | 46.9 (153.1) | 0.03 (9.97) | 4 | met |
-| 2 | 20 | 49.3 | 37.3 (212.7) | 46.9 (153.1) | 0.03 (9.97) | 4 | met |
-| 5 | 0.5 (outside) | 89.2 | 77.1 (172.9) | 11.6 (188.4) | 0.09 (9.91) | 5 | missed: swings |
-| 5 | 1 (outside) | 83.3 | 71.2 (178.8) | 20.6 (179.4) | 0.09 (9.91) | 5 | missed: swings |
-| 5 | 2 (outside) | 74.1 | 62.1 (187.9) | 35.4 (164.6) | 0.08 (9.92) | 7 | missed: swings |
-| 5 | 3 (outside) | 72.4 | 60.4 (189.6) | 35.7 (164.3) | 0.08 (9.92) | 7 | missed: swings |
-| 5 | 5 | 74.4 | 62.3 (187.7) | 30.3 (169.7) | 0.09 (9.91) | 7 | missed: swings |
-| 5 | 10 | 74.8 | 62.8 (187.2) | 29.2 (170.8) | 0.09 (9.91) | 7 | missed: swings |
-| 5 | 20 | 74.8 | 62.8 (187.2) | 29.2 (170.8) | 0.09 (9.91) | 7 | missed: swings |
-| 10 | 0.5 (outside) | 119.7 | 107.7 (142.3) | 10.9 (189.1) | 0.16 (9.84) | 5 | missed: swings |
-| 10 | 1 (outside) | 113.4 | 101.3 (148.7) | 10.8 (189.2) | 0.13 (9.87) | 5 | missed: swings |
-| 10 | 2 (outside) | 102.8 | 90.7 (159.3) | 10.5 (189.5) | 0.10 (9.90) | 7 | missed: swings |
-| 10 | 3 (outside) | 100.7 | 88.6 (161.4) | 11.1 (188.9) | 0.09 (9.91) | 7 | missed: swings |
-| 10 | 5 | 102.9 | 90.9 (159.1) | 11.1 (188.9) | 0.10 (9.90) | 7 | missed: swings |
-| 10 | 10 | 103.6 | 91.6 (158.4) | 11.1 (188.9) | 0.10 (9.90) | 7 | missed: swings |
-| 10 | 20 | 103.6 | 91.6 (158.4) | 11.1 (188.9) | 0.10 (9.90) | 7 | missed: swings |
-| 20 | 0.5 (outside) | 166.6 | 154.6 (95.4) | 11.0 (189.0) | 1.07 (8.93) | 3 | met |
-| 20 | 1 (outside) | 159.4 | 147.4 (102.6) | 10.9 (189.1) | 0.75 (9.25) | 3 | met |
-| 20 | 2 (outside) | 146.9 | 134.9 (115.1) | 10.6 (189.4) | 0.20 (9.80) | 5 | missed: swings |
-| 20 | 3 (outside) | 144.1 | 132.0 (118.0) | 11.1 (188.9) | 0.19 (9.81) | 5 | missed: swings |
-| 20 | 5 | 146.4 | 134.3 (115.7) | 11.1 (188.9) | 0.21 (9.79) | 3 | met |
-| 20 | 10 | 147.5 | 135.5 (114.5) | 11.1 (188.9) | 0.21 (9.79) | 3 | met |
-| 20 | 20 | 147.4 | 135.4 (114.6) | 11.1 (188.9) | 0.21 (9.79) | 3 | met |
+| 0 | 0.5 (outside) | 4.9 | 3.2 (246.8) | 3.4 (196.6, 146.6 to 150 mV) | 0.00 (10.00) | 0 | met |
+| 0 | 1 (outside) | 4.9 | 3.2 (246.8) | 3.4 (196.6, 146.6 to 150 mV) | 0.00 (10.00) | 0 | met |
+| 0 | 2 (outside) | 4.9 | 3.2 (246.8) | 3.4 (196.6, 146.6 to 150 mV) | 0.00 (10.00) | 0 | met |
+| 0 | 3 (outside) | 4.9 | 3.2 (246.8) | 3.4 (196.6, 146.6 to 150 mV) | 0.00 (10.00) | 0 | met |
+| 0 | 5 | 4.9 | 3.2 (246.8) | 3.4 (196.6, 146.6 to 150 mV) | 0.00 (10.00) | 0 | met |
+| 0 | 10 | 4.9 | 3.2 (246.8) | 3.4 (196.6, 146.6 to 150 mV) | 0.00 (10.00) | 0 | met |
+| 0 | 20 | 4.9 | 3.2 (246.8) | 3.4 (196.6, 146.6 to 150 mV) | 0.00 (10.00) | 0 | met |
+| 2 | 0.5 (outside) | 50.9 | 48.7 (201.3) | 46.1 (153.9) | 0.05 (9.95) | 4 | met |
+| 2 | 1 (outside) | 49.6 | 47.4 (202.6) | 46.6 (153.4) | 0.05 (9.95) | 4 | met |
+| 2 | 2 (outside) | 49.7 | 47.5 (202.5) | 45.5 (154.5) | 0.05 (9.95) | 4 | met |
+| 2 | 3 (outside) | 49.9 | 47.7 (202.3) | 44.8 (155.2) | 0.05 (9.95) | 4 | met |
+| 2 | 5 | 49.6 | 47.4 (202.6) | 44.7 (155.3) | 0.05 (9.95) | 4 | met |
+| 2 | 10 | 47.5 | 45.3 (204.7) | 43.9 (156.1) | 0.05 (9.95) | 4 | met |
+| 2 | 20 | 47.2 | 45.1 (204.9) | 43.6 (156.4) | 0.05 (9.95) | 4 | met |
+| 5 | 0.5 (outside) | 76.4 | 74.2 (175.8) | 27.9 (172.1) | 0.06 (9.94) | 5 | missed: swings |
+| 5 | 1 (outside) | 74.7 | 72.5 (177.5) | 28.7 (171.3) | 0.06 (9.94) | 5 | missed: swings |
+| 5 | 2 (outside) | 74.9 | 72.7 (177.3) | 27.7 (172.3) | 0.06 (9.94) | 5 | missed: swings |
+| 5 | 3 (outside) | 75.1 | 72.9 (177.1) | 26.8 (173.2) | 0.06 (9.94) | 5 | missed: swings |
+| 5 | 5 | 74.4 | 72.2 (177.8) | 27.1 (172.9) | 0.06 (9.94) | 5 | missed: swings |
+| 5 | 10 | 72.0 | 69.8 (180.2) | 29.5 (170.5) | 0.06 (9.94) | 5 | missed: swings |
+| 5 | 20 | 71.5 | 69.3 (180.7) | 29.6 (170.4) | 0.06 (9.94) | 5 | missed: swings |
+| 10 | 0.5 (outside) | 104.9 | 102.7 (147.3) | 2.4 (197.6) | 0.08 (9.92) | 7 | missed: swings |
+| 10 | 1 (outside) | 103.2 | 101.0 (149.0) | 2.6 (197.4) | 0.08 (9.92) | 7 | missed: swings |
+| 10 | 2 (outside) | 103.3 | 101.1 (148.9) | 2.6 (197.4) | 0.08 (9.92) | 7 | missed: swings |
+| 10 | 3 (outside) | 103.4 | 101.2 (148.8) | 2.6 (197.4) | 0.08 (9.92) | 7 | missed: swings |
+| 10 | 5 | 102.1 | 99.9 (150.1) | 2.6 (197.4) | 0.08 (9.92) | 7 | missed: swings |
+| 10 | 10 | 98.8 | 96.7 (153.3) | 3.5 (196.5) | 0.08 (9.92) | 7 | missed: swings |
+| 10 | 20 | 98.3 | 96.1 (153.9) | 3.9 (196.1) | 0.07 (9.93) | 7 | missed: swings |
+| 20 | 0.5 (outside) | 149.6 | 147.4 (102.6) | 2.4 (197.6) | 0.20 (9.80) | 3 | met |
+| 20 | 1 (outside) | 148.0 | 145.8 (104.2) | 2.6 (197.4) | 0.19 (9.81) | 3 | met |
+| 20 | 2 (outside) | 148.2 | 146.0 (104.0) | 2.6 (197.4) | 0.20 (9.80) | 3 | met |
+| 20 | 3 (outside) | 148.3 | 146.1 (103.9) | 2.6 (197.4) | 0.20 (9.80) | 3 | met |
+| 20 | 5 | 146.0 | 143.8 (106.2) | 2.6 (197.4) | 0.19 (9.81) | 3 | met |
+| 20 | 10 | 140.8 | 138.6 (111.4) | 2.6 (197.4) | 0.17 (9.83) | 3 | met |
+| 20 | 20 | 140.1 | 137.9 (112.1) | 2.6 (197.4) | 0.17 (9.83) | 3 | met |
 
 ### The burst ends, then range falls
 
 | Level (mA) | Delay (us) | From 1.2 V (mV) | Undershoot (mV) | Overshoot (mV) | Settling (us) | Swings | Rows |
 |---|---|---|---|---|---|---|---|
-| 0 | 0.5 (outside) | 450.0 | -5.5 (255.5) | 471.1 (-271.1, -321.1 to 150 mV) | > 19.90 (-9.90) | 7 | missed: overshoot, range_switch, settling, swings |
-| 0 | 1 (outside) | 450.0 | -11.1 (261.1) | 409.0 (-209.0, -259.0 to 150 mV) | > 19.90 (-9.90) | 8 | missed: overshoot, range_switch, settling, swings |
-| 0 | 2 (outside) | 450.0 | 45.4 (204.6) | 232.4 (-32.4, -82.4 to 150 mV) | > 19.90 (-9.90) | 4 | missed: overshoot, range_switch, settling |
-| 0 | 3 (outside) | 449.9 | 533.0 (-283.0) | 10.1 (189.9, -383.0 to 150 mV) | > 19.90 (-9.90) | 0 | missed: undershoot, range_switch, settling |
-| 0 | 5 | 464.3 | 561.1 (-311.1) | 67.5 (132.5, -411.1 to 150 mV) | > 19.90 (-9.90) | 4 | missed: undershoot, range_switch, settling |
-| 0 | 10 | 450.0 | -33.8 (283.8) | 474.6 (-274.6, -324.6 to 150 mV) | > 19.90 (-9.90) | 7 | missed: overshoot, range_switch, settling, swings |
-| 0 | 20 | 449.0 | 581.8 (-331.8) | 31.4 (168.6, -431.8 to 150 mV) | 19.18 (-9.18) | 3 | missed: undershoot, range_switch, settling |
-| 2 | 0.5 (outside) | 32.6 | 30.5 (219.5) | 26.3 (173.7) | 0.00 (10.00) | 4 | met |
-| 2 | 1 (outside) | 32.6 | 30.5 (219.5) | 26.3 (173.7) | 0.00 (10.00) | 4 | met |
-| 2 | 2 (outside) | 32.6 | 30.5 (219.5) | 26.3 (173.7) | 0.00 (10.00) | 4 | met |
-| 2 | 3 (outside) | 32.7 | 30.6 (219.4) | 26.2 (173.8) | 0.00 (10.00) | 4 | met |
-| 2 | 5 | 32.7 | 30.6 (219.4) | 26.0 (174.0) | 0.00 (10.00) | 4 | met |
-| 2 | 10 | 32.6 | 30.5 (219.5) | 26.3 (173.7) | 0.00 (10.00) | 4 | met |
-| 2 | 20 | 32.6 | 30.5 (219.5) | 26.3 (173.7) | 0.00 (10.00) | 4 | met |
-| 5 | 0.5 (outside) | 81.0 | 78.7 (171.3) | 41.1 (158.9) | 0.23 (9.77) | 3 | met |
-| 5 | 1 (outside) | 82.6 | 80.2 (169.8) | 41.3 (158.7) | 0.23 (9.77) | 4 | met |
-| 5 | 2 (outside) | 82.0 | 79.6 (170.4) | 41.2 (158.8) | 0.23 (9.77) | 4 | met |
-| 5 | 3 (outside) | 81.0 | 78.6 (171.4) | 41.1 (158.9) | 0.23 (9.77) | 4 | met |
-| 5 | 5 | 82.1 | 79.8 (170.2) | 41.2 (158.8) | 0.23 (9.77) | 4 | met |
-| 5 | 10 | 82.5 | 80.2 (169.8) | 41.2 (158.8) | 0.23 (9.77) | 4 | met |
-| 5 | 20 | 81.0 | 78.7 (171.3) | 41.1 (158.9) | 0.23 (9.77) | 4 | met |
-| 10 | 0.5 (outside) | 222.2 | 219.6 (30.4) | 63.0 (137.0) | > 3.14 (6.86) | 8 | missed: settling, swings |
-| 10 | 1 (outside) | 222.1 | 219.5 (30.5) | 63.0 (137.0) | > 2.75 (7.25) | 10 | missed: settling, swings |
-| 10 | 2 (outside) | 222.0 | 219.4 (30.6) | 63.0 (137.0) | > 2.10 (7.90) | 12 | missed: settling, swings |
-| 10 | 3 (outside) | 222.5 | 220.0 (30.0) | 63.0 (137.0) | 2.49 (7.51) | 12 | missed: swings |
-| 10 | 5 | 218.0 | 215.4 (34.6) | 62.3 (137.7) | 2.43 (7.57) | 12 | missed: swings |
-| 10 | 10 | 223.5 | 220.9 (29.1) | 62.9 (137.1) | 2.49 (7.51) | 12 | missed: swings |
-| 10 | 20 | 221.4 | 218.8 (31.2) | 62.9 (137.1) | 2.48 (7.52) | 12 | missed: swings |
-| 20 | 0.5 (outside) | 322.4 | 319.5 (-69.5) | 89.0 (111.0) | > 6.74 (3.26) | 5 | missed: undershoot, settling, swings |
-| 20 | 1 (outside) | 324.7 | 321.8 (-71.8) | 88.9 (111.1) | > 3.11 (6.89) | 20 | missed: undershoot, settling, swings |
-| 20 | 2 (outside) | 322.8 | 319.9 (-69.9) | 89.1 (110.9) | > 2.10 (7.90) | 22 | missed: undershoot, settling, swings |
-| 20 | 3 (outside) | 322.8 | 319.9 (-69.9) | 89.1 (110.9) | > 3.10 (6.90) | 22 | missed: undershoot, settling, swings |
-| 20 | 5 | 320.9 | 318.0 (-68.0) | 89.0 (111.0) | 3.22 (6.78) | 22 | missed: undershoot, swings |
-| 20 | 10 | 323.4 | 320.5 (-70.5) | 89.0 (111.0) | 3.23 (6.77) | 22 | missed: undershoot, swings |
-| 20 | 20 | 320.8 | 317.9 (-67.9) | 89.0 (111.0) | 3.23 (6.77) | 22 | missed: undershoot, swings |
+| 0 | 0.5 (outside) | 37.2 | 3.9 (246.1) | 36.7 (163.3, 113.3 to 150 mV) | 1.14 (8.86) | 1 | met |
+| 0 | 1 (outside) | 37.2 | 3.9 (246.1) | 36.7 (163.3, 113.3 to 150 mV) | 1.15 (8.85) | 1 | met |
+| 0 | 2 (outside) | 37.3 | 3.9 (246.1) | 36.7 (163.3, 113.3 to 150 mV) | 1.15 (8.85) | 1 | met |
+| 0 | 3 (outside) | 37.3 | 3.9 (246.1) | 36.7 (163.3, 113.3 to 150 mV) | 1.15 (8.85) | 1 | met |
+| 0 | 5 | 37.3 | 3.9 (246.1) | 36.7 (163.3, 113.3 to 150 mV) | 1.15 (8.85) | 1 | met |
+| 0 | 10 | 37.3 | 3.9 (246.1) | 36.7 (163.3, 113.3 to 150 mV) | 1.15 (8.85) | 1 | met |
+| 0 | 20 | 37.3 | 3.9 (246.1) | 36.7 (163.3, 113.3 to 150 mV) | 1.15 (8.85) | 1 | met |
+| 2 | 0.5 (outside) | 44.4 | 2.3 (247.7) | 44.4 (155.6) | 0.12 (9.88) | 3 | met |
+| 2 | 1 (outside) | 44.4 | 2.3 (247.7) | 44.4 (155.6) | 0.12 (9.88) | 3 | met |
+| 2 | 2 (outside) | 44.3 | 2.3 (247.7) | 44.3 (155.7) | 0.12 (9.88) | 3 | met |
+| 2 | 3 (outside) | 44.3 | 2.3 (247.7) | 44.2 (155.8) | 0.12 (9.88) | 3 | met |
+| 2 | 5 | 44.4 | 2.3 (247.7) | 44.4 (155.6) | 0.12 (9.88) | 3 | met |
+| 2 | 10 | 44.4 | 2.3 (247.7) | 44.3 (155.7) | 0.12 (9.88) | 3 | met |
+| 2 | 20 | 44.5 | 2.3 (247.7) | 44.4 (155.6) | 0.12 (9.88) | 3 | met |
+| 5 | 0.5 (outside) | 59.4 | 26.1 (223.9) | 59.6 (140.4) | 0.12 (9.88) | 3 | met |
+| 5 | 1 (outside) | 59.4 | 26.0 (224.0) | 59.5 (140.5) | 0.12 (9.88) | 3 | met |
+| 5 | 2 (outside) | 59.5 | 26.1 (223.9) | 59.7 (140.3) | 0.12 (9.88) | 3 | met |
+| 5 | 3 (outside) | 59.4 | 26.0 (224.0) | 59.6 (140.4) | 0.12 (9.88) | 3 | met |
+| 5 | 5 | 59.5 | 26.0 (224.0) | 59.7 (140.3) | 0.12 (9.88) | 3 | met |
+| 5 | 10 | 59.5 | 26.0 (224.0) | 59.7 (140.3) | 0.12 (9.88) | 3 | met |
+| 5 | 20 | 59.4 | 26.0 (224.0) | 59.6 (140.4) | 0.12 (9.88) | 3 | met |
+| 10 | 0.5 (outside) | 84.0 | 83.6 (166.4) | 73.7 (126.3) | 0.23 (9.77) | 2 | met |
+| 10 | 1 (outside) | 84.4 | 84.0 (166.0) | 73.8 (126.2) | 0.23 (9.77) | 2 | met |
+| 10 | 2 (outside) | 83.6 | 83.2 (166.8) | 73.7 (126.3) | 0.23 (9.77) | 2 | met |
+| 10 | 3 (outside) | 84.4 | 84.0 (166.0) | 73.8 (126.2) | 0.23 (9.77) | 2 | met |
+| 10 | 5 | 83.9 | 83.5 (166.5) | 73.6 (126.4) | 0.23 (9.77) | 2 | met |
+| 10 | 10 | 83.7 | 83.3 (166.7) | 73.7 (126.3) | 0.23 (9.77) | 2 | met |
+| 10 | 20 | 83.8 | 83.4 (166.6) | 73.6 (126.4) | 0.23 (9.77) | 2 | met |
+| 20 | 0.5 (outside) | 184.8 | 184.1 (65.9) | 92.2 (107.8) | > 0.60 (9.40) | 4 | missed: settling |
+| 20 | 1 (outside) | 183.0 | 182.2 (67.8) | 91.8 (108.2) | 0.56 (9.44) | 4 | met |
+| 20 | 2 (outside) | 183.0 | 182.2 (67.8) | 91.8 (108.2) | 0.56 (9.44) | 4 | met |
+| 20 | 3 (outside) | 183.0 | 182.2 (67.8) | 91.8 (108.2) | 0.56 (9.44) | 4 | met |
+| 20 | 5 | 183.0 | 182.2 (67.8) | 91.8 (108.2) | 0.55 (9.45) | 4 | met |
+| 20 | 10 | 186.5 | 185.8 (64.2) | 92.4 (107.6) | 0.63 (9.37) | 4 | met |
+| 20 | 20 | 183.0 | 182.2 (67.8) | 91.8 (108.2) | 0.54 (9.46) | 4 | met |
 
 ### Worst cases
 
@@ -108,16 +108,16 @@ The case with the least margin at each level, inside the operating conditions (d
 
 | Level (mA) | Direction | Inside: case, least margin | Outside: case, least margin |
 |---|---|---|---|
-| 0 | range rises, then burst | 10 us, -311.3 mV (range_switch), missed: overshoot, range_switch, settling, swings | 0.5 us, -311.3 mV (range_switch), missed: overshoot, range_switch, settling, swings |
-| 0 | burst ends, then range falls | 20 us, -431.8 mV (range_switch), missed: undershoot, range_switch, settling | 3 us, -383.0 mV (range_switch), missed: undershoot, range_switch, settling |
-| 2 | range rises, then burst | 5 us, 152.8 mV (overshoot), met | 3 us, 150.8 mV (overshoot), met |
-| 2 | burst ends, then range falls | 10 us, 173.7 mV (overshoot), met | 0.5 us, 173.7 mV (overshoot), met |
-| 5 | range rises, then burst | 5 us, 169.7 mV (overshoot), missed: swings | 3 us, 164.3 mV (overshoot), missed: swings |
-| 5 | burst ends, then range falls | 10 us, 158.8 mV (overshoot), met | 1 us, 158.7 mV (overshoot), met |
-| 10 | range rises, then burst | 10 us, 158.4 mV (undershoot), missed: swings | 0.5 us, 142.3 mV (undershoot), missed: swings |
-| 10 | burst ends, then range falls | 10 us, 29.1 mV (undershoot), missed: swings | 3 us, 30.0 mV (undershoot), missed: swings |
-| 20 | range rises, then burst | 10 us, 114.5 mV (undershoot), met | 0.5 us, 95.4 mV (undershoot), met |
-| 20 | burst ends, then range falls | 10 us, -70.5 mV (undershoot), missed: undershoot, swings | 1 us, -71.8 mV (undershoot), missed: undershoot, settling, swings |
+| 0 | range rises, then burst | 5 us, 146.6 mV (range_switch), met | 2 us, 146.6 mV (range_switch), met |
+| 0 | burst ends, then range falls | 20 us, 113.3 mV (range_switch), met | 3 us, 113.3 mV (range_switch), met |
+| 2 | range rises, then burst | 5 us, 155.3 mV (overshoot), met | 1 us, 153.4 mV (overshoot), met |
+| 2 | burst ends, then range falls | 20 us, 155.6 mV (overshoot), met | 0.5 us, 155.6 mV (overshoot), met |
+| 5 | range rises, then burst | 20 us, 170.4 mV (overshoot), missed: swings | 1 us, 171.3 mV (overshoot), missed: swings |
+| 5 | burst ends, then range falls | 5 us, 140.3 mV (overshoot), met | 2 us, 140.3 mV (overshoot), met |
+| 10 | range rises, then burst | 5 us, 150.1 mV (undershoot), missed: swings | 0.5 us, 147.3 mV (undershoot), missed: swings |
+| 10 | burst ends, then range falls | 10 us, 126.3 mV (overshoot), met | 3 us, 126.2 mV (overshoot), met |
+| 20 | range rises, then burst | 5 us, 106.2 mV (undershoot), met | 0.5 us, 102.6 mV (undershoot), met |
+| 20 | burst ends, then range falls | 10 us, 64.2 mV (undershoot), met | 0.5 us, 65.9 mV (undershoot), missed: settling |
 
 ### Beside the transistors
 
@@ -125,7 +125,7 @@ Two cases were run once on the transistors, with the schematic core as the model
 
     signoff sim -j 1 --corner tt --samples 0 --out build/records/model_transistors signoff/bilevel_ldo.toml range_burst
 
-signoff sim exited with status 0 after 19 s.
+signoff sim exited with status 0 after 21 s.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -135,7 +135,7 @@ signoff sim exited with status 0 after 19 s.
 
     signoff sim -j 1 --corner tt --samples 0 --at load_ma=0,2 --out build/records/model_switch signoff/bilevel_ldo.toml range_switch
 
-signoff sim exited with status 0 after 34 s.
+signoff sim exited with status 0 after 33 s.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -145,29 +145,29 @@ signoff sim exited with status 0 after 34 s.
 
 | Case and figure | Model | Transistors (schematic core) |
 |---|---|---|
-| 20 mA at 5 us, range_burst undershoot_mv | 145 mV | 175.8 mV |
-| 20 mA at 5 us, range_burst overshoot_mv | 89.03 mV | 115.4 mV |
-| 20 mA at 5 us, range_burst rebound_mv | 318 mV | 141.3 mV |
-| 20 mA at 5 us, range_burst settle_us | 3.222 us | 0.7995 us |
-| 20 mA at 5 us, range_burst swing_count | 22  | 4  |
-| 20 mA at 5 us, rising phase | 146.4 mV from 1.2 V | 177 mV from 1.2 V |
-| 20 mA at 5 us, rising phase | 134.3 mV undershoot | 174.6 mV undershoot |
-| 20 mA at 5 us, rising phase | 11.14 mV overshoot | 1.955 mV overshoot |
+| 20 mA at 5 us, range_burst undershoot_mv | 145.8 mV | 175.8 mV |
+| 20 mA at 5 us, range_burst overshoot_mv | 91.77 mV | 115.4 mV |
+| 20 mA at 5 us, range_burst rebound_mv | 182.2 mV | 141.3 mV |
+| 20 mA at 5 us, range_burst settle_us | 0.5478 us | 0.7995 us |
+| 20 mA at 5 us, range_burst swing_count | 4  | 4  |
+| 20 mA at 5 us, rising phase | 146 mV from 1.2 V | 177 mV from 1.2 V |
+| 20 mA at 5 us, rising phase | 143.8 mV undershoot | 174.6 mV undershoot |
+| 20 mA at 5 us, rising phase | 2.608 mV overshoot | 1.955 mV overshoot |
 | 20 mA at 5 us, rising phase | 3 swings | 3 swings |
-| 20 mA at 5 us, falling phase | 320.9 mV from 1.2 V | 142.6 mV from 1.2 V |
-| 20 mA at 5 us, falling phase | 318 mV undershoot | 141.3 mV undershoot |
-| 20 mA at 5 us, falling phase | 89.03 mV overshoot | 115.4 mV overshoot |
-| 20 mA at 5 us, falling phase | 22 swings | 4 swings |
-| 0 mA, rising phase | 449.7 mV from 1.2 V | 5.002 mV from 1.2 V |
-| 0 mA, rising phase | 99.9 mV undershoot | 3.388 mV undershoot |
-| 0 mA, rising phase | 461.3 mV overshoot | 2.093 mV overshoot |
-| 0 mA, rising phase | 12 swings | 0 swings |
-| 0 mA, falling phase | 464.3 mV from 1.2 V | 39.69 mV from 1.2 V |
-| 0 mA, falling phase | 561.1 mV undershoot | 13.05 mV undershoot |
-| 0 mA, falling phase | 67.48 mV overshoot | 40 mV overshoot |
-| 0 mA, falling phase | 4 swings | 1 swings |
+| 20 mA at 5 us, falling phase | 183 mV from 1.2 V | 142.6 mV from 1.2 V |
+| 20 mA at 5 us, falling phase | 182.2 mV undershoot | 141.3 mV undershoot |
+| 20 mA at 5 us, falling phase | 91.78 mV overshoot | 115.4 mV overshoot |
+| 20 mA at 5 us, falling phase | 4 swings | 4 swings |
+| 0 mA, rising phase | 4.933 mV from 1.2 V | 5.002 mV from 1.2 V |
+| 0 mA, rising phase | 3.218 mV undershoot | 3.388 mV undershoot |
+| 0 mA, rising phase | 3.385 mV overshoot | 2.093 mV overshoot |
+| 0 mA, rising phase | 0 swings | 0 swings |
+| 0 mA, falling phase | 37.28 mV from 1.2 V | 39.69 mV from 1.2 V |
+| 0 mA, falling phase | 3.908 mV undershoot | 13.05 mV undershoot |
+| 0 mA, falling phase | 36.72 mV overshoot | 40 mV overshoot |
+| 0 mA, falling phase | 1 swings | 1 swings |
 
-At 20 mA and 5 us the model's falling phase reaches 318.0 mV of undershoot with 22 swings, against 141.3 mV and 4 on the transistors. At 0 mA the model's rising phase reaches 449.7 mV from 1.2 V with 12 swings, against 5.0 mV and 0 on the transistors. Where the two views part this far, the model's record describes the model and not the regulator.
+At 20 mA and 5 us the model's falling phase reaches 182.2 mV of undershoot with 4 swings, against 141.3 mV and 4 on the transistors. At 0 mA the model's rising phase reaches 4.9 mV from 1.2 V with 0 swings, against 5.0 mV and 0 on the transistors. The two views agree within 41 mV there.
 
 The range_burst rows use that testbench's own measure (measure.step, each load edge from the output settled before it), the phase rows the figures of the tables above, read from each testbench's raw file.
 
@@ -177,19 +177,19 @@ AC of 1 V on vin, vout/vin, at vin 1.65 V and 27 C with a constant load current 
 
 | Range, load | 1e1 Hz | 1e2 Hz | 1e3 Hz | 1e4 Hz | 1e5 Hz | 1e6 Hz | 1e7 Hz | 1e8 Hz |
 |---|---|---|---|---|---|---|---|---|
-| low, 0 mA | 48.3 | 48.2 | 42.6 | 23.9 | 5.2 | 6.8 | 28.2 | 37.5 |
-| low, 0.2 mA | 48.3 | 48.2 | 42.6 | 23.9 | 5.6 | 5.0 | 6.0 | 29.7 |
-| low, 2 mA | 48.3 | 48.2 | 42.6 | 23.9 | 5.6 | 5.5 | -0.1 | 14.9 |
-| high, 0 mA | 51.7 | 51.7 | 50.6 | 37.1 | 16.5 | 5.6 | 14.4 | 35.5 |
-| high, 2 mA | 51.7 | 51.7 | 50.6 | 37.1 | 16.6 | 7.2 | -0.0 | 14.7 |
-| high, 10 mA | 51.7 | 51.7 | 50.6 | 37.1 | 16.6 | 7.3 | -0.0 | 5.9 |
-| high, 20 mA | 51.7 | 51.7 | 50.6 | 37.1 | 16.5 | 7.3 | 0.0 | 2.7 |
+| low, 0 mA | 48.5 | 48.4 | 42.8 | 24.1 | 4.3 | 9.9 | 28.1 | 37.5 |
+| low, 0.2 mA | 48.5 | 48.4 | 42.8 | 24.1 | 5.5 | 0.1 | 6.2 | 29.7 |
+| low, 2 mA | 48.5 | 48.4 | 42.8 | 24.1 | 5.6 | 0.1 | 0.2 | 14.9 |
+| high, 0 mA | 51.7 | 51.7 | 50.6 | 37.1 | 17.3 | 0.3 | 14.4 | 35.5 |
+| high, 2 mA | 51.7 | 51.7 | 50.6 | 37.1 | 17.4 | 2.0 | 0.3 | 14.7 |
+| high, 10 mA | 51.7 | 51.7 | 50.6 | 37.1 | 17.4 | 2.0 | 0.2 | 5.9 |
+| high, 20 mA | 51.7 | 51.7 | 50.6 | 37.1 | 17.4 | 2.1 | 0.3 | 2.7 |
 
 | Range | Load | PSRR at 10 kHz |
 |---|---|---|
-| low | 0 mA | 23.9 dB |
-| low | 0.2 mA | 23.9 dB |
-| low | 2 mA | 23.9 dB |
+| low | 0 mA | 24.1 dB |
+| low | 0.2 mA | 24.1 dB |
+| low | 2 mA | 24.1 dB |
 | high | 0 mA | 37.1 dB |
 | high | 2 mA | 37.1 dB |
 | high | 10 mA | 37.1 dB |
@@ -211,19 +211,19 @@ DC sweeps of the model. The slopes are least-squares lines through each curve.
 
 | Load regulation | vout at 0 mA | vout at full load | Slope |
 |---|---|---|---|
-| low range, vin 1.5 V | 1.1879 V | 1.1869 V at 2 mA | -0.338 mV/mA |
-| low range, vin 1.65 V | 1.1884 V | 1.1874 V at 2 mA | -0.337 mV/mA |
-| low range, vin 1.8 V | 1.1890 V | 1.1880 V at 2 mA | -0.336 mV/mA |
-| high range, vin 1.5 V | 1.1980 V | 1.1967 V at 20 mA | -0.050 mV/mA |
-| high range, vin 1.65 V | 1.1984 V | 1.1971 V at 20 mA | -0.049 mV/mA |
-| high range, vin 1.8 V | 1.1988 V | 1.1975 V at 20 mA | -0.049 mV/mA |
+| low range, vin 1.5 V | 1.1977 V | 1.1967 V at 2 mA | -0.331 mV/mA |
+| low range, vin 1.65 V | 1.1983 V | 1.1973 V at 2 mA | -0.331 mV/mA |
+| low range, vin 1.8 V | 1.1988 V | 1.1979 V at 2 mA | -0.331 mV/mA |
+| high range, vin 1.5 V | 1.2002 V | 1.1989 V at 20 mA | -0.050 mV/mA |
+| high range, vin 1.65 V | 1.2006 V | 1.1993 V at 20 mA | -0.049 mV/mA |
+| high range, vin 1.8 V | 1.2009 V | 1.1996 V at 20 mA | -0.049 mV/mA |
 
 | Line regulation | vout at 1.5 V | vout at 1.8 V | Slope |
 |---|---|---|---|
-| low range, 0 mA | 1.1879 V | 1.1890 V | 3.82 mV/V |
-| low range, 2 mA | 1.1869 V | 1.1880 V | 3.84 mV/V |
-| high range, 0 mA | 1.1980 V | 1.1988 V | 2.60 mV/V |
-| high range, 20 mA | 1.1967 V | 1.1975 V | 2.63 mV/V |
+| low range, 0 mA | 1.1977 V | 1.1988 V | 3.77 mV/V |
+| low range, 2 mA | 1.1967 V | 1.1979 V | 3.77 mV/V |
+| high range, 0 mA | 1.2002 V | 1.2009 V | 2.60 mV/V |
+| high range, 20 mA | 1.1989 V | 1.1996 V | 2.63 mV/V |
 
 ## Plots
 
@@ -234,14 +234,10 @@ DC sweeps of the model. The slopes are least-squares lines through each curve.
 
 ## Rows missed on the model
 
-Inside the operating conditions, 18 of 30 phases miss a row on the model:
+Inside the operating conditions, 6 of 30 phases miss a row on the model:
 
-- 0 mA, range rises, then burst, at 5, 10, 20 us: missed: overshoot, range_switch, settling, swings
-- 0 mA, burst ends, then range falls, at 5, 10, 20 us: missed: undershoot, range_switch, settling
 - 5 mA, range rises, then burst, at 5, 10, 20 us: missed: swings
 - 10 mA, range rises, then burst, at 5, 10, 20 us: missed: swings
-- 10 mA, burst ends, then range falls, at 5, 10, 20 us: missed: swings
-- 20 mA, burst ends, then range falls, at 5, 10, 20 us: missed: undershoot, swings
 
 ## Runs that failed
 
