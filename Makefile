@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 VENV := build/venv
 
-.PHONY: all gds model layout-png pytest signoff test typical crossings mismatch datasheet clean
+.PHONY: all gds model layout-png pytest signoff test typical crossings mismatch model-extracted datasheet clean
 
 all: gds model
 
@@ -51,6 +51,10 @@ crossings: all
 
 mismatch: all
 	$(PYTHON) records/write.py -j $(JOBS) mismatch
+
+# The model bench is one command at each corner, so it runs on one core.
+model-extracted: all
+	$(PYTHON) records/write.py -j 1 model_extracted
 
 # DATASHEET
 # Load steps, loop gain and start-up on the extracted core, drawn into doc/plots/. It runs on two

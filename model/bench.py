@@ -83,14 +83,15 @@ def dynamic_parameters(runner, env, parameters, gates, report):
 
     # MILLER CAPACITANCE
     balance = env["vref"] + parameters["offset_high"]
-    current, frequency = blocks.miller(runner, env["vdd"], env["vcore"], gates["light_gate"], balance)
+    seeds = blocks.rest_point(runner, env["vdd"], env["vcore"], gates["light_gate"], balance)
+    current, frequency = blocks.miller(runner, env["vdd"], env["vcore"], gates["light_gate"], balance, seeds)
     parameters["cc"] = fit.capacitance(current, frequency)
     parameters["rz"] = NULLING_RESISTANCE
 
     # DAMPER
     # The held gate also takes the Miller current, which is removed through Cc and the nulling
     # resistor before the paths are fitted.
-    time, currents, shapes = blocks.damper(runner, env["vdd"], env["vcore"], gates["light_gate"], balance)
+    time, currents, shapes = blocks.damper(runner, env["vdd"], env["vcore"], gates["light_gate"], balance, seeds)
     for path, sign in (("under", -1), ("over", 1)):
         records = []
         for label in ("fast", "slow"):

@@ -83,26 +83,9 @@ def pass_capacitance(runner, vdd, gates, vout=1.2, frequency=1e6):
     return found
 
 
-# fb offsets against time, from the balance where the operating point is found, and whether the
-# gate is at its second level. fb first drops well below the balance for 60 us, because the
-# low-range amplifier recovers over 30 us or more (ss_cold) once its pull-up has fired, as it
-# does during the power-up. It then passes the balance at 1 mV/us, slow against the amplifier's
-# internal poles, so each rise reads as a DC sweep. The second rise, at the full-load gate
-# voltage, gives the amplifier's DC gain through the shift of its balance.
-AMPLIFIER_SCHEDULE = ((0.0, 0.0, 0), (5e-6, -0.1, 0), (65e-6, -0.1, 0), (75e-6, -0.02, 0), (115e-6, 0.02, 0),
-                      (125e-6, 0.1, 0), (130e-6, 0.1, 0), (135e-6, -0.1, 1), (165e-6, -0.1, 1),
-                      (175e-6, -0.02, 1), (215e-6, 0.02, 1))
-FIRST_RISE = (65e-6, 125e-6)
-SOURCE_HOLD = (126e-6, 130e-6)
-SINK_HOLD = (160e-6, 165e-6)
-SECOND_RISE = (165e-6, 215e-6)
-
-# Operating point of the low range with the gate held. Newton and stepping fail there, and the
-# default transient fallback is too short for the 10 us soft-start RC, so these decks power up
-# inside optran as the testbenches do.
+# The damper and Miller decks solve their point by Newton from the full node set of a powered-up
+# rest deck, and fall back to a power-up inside optran.
 OPTRAN = "optran 1 1 1 20n 120u 20u"
-# At ss_cold the 20 us supply ramp can stop on a time-step error in the damper; a slower ramp
-# with finer steps gets through there and is tried second.
 OPTRAN_SLOW = "optran 1 1 1 10n 150u 40u"
 
 
@@ -118,26 +101,108 @@ def power_up_variants(lines, plain=False):
     return variants
 
 
+# POWER-UP
+# With the gate held, Newton and stepping find no point for the core, and the power-up inside
+# optran stops on "timestep too small" at nbias on the extracted core (high range at ss_cold).
+# These decks power up in their own transient instead, in the chip's order: supply, reference
+# and range over one ramp, then vout and fb, and the held gate last, from vin down to its value
+# once the bias is ready. Each entry is (ramp, length, largest step); the slower one is tried
+# second.
+POWER_UPS = ((20e-6, 120e-6, 50e-9), (40e-6, 200e-6, 20e-9))
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{moment:.4e} {value}" for moment, value in points) + ")"
+
+
+def powered_copy(name, vdd, range_level, fb_points, gate_points, vout, ramp, length):
+    """Sources and one bias and core pair, powered up in order and then following the points.
+
+    fb_points and gate_points are (time, value) from the end of the power-up at length.
+    """
+    def after(points):
+        return [(length + moment, f"{value:.6f}") for moment, value in points]
+
+    fb_start = fb_points[0][1]
+    gate_start = gate_points[0][1]
+    lines = [
+        f"vsupply vin 0 {pwl([(0, 0), (ramp, vdd)])}",
+        f"vreference vref 0 {pwl([(0, 0), (ramp, '{vref}')])}",
+        f"vfb fb 0 {pwl([(0, 0), (ramp, 0), (2 * ramp, f'{fb_start:.6f}')] + after(fb_points))}",
+        f"vout out 0 {pwl([(0, 0), (ramp, 0), (2 * ramp, vout)])}",
+        f"vgatehold gatehold 0 {pwl([(0, 0), (ramp, vdd), (3 * ramp, vdd), (4 * ramp, f'{gate_start:.6f}')] + after(gate_points))}",
+    ]
+    lines += core_copy(name, 0, "fb", "out", "gatehold")
+    lines = [line for line in lines if not line.startswith((f"vrange_{name} ", ".nodeset"))]
+    lines.append(f"vrange_{name} rangedrive_{name} 0 {pwl([(0, 0), (ramp, range_level)])}")
+    return lines
+
+
+def settled_guard(names, moment):
+    """Control lines that print each copy's ready and nbias at moment of a transient."""
+    lines = []
+    for name in names:
+        for node in ("ready", "nbias"):
+            lines += [f"meas tran {node}_{name}_at find v({node}_{name}) at={moment:.4e}",
+                      f"echo {node}_{name}_v = $&{node}_{name}_at"]
+    return lines
+
+
+def powered_variants(name, body, saves, control, end, step):
+    """One deck for each power-up, with the schedule end after it, fastest first.
+
+    body(ramp, length) gives the circuit, control(length) the lines after the transient, which
+    write the raw file before any measure adds its vectors. The deck prints schedule_start_s, the
+    time at which the schedule's zero lies.
+    """
+    variants = []
+    for ramp, length, largest in POWER_UPS:
+        lines = [*body(ramp, length), ".control",
+                 f"save {saves} v(ready_{name}) v(nbias_{name})",
+                 f"tran {step:.4e} {length + end:.4e} {length - 2e-6:.4e} {min(largest, step * 2.5):.4e}",
+                 *control(length), *settled_guard([name], length - 1e-6),
+                 f"echo schedule_start_s = {length:.4e}", ".endc"]
+        variants.append(lines)
+    return variants
+
+
+# fb offsets against time, from the balance where the operating point is found, and whether the
+# gate is at its second level. fb first drops well below the balance for 60 us, because the
+# low-range amplifier recovers over 30 us or more (ss_cold) once its pull-up has fired, as it
+# does during the power-up. It then passes the balance at 1 mV/us, slow against the amplifier's
+# internal poles, so each rise reads as a DC sweep. The second rise, at the full-load gate
+# voltage, gives the amplifier's DC gain through the shift of its balance.
+AMPLIFIER_SCHEDULE = ((0.0, 0.0, 0), (5e-6, -0.1, 0), (65e-6, -0.1, 0), (75e-6, -0.02, 0), (115e-6, 0.02, 0),
+                      (125e-6, 0.1, 0), (130e-6, 0.1, 0), (135e-6, -0.1, 1), (165e-6, -0.1, 1),
+                      (175e-6, -0.02, 1), (215e-6, 0.02, 1))
+FIRST_RISE = (65e-6, 125e-6)
+SOURCE_HOLD = (126e-6, 130e-6)
+SINK_HOLD = (160e-6, 165e-6)
+SECOND_RISE = (165e-6, 215e-6)
+
+
 def amplifier(runner, vdd, vcore, gates, vref):
     """Gate current of the core against fb in each range, at two gate voltages (gates[label])."""
     found = {}
     for label, level in (("low", 0), ("high", vcore)):
         light, full = gates[label]
-        fb = " ".join(f"{time:.4e} {vref + offset:.6f}" for time, offset, _ in AMPLIFIER_SCHEDULE)
-        held = " ".join(f"{time:.4e} {full if second else light:.6f}" for time, _, second in AMPLIFIER_SCHEDULE)
-        lines = runner.preamble(f"error amplifier at the core's ports, {label} range")
-        lines += supplies(vdd)
-        lines += [f"vfb fb 0 pwl({fb})", "vout out 0 1.2", f"vgatehold gatehold 0 pwl({held})"]
-        lines += core_copy(label, level, "fb", "out", "gatehold")
-        lines += [".control", OPTRAN, "op", *bias_guard([label]), "echo load_a = $&i(vout)",
-                  f"save i(v{label}) v(fb)",
-                  f"tran 20n {AMPLIFIER_SCHEDULE[-1][0]:.4e} 0 50n",
-                  f"write amplifier_{label}.raw i(v{label}) v(fb)", ".endc"]
-        raws, text = runner.run_with_fallbacks(f"amplifier_{label}", power_up_variants(lines),
-                                               raws=[f"amplifier_{label}.raw"],
-                                               check=lambda text: check_bias(text, [label], vdd))
+        fb = [(moment, vref + offset) for moment, offset, _ in AMPLIFIER_SCHEDULE]
+        held = [(moment, full if second else light) for moment, _, second in AMPLIFIER_SCHEDULE]
+
+        def body(ramp, length, label=label, level=level, fb=fb, held=held):
+            return [*runner.preamble(f"error amplifier at the core's ports, {label} range"),
+                    *powered_copy(label, vdd, level, fb, held, 1.2, ramp, length)]
+
+        def control(length, label=label):
+            return [f"write amplifier_{label}.raw i(v{label}) v(fb)",
+                    f"meas tran load_at find i(vout) at={length - 1e-6:.4e}", "echo load_a = $&load_at"]
+
+        variants = powered_variants(label, body, f"i(v{label}) v(fb) i(vout)", control,
+                                    AMPLIFIER_SCHEDULE[-1][0], 20e-9)
+        raws, text = runner.run_with_fallbacks(f"amplifier_{label}", variants, raws=[f"amplifier_{label}.raw"],
+                                               check=lambda text, label=label: check_bias(text, [label], vdd))
         raw = raws[f"amplifier_{label}.raw"]
-        time = raw["time"].real
+        time = raw["time"].real - spice.printed(text, "schedule_start_s")
         current = raw[f"i(v{label})"].real
         voltage = raw["v(fb)"].real
 
@@ -155,16 +220,73 @@ def amplifier(runner, vdd, vcore, gates, vref):
     return found
 
 
-def miller(runner, vdd, vcore, gate, fb, frequency=1e4):
+# REST POINT
+# The high-range core at rest (gate held at the light-load level, fb at the balance) is powered
+# up once, and its node voltages seed Newton in the Miller and damper decks. Newton from the few
+# starting values of core_copy finds a second point at ss_cold, with the amplifier off its balance.
+SOURCE_NODES = {"vin", "fb", "out", "vout", "gatehold", "vref"}
+
+
+def rest_point(runner, vdd, vcore, gate, fb):
+    """Node voltages of the powered-up high-range copy at rest, keyed by node name."""
+    def body(ramp, length):
+        return [*runner.preamble("high-range core at rest, gate held"),
+                *powered_copy("high", vdd, vcore, [(0, fb)], [(0, gate)], 1.2, ramp, length)]
+
+    def control(length):
+        return ["write rest.raw all", f"meas tran rest_at find i(vhigh) at={length - 1e-6:.4e}",
+                "echo rest_a = $&rest_at"]
+
+    variants = powered_variants("high", body, "all", control, 0.0, 20e-9)
+    result, _ = runner.run_with_fallbacks("rest", variants, raws=["rest.raw"], check=at_rest("rest", "high", vdd))
+    raw = result["rest.raw"]
+    voltages = {}
+    for key, values in raw.items():
+        node = key[2:-1] if key.lower().startswith("v(") else key
+        if key == "time" or "#" in node or key.lower().startswith("i(") or node.lower() in SOURCE_NODES:
+            continue
+        voltages[node] = float(values.real[-1])
+    if not voltages:
+        raise spice.SimulationError("rest: no node voltages were written")
+    return voltages
+
+
+def nodeset(voltages, name, per_line=8):
+    """.nodeset lines of the rest point for a copy called name in place of high."""
+    pairs = []
+    for node, value in sorted(voltages.items()):
+        head, dot, tail = node.partition(".")
+        if head.endswith("_high"):
+            head = head[:-len("high")] + name
+        pairs.append(f"v({head}{dot}{tail})={value:.6f}")
+    return [".nodeset " + " ".join(pairs[index:index + per_line]) for index in range(0, len(pairs), per_line)]
+
+
+def at_rest(deck, name, vdd):
+    """A check that the copy's bias is up and its gate current is the small balance current."""
+    def check(text):
+        check_bias(text, [name], vdd)
+        if abs(spice.printed(text, "rest_a")) > 2e-6:
+            raise spice.SimulationError(f"{deck}: the amplifier is off its balance at rest")
+    return check
+
+
+def seeded_copy(name, vcore, fb, vout, seeds):
+    """core_copy at the high range, started from the rest point's node voltages."""
+    lines = [line for line in core_copy(name, vcore, fb, vout, "gatehold") if not line.startswith(".nodeset")]
+    return lines + nodeset(seeds, name)
+
+
+def miller(runner, vdd, vcore, gate, fb, seeds, frequency=1e4):
     """Current from vout into the held gate at a low frequency, where Cc carries it."""
     lines = runner.preamble("Miller capacitance at the core's ports")
     lines += supplies(vdd)
     lines += [f"vfb fb 0 {fb:.6f}", "vout vout 0 1.2 ac 1", f"vgatehold gatehold 0 {gate:.6f}"]
-    lines += core_copy("high", vcore, "fb", "vout", "gatehold")
-    lines += [".control", "op", *bias_guard(["high"]), f"ac lin 1 {frequency} {frequency}",
-              "write miller.raw i(vhigh)", ".endc"]
+    lines += seeded_copy("high", vcore, "fb", "vout", seeds)
+    lines += [".control", "op", *bias_guard(["high"]), "echo rest_a = $&i(vhigh)",
+              f"ac lin 1 {frequency} {frequency}", "write miller.raw i(vhigh)", ".endc"]
     result, _ = runner.run_with_fallbacks("miller", power_up_variants(lines, plain=True), raws=["miller.raw"],
-                                          check=lambda text: check_bias(text, ["high"], vdd))
+                                          check=at_rest("miller", "high", vdd))
     return result["miller.raw"]["i(vhigh)"][0], frequency
 
 
@@ -187,32 +309,26 @@ def damper_waveforms():
     return shapes
 
 
-def damper(runner, vdd, vcore, gate, fb):
+def damper(runner, vdd, vcore, gate, fb, seeds):
     """Gate current of the high-range core with the gate held and vout driven by each ramp.
 
-    The high range usually finds its operating point by Newton, so these decks power up inside
-    optran only when that fails. A transient fallback point is caught by the bias guard and by
-    the gate current at rest, which must be the small balance current with fb at the balance.
+    Newton starts from the rest point, and these decks power up inside optran only when that
+    fails. Every point is caught by the bias guard and by the gate current at rest, which must be
+    the small balance current with fb at the balance.
     """
     time = None
     currents = {}
     shapes = damper_waveforms()
     for name, points in shapes.items():
-        pwl = " ".join(f"{moment:.4e} {value:.6f}" for moment, value in points)
+        ramp_points = " ".join(f"{moment:.4e} {value:.6f}" for moment, value in points)
         lines = runner.preamble(f"damper alone at the core's ports, gate held, {name}")
         lines += supplies(vdd)
-        lines += [f"vfb fb 0 {fb:.6f}", f"vgatehold gatehold 0 {gate:.6f}", f"vout out 0 pwl({pwl})"]
-        lines += core_copy(name, vcore, "fb", "out", "gatehold")
+        lines += [f"vfb fb 0 {fb:.6f}", f"vgatehold gatehold 0 {gate:.6f}", f"vout out 0 pwl({ramp_points})"]
+        lines += seeded_copy(name, vcore, "fb", "out", seeds)
         lines += [".control", "op", *bias_guard([name]), f"echo rest_a = $&i(v{name})", f"save i(v{name})",
                   f"tran 0.05n {DAMPER_STOP:.4e} 0 0.05n", f"write damper_{name}.raw i(v{name})", ".endc"]
-
-        def at_rest(text, name=name):
-            check_bias(text, [name], vdd)
-            if abs(spice.printed(text, "rest_a")) > 2e-6:
-                raise spice.SimulationError(f"damper_{name}: the amplifier is off its balance at rest")
-
         result, _ = runner.run_with_fallbacks(f"damper_{name}", power_up_variants(lines, plain=True),
-                                              raws=[f"damper_{name}.raw"], check=at_rest)
+                                              raws=[f"damper_{name}.raw"], check=at_rest(f"damper_{name}", name, vdd))
         raw = result[f"damper_{name}.raw"]
         step_time = raw["time"].real
         grid = np.arange(0, DAMPER_STOP, 0.05e-9) if time is None else time

@@ -79,10 +79,13 @@ class Runner:
 
 def printed(text, name):
     """The value that a deck printed as 'name = number', which must be finite."""
-    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", text, re.MULTILINE)
+    found = re.findall(rf"^{re.escape(name)}[ \t]*=[ \t]*(\S+)", text, re.MULTILINE)
     if not found:
         raise SimulationError(f"{name} was not printed")
-    value = float(found[-1])
+    try:
+        value = float(found[-1])
+    except ValueError:
+        raise SimulationError(f"{name} is {found[-1]!r}, not a number") from None
     if not math.isfinite(value):
         raise SimulationError(f"{name} is {value}")
     return value

@@ -1,9 +1,12 @@
 """Run the long records outside CI with signoff sim and write them under doc/records/."""
 
 import argparse
+import math
 import os
+import re
 import subprocess
 import sys
+import time
 import tomllib
 from pathlib import Path
 
@@ -33,6 +36,93 @@ def mismatch():
              ["--corner", corner, "--samples", "10"]) for corner in ("ss_cold", "ff_hot")]
 
 
+MODEL_CORNERS = ("tt", "ss_cold", "ff_hot")
+
+
+def model_extracted():
+    return [(corner, "records/extracted.toml", ["model"], ["--corner", corner, "--samples", "0"])
+            for corner in MODEL_CORNERS]
+
+
+# MODEL TABLES
+# (figure, heading, scale to the unit, unit, digits)
+MODEL_PARAMETERS = (
+    ("pass_vth", "pass device threshold", 1, "V", 3),
+    ("pass_n", "pass device slope factor", 1, "", 3),
+    ("cgs", "pass device Cgs", 1e12, "pF", 3),
+    ("cgd", "pass device Cgd", 1e12, "pF", 3),
+    ("gm_high", "amplifier gm, high range", 1e6, "uS", 3),
+    ("offset_high", "amplifier offset, high range", 1e3, "mV", 3),
+    ("limit_high", "amplifier current limit, high range", 1e6, "uA", 3),
+    ("gm_low", "amplifier gm, low range", 1e6, "uS", 3),
+    ("offset_low", "amplifier offset, low range", 1e3, "mV", 3),
+    ("cc", "Miller capacitance", 1e12, "pF", 3),
+    ("under_onset", "undershoot path onset", 1e3, "mV", 3),
+    ("under_threshold", "undershoot pulse threshold", 1, "V", 3),
+    ("under_limit", "undershoot pulse limit", 1e6, "uA", 3),
+    ("over_threshold", "overshoot pulse threshold", 1, "V", 3),
+    ("over_limit", "overshoot pulse limit", 1e6, "uA", 3),
+    ("damper_under_fit_rms", "undershoot path fit, rms of peak", 1, "", 3),
+    ("damper_over_fit_rms", "overshoot path fit, rms of peak", 1, "", 3),
+)
+
+
+def command_figures(out, corner):
+    """Figures that the model bench printed at corner, from its command log."""
+    log = out / "spec" / "model" / corner / "command.log"
+    if not log.is_file():
+        return {}, log
+    figures = {}
+    for name, value in re.findall(r"^(\w+) = (\S+)$", log.read_text(), re.MULTILINE):
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            pass
+    return figures, log
+
+
+def number(figures, name, scale=1, digits=1):
+    value = figures.get(name)
+    if value is None or not math.isfinite(value):
+        return "none"
+    return f"{value * scale:.{digits}f}"
+
+
+def model_lines(done):
+    limit = next(row["max"] for row in tomllib.loads((ROOT / "signoff" / "bilevel_ldo.limits.toml").read_text())["spec"]
+                 if row["name"] == "model_agreement")
+    lines = ["## Results", "",
+             f"The error is the difference of the two undershoots, held to at most {limit:g} mV (model_agreement).", "",
+             "| Corner | Dip at 10 ns, model / transistors | Undershoot, model / transistors | Error | Status | "
+             "Run time |", "|---|---|---|---|---|---|"]
+    for heading, figures, status, seconds, _ in done:
+        error = figures.get("undershoot_error_mv")
+        if status != 0 or error is None:
+            verdict = "failed, no figure"
+        else:
+            verdict = "met" if error <= limit else "not met"
+        lines.append(f"| {heading} | {number(figures, 'dip_10ns_model_mv')} / {number(figures, 'dip_10ns_transistor_mv')} mV "
+                     f"| {number(figures, 'undershoot_model_mv')} / {number(figures, 'undershoot_transistor_mv')} mV "
+                     f"| {number(figures, 'undershoot_error_mv')} mV | {verdict} | {seconds:.0f} s |")
+    lines += ["", "## Fitted parameters", "",
+              "| Parameter | Unit | " + " | ".join(heading for heading, *_ in done) + " |",
+              "|---|---|" + "---|" * len(done)]
+    for name, label, scale, unit, digits in MODEL_PARAMETERS:
+        lines.append(f"| {label} ({name}) | {unit} | "
+                     + " | ".join(number(figures, name, scale, digits) for _, figures, *_ in done) + " |")
+    lines += ["", "## Runs", ""]
+    for heading, figures, status, seconds, (command, output, log) in done:
+        lines += [f"### {heading}", "", "    " + " ".join(command[:2] + command[6:]), ""]
+        if status != 0 or "undershoot_error_mv" not in figures:
+            lines += ["The bench gave no figure. The end of its output:", ""]
+            lines += ["    " + line for line in output.strip().splitlines()[-10:]] + [""]
+            if log.is_file():
+                lines += [f"The end of {log.relative_to(ROOT)}:", ""]
+                lines += ["    " + line for line in log.read_text().strip().splitlines()[-10:]] + [""]
+        lines += [f"signoff sim exited with status {status}.", ""]
+    return lines
+
+
 RECORDS = {
     "crossings": (crossings, "Block testbenches at the crossings",
                   "Each block's shortest testbenches (bias start-up, regulation, quiescent current, start-up, "
@@ -44,6 +134,11 @@ RECORDS = {
                  "high-range quiescent current) with 10 fixed-seed samples at ss_cold and ff_hot, "
                  "where CI runs them at tt on the schematic core. The tables also judge the rows without samples "
                  "that the same testbenches print, each on the nominal run."),
+    "model_extracted": (model_extracted, "Model agreement on the extracted core",
+                        "The model bench (python3 -m model.bench step) fitted from block runs at the ports of "
+                        "the sign-off cells, with ldo_core extracted, at the three sign-off corners. Each corner "
+                        "fits its own model and compares its high-range step (0.2 to 20 mA in 100 ns) with the "
+                        "same step on the transistors. CI fits the model on the schematic core."),
 }
 
 
@@ -54,16 +149,27 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     make_runs, title, summary = RECORDS[arguments.record]
     runs = make_runs()
+    source = ("Every figure comes from ldo_core extracted from its layout, beside the schematic pass device, "
+              "bias and divider (records/extracted.toml).")
+    if arguments.record != "model_extracted":
+        source += " signoff's tables say 'schematic' for every row because those three blocks are schematics."
     lines = [f"# {title}", "",
-             f"Written by `make {arguments.record}` (records/write.py), which runs `signoff sim` below; "
-             "do not edit by hand. Every figure comes from ldo_core extracted from its layout, beside the "
-             "schematic pass device, bias and divider (records/extracted.toml). signoff's tables say "
-             "'schematic' for every row because those three blocks are schematics.", "", summary, ""]
+             f"Written by `make {arguments.record.replace('_', '-')}` (records/write.py), which runs `signoff sim` "
+             f"below; do not edit by hand. {source}", "", summary, ""]
     failed = 0
+    done = []
     for heading, configuration, benches, options in runs:
         out = BUILD / arguments.record / heading.split(":")[0].split(",")[0]
         command = ["signoff", "sim", "-j", str(arguments.jobs), "--out", str(out), *options, configuration, *benches]
+        start = time.monotonic()
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        seconds = time.monotonic() - start
+        if arguments.record == "model_extracted":
+            figures, log = command_figures(out, heading)
+            failed += result.returncode != 0 or "undershoot_error_mv" not in figures
+            done.append((heading, figures, result.returncode, seconds,
+                         (command, result.stdout + result.stderr, log)))
+            continue
         table = out / "spec" / "table.md"
         lines += [f"## {heading}", "", "    " + " ".join(command[:2] + command[6:]), ""]
         if table.is_file():
@@ -73,6 +179,8 @@ def main(argv=None):
             lines += ["No table was written: the run stopped. The end of its output:", ""]
             lines += ["    " + line for line in (result.stdout + result.stderr).strip().splitlines()[-10:]] + [""]
         lines += [f"signoff sim exited with status {result.returncode}.", ""]
+    if done:
+        lines += model_lines(done)
     target = ROOT / "doc" / "records" / f"{arguments.record}.md"
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text("\n".join(lines))
