@@ -100,7 +100,7 @@ def dynamic_parameters(runner, env, parameters, gates, report):
             measured = currents[f"{path}_{label}"]
             pulse = measured - measured[0] - fit.miller_current(time, vout, parameters["cc"], parameters["rz"])
             records.append((time, vout, -pulse if sign < 0 else pulse))
-        found, rms = fit.damper_fit(records, sign)
+        found, rms = fit.damper_fit(records, sign, largest_swing=env["vdd"])
         report[f"damper_{path}_fit_rms"] = rms
         parameters.update({f"{path}_{name}": value for name, value in found.items()})
     return parameters

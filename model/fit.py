@@ -233,21 +233,34 @@ def damper_path(time, vout, sign, parameters, step=50e-12):
     return np.stack([np.interp(time, grid, column) for column in columns]).reshape(width + time.shape)
 
 
-def _pack(parameters):
-    return np.array([math.log(parameters[name]) if name in DAMPER_LOG else parameters[name] for name in DAMPER_FITTED])
+def _pack(parameters, largest_swing=None):
+    values = []
+    for name in DAMPER_FITTED:
+        value = parameters[name]
+        if name == "swing" and largest_swing is not None:
+            value = min(value, 0.95 * largest_swing)
+            values.append(math.log(value / (largest_swing - value)))
+        else:
+            values.append(math.log(value) if name in DAMPER_LOG else value)
+    return np.array(values)
 
 
-def _unpack(vector):
+def _unpack(vector, largest_swing=None):
     vector = np.asarray(vector)
-    return {name: (np.exp(vector[..., index]) if name in DAMPER_LOG else vector[..., index])
-            for index, name in enumerate(DAMPER_FITTED)}
+    found = {name: (np.exp(vector[..., index]) if name in DAMPER_LOG else vector[..., index])
+             for index, name in enumerate(DAMPER_FITTED)}
+    if largest_swing is not None:
+        found["swing"] = largest_swing / (1 + np.exp(-vector[..., DAMPER_FITTED.index("swing")]))
+    return found
 
 
-def damper_fit(records, sign, start=None, iterations=30, bound=0.12):
+def damper_fit(records, sign, start=None, iterations=30, bound=0.12, largest_swing=None):
     """Fit one path to records [(time, vout, pulse current)] by Levenberg-Marquardt.
 
-    Parameters are fitted in log form where they must stay positive. The fit fails when the rms
-    error exceeds bound of the largest measured pulse current.
+    Parameters are fitted in log form where they must stay positive. With largest_swing the
+    inverter swing is fitted in logistic form below it, since the ramps saturate the pulse
+    current and leave a swing beyond the supply otherwise undetermined. The fit fails when the
+    rms error exceeds bound of the largest measured pulse current.
     """
     if not records:
         raise FitError("no damper records")
@@ -256,14 +269,14 @@ def damper_fit(records, sign, start=None, iterations=30, bound=0.12):
         raise FitError("the damper never conducts in its records")
 
     def residuals(vectors):
-        sets = _unpack(vectors)
+        sets = _unpack(vectors, largest_swing)
         parts = []
         for time, vout, current in records:
             model = damper_path(time, vout, sign, sets)
             parts.append((model - np.asarray(current)[None, :]) / scale)
         return np.concatenate(parts, axis=1)
 
-    vector = _pack(start or DAMPER_START)
+    vector = _pack(start or DAMPER_START, largest_swing)
     error = residuals(vector[None, :])[0]
     cost = float(error @ error)
     damping = 1e-2
@@ -289,7 +302,7 @@ def damper_fit(records, sign, start=None, iterations=30, bound=0.12):
         vector, error, cost = trials[best], trial_errors[best], float(costs[best])
         damping = max(levels[best] / 3, 1e-7)
     rms = math.sqrt(cost / error.size)
-    fitted = {name: float(value) for name, value in _unpack(vector).items()}
+    fitted = {name: float(value) for name, value in _unpack(vector, largest_swing).items()}
     if rms > bound:
         raise FitError(f"damper path: rms error {rms:.3f} of the peak current, above {bound}")
     return fitted, rms

@@ -127,6 +127,14 @@ def test_damper_fit_recovers_its_own_records():
     assert rms < 0.02
 
 
+def test_damper_fit_keeps_the_swing_below_the_supply():
+    records = [damper_record(KNOWN_PATH, 10e6), damper_record(KNOWN_PATH, 3e6)]
+    start = {name: value * (1.3 if name != "threshold" else 1.0) for name, value in KNOWN_PATH.items()}
+    found, rms = fit.damper_fit(records, -1, start=start, largest_swing=1.5)
+    assert 0 < found["swing"] < 1.5
+    assert rms < 0.02
+
+
 def test_damper_fit_needs_records():
     with pytest.raises(fit.FitError):
         fit.damper_fit([], -1)
