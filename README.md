@@ -162,7 +162,8 @@ every configuration):
 
 `make all` builds build/gds/ldo_core.gds from layout/ldo_core.py and compiles the Verilog-A
 model into build/model/bilevel_ldo.osdi with OpenVAF. The records that are too long
-for CI are `make crossings` and `make mismatch`, which write doc/records/, and
+for CI are `make crossings`, `make mismatch` and `make model-extracted` (the model bench on the
+extracted core), which write doc/records/, and
 `make layout-png` redraws the layout picture.
 
 They need ngspice, OpenVAF, KLayout with its Python module (`$PYTHON_EXE`), Magic, Netgen, the IHP

@@ -40,11 +40,21 @@ core. Every run and fit stays inside the bench's run folder.
 | cgs, cgd | ldo_pass, AC at 1 MHz, light and full load | mean of the two points |
 | gm, offset, limit, pull-up, rout per range | bias and core, gate held at the light-load and full-load gate voltages, fb ramped at 1 mV/us through the balance | zero crossing, slope, extremes, balance shift; rms below 0.2 of the pull-up current |
 | cc | bias and core, high range, AC on vout at 10 kHz with the gate held | imaginary part |
-| damper paths | bias and core, high range, gate held, vout ramped by 150 mV at 10 and 3 mV/ns each way | Levenberg-Marquardt on a Python copy of the path equations, after the Miller current is removed; rms below 0.12 of the peak current |
+| damper paths | bias and core, high range, gate held, vout ramped by 150 mV at 10 and 3 mV/ns each way | Levenberg-Marquardt on a Python copy of the path equations, after the Miller current is removed, with the inverter swing below the supply; rms below 0.12 of the peak current |
 
-The low range's operating point with the gate held needs the same power-up inside optran as the
-testbenches, and at ss_cold a slower power-up is tried when the first stops on a time-step
-error. Each deck checks that its bias is up before its figures are used.
+Newton, gmin and source stepping find no point for the core with its gate held. The amplifier
+decks therefore power up in their own transient, in the chip's order: supply, reference and range
+over 20 us, then vout and fb, and the held gate last, from vin down to its first level once the
+bias is ready. The sweep starts 120 us in, and a power-up twice as slow is tried when the first
+stops. The high range is powered up the same way once at rest (gate at the light-load level, fb
+at the balance), and every node voltage of that rest point is the starting value for Newton in
+the Miller and damper decks. A power-up inside optran is their fallback. Each deck checks that
+its bias is up, and the Miller and damper decks also check that the gate current at rest is
+below 2 uA, before any figure is used.
+
+The ramps saturate the pulse current, so a path can fit them equally well with an inverter that
+swings several volts beyond its supply. Such a fit fired too late on the regulator's own step, so
+the swing is bounded by the supply in the fit.
 
 Parameters that are not fitted keep their defaults: the nulling resistor (1 kohm, as drawn), the
 lags of the bias and the soft start, the quiescent current, the range trip, the inverter's
@@ -69,22 +79,30 @@ The model fitted from it settles near 1.25 V, so model_output fails without a tr
 
 ## Results
 
-Schematic core, `signoff sim` of each bench at each corner.
+Schematic core, `signoff sim --corner C --samples 0 signoff/bilevel_ldo.toml model` and `model_dc` at
+each corner.
 
 | Corner | Dip at 10 ns, model / transistors | Undershoot, model / transistors | Error |
 |---|---|---|---|
-| tt | 86.6 / 87.0 mV | 146.2 / 156.9 mV | 10.7 mV |
-| ss_cold | 76.6 / 80.2 mV | 136.7 / 144.1 mV | 7.4 mV |
-| ff_hot | 98.1 / 95.4 mV | 197.0 / 214.5 mV | 17.5 mV |
+| tt | 86.6 / 87.0 mV | 145.3 / 156.5 mV | 11.2 mV |
+| ss_cold | 76.6 / 80.2 mV | 124.9 / 143.7 mV | 18.8 mV |
+| ff_hot | 98.1 / 95.4 mV | 196.3 / 213.5 mV | 17.3 mV |
+
+The model's undershoot is the smaller at every corner. Before the swing was bounded the errors
+were 10.7, 7.4 and 17.5 mV, with transistor undershoots of 156.9, 144.1 and 214.5 mV from the
+damper as it was before the range-change hold switch.
 
 | Corner | vout_v, low range, 0 / 2 mA | vout_v, high range, 0 / 20 mA |
 |---|---|---|
-| tt | 1.1983 / 1.1973 V | 1.2006 / 1.1993 V |
+| tt | 1.1987 / 1.1973 V | 1.2006 / 1.1993 V |
 | ss_cold | 1.1935 / 1.1935 V | 1.2000 / 1.1984 V |
 | ff_hot | 1.1987 / 1.1972 V | 1.2011 / 1.1998 V |
 
-With the divider fault the model settles at 1.2432 to 1.2500 V at ss_cold, so model_output
-fails there (and at tt, 1.2389 to 1.2504 V).
+The ss_cold and ff_hot levels and the divider-fault figures were taken with the amplifier
+decks' earlier power-up inside optran, which gave the tt levels within 0.4 mV of these. With the
+divider fault the model settles at 1.2432 to 1.2500 V at ss_cold, so model_output fails there
+(and at tt, 1.2389 to 1.2504 V).
 
-The model's undershoot is the smaller at every corner. Its damper pulls slightly harder in the
-first 10 ns after the trip, so its trough comes about 2 ns early.
+The extracted core is fitted by `make model-extracted`, which writes its figures, the fitted
+parameters and any failure to doc/records/model_extracted.md. Its errors are 6.6 mV at tt,
+16.0 mV at ss_cold and 13.5 mV at ff_hot.
