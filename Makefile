@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 VENV := build/venv
 
-.PHONY: all gds model layout-png pytest signoff test typical crossings mismatch extracted datasheet model-records clean
+.PHONY: all gds model layout-png pytest signoff test typical crossings mismatch extracted model-extracted datasheet model-records clean
 
 all: gds model
 
@@ -54,6 +54,10 @@ mismatch: all
 
 extracted: all
 	$(PYTHON) records/write.py -j $(JOBS) extracted
+
+# The model bench is one command at each corner, so it runs on one core.
+model-extracted: all
+	$(PYTHON) records/write.py -j 1 model_extracted
 
 # DATASHEET
 # Load steps, loop gain and start-up on the extracted core, drawn into doc/plots/. It runs on two

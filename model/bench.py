@@ -84,7 +84,8 @@ def dynamic_parameters(runner, env, parameters, gates, report):
 
     # MILLER CAPACITANCE
     balance = env["vref"] + parameters["offset_high"]
-    current, frequency = blocks.miller(runner, env["vdd"], env["vcore"], gates["light_gate"], balance)
+    seeds = blocks.rest_point(runner, env["vdd"], env["vcore"], gates["light_gate"], balance)
+    current, frequency = blocks.miller(runner, env["vdd"], env["vcore"], gates["light_gate"], balance, seeds)
     parameters["cc"] = fit.capacitance(current, frequency)
     parameters["rz"] = NULLING_RESISTANCE
 
@@ -96,7 +97,7 @@ def dynamic_parameters(runner, env, parameters, gates, report):
     full_balance = balance + (gates["full_gate"] - gates["light_gate"]) / (parameters["gm_high"] * parameters["rout_high"])
     held = {"under": gates["light_gate"], "over": gates["full_gate"]}
     time, currents, shapes = blocks.damper(runner, env["vdd"], env["vcore"], held,
-                                           {"under": balance, "over": full_balance})
+                                           {"under": balance, "over": full_balance}, seeds)
     fixed = {"under": {}, "over": {"feedback": OVERSHOOT_FEEDBACK}}
     for path, sign in (("under", -1), ("over", 1)):
         records = []

@@ -69,9 +69,19 @@ Every damper record must start at rest, with less than 2 uA on the held gate bef
 Where the operating point needs the power-up inside optran, the deck runs no separate op,
 because ngspice then starts the following transient from zero instead of from that point.
 
-The low range's operating point with the gate held needs the same power-up inside optran as the
-testbenches, and at ss_cold a slower power-up is tried when the first stops on a time-step
-error. Each deck checks that its bias is up before its figures are used.
+Newton, gmin and source stepping find no point for the core with its gate held. The amplifier
+decks therefore power up in their own transient, in the chip's order: supply, reference and range
+over 20 us, then vout and fb, and the held gate last, from vin down to its first level once the
+bias is ready. The sweep starts 120 us in, and a power-up twice as slow is tried when the first
+stops. The high range is powered up the same way once at rest (gate at the light-load level, fb
+at the balance), and every node voltage of that rest point is the starting value for Newton in
+the Miller and damper decks. A power-up inside optran is their fallback. Each deck checks that
+its bias is up, and the Miller and damper decks also check that the gate current at rest is
+below 2 uA, before any figure is used.
+
+The ramps saturate the pulse current, so a path can fit them equally well with an inverter that
+swings several volts beyond its supply. Such a fit fired too late on the regulator's own step, so
+the swing is bounded by the supply in the fit.
 
 Parameters that are not fitted keep their defaults: the nulling resistor (1 kohm, as drawn), the
 lags of the bias, the soft start and the bleed, the quiescent current, the range trip, the
@@ -119,15 +129,23 @@ fitted at its corner with the transistors of the same run.
 
 | Corner | vout_v, low range, 0 / 2 mA | vout_v, high range, 0 / 20 mA |
 |---|---|---|
-| tt | 1.1983 / 1.1973 V | 1.2006 / 1.1993 V |
+| tt | 1.1987 / 1.1973 V | 1.2006 / 1.1993 V |
 | ss_cold | 1.1935 / 1.1935 V | 1.2000 / 1.1984 V |
 | ff_hot | 1.1987 / 1.1972 V | 1.2011 / 1.1998 V |
 
-With the divider fault the model settles at 1.2432 to 1.2500 V at ss_cold, so model_output
-fails there (and at tt, 1.2389 to 1.2504 V).
+The ss_cold and ff_hot levels and the divider-fault figures were taken with the amplifier
+decks' earlier power-up inside optran, which gave the tt levels within 0.4 mV of these. With the
+divider fault the model settles at 1.2432 to 1.2500 V at ss_cold, so model_output fails there
+(and at tt, 1.2389 to 1.2504 V).
 
 The model's undershoot is the smaller at every corner, by 16 to 20 mV. It agrees at 10 ns, so the
 difference arises once the damper has tripped. On the falling edge the model's overshoot is 23 to
 31 mV smaller. Its overshoot pulse still ends 20 to 30 ns after the transistors' at tt, so the
 pass gate rises further (1.39 V against 1.26 V) and the rebound is deeper. At ff_hot the order is
 reversed.
+
+The extracted core is fitted by `make model-extracted`, which writes its figures, the fitted
+parameters and any failure to doc/records/model_extracted.md. There the block runs power up in
+their own transient, in the chip's order, and the Miller and damper decks start Newton from the
+node voltages of a powered-up rest deck, because optran's power-up stops on "timestep too small"
+at nbias on the extracted core (high range, ss_cold).
