@@ -1,8 +1,8 @@
 # Datasheet runs
 
-Written by `make datasheet` (records/datasheet.py, plots drawn by records/plots.py); do not edit by hand. Every run simulates ldo_core extracted by signoff from build/gds/ldo_core.gds, beside the schematic pass device, bias and divider, through a copy of signoff/bilevel_ldo.toml with ldo_core's layout key that the target generates under build/datasheet/. The status column of signoff's tables reads 'on the schematic' because those three blocks are schematics.
+Written by `make datasheet` (records/datasheet.py, plots drawn by records/plots.py); do not edit by hand. Every run simulates ldo_core extracted by signoff from build/gds/ldo_core.gds, beside the schematic pass device, bias and divider, through records/extracted.toml, which adds ldo_core's layout key to signoff/bilevel_ldo.toml. The status column of signoff's tables reads 'on the schematic' because those three blocks are schematics.
 
-Made at bb8c777. The runs took 631 s.
+Made at 27e016c. The runs took 753 s.
 
 ## Plots
 
@@ -15,59 +15,59 @@ Made at bb8c777. The runs took 631 s.
 
 ## step_tt
 
-    signoff sim -j 2 --corner tt --samples 0 --out build/datasheet/step_tt build/datasheet/bilevel_ldo.toml step_high step_low
+    signoff sim -j 2 --corner tt --samples 0 --out build/datasheet/step_tt records/extracted.toml step_high step_low
 
-signoff sim exited with status 0 after 59 s.
+signoff sim exited with status 0 after 76 s.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| high range, 0.2 to 20 mA in 100 ns, from the settled pre-step output | at most 250 | 151.3 | mV | tt | 151.3 | 151.3 | met on the schematic |
-| high range, 20 to 0.2 mA in 100 ns, from the settled pre-step output | at most 200 | 110.06 | mV | tt | 110.06 | 110.06 | met on the schematic |
-| low range, 20 uA to 2 mA in 100 ns, from the settled pre-step output | at most 150 | 116 | mV | tt | 116 | 116 | met on the schematic |
-| high range, 0.2 to 20 mA in 100 ns, extracted core | at most 150 | 151.3 | mV | tt | 151.3 | 151.3 | missed on the schematic (stretch) |
-| after each high-range load edge, until the output stays within 1.2 V +-36 mV | at most 10 | 0.73149 | us | tt | 0.73149 | 0.73149 | met on the schematic |
-| after each low-range load edge, until the output stays within 1.2 V +-36 mV | at most 10 | 1.8542 | us | tt | 1.8542 | 1.8542 | met on the schematic |
-| high range, excursion against the edge's own direction after each load edge | at most 250 | 135.53 | mV | tt | 135.53 | 135.53 | met on the schematic |
-| low range, excursion against the edge's own direction after each load edge | at most 150 | 19.704 | mV | tt | 19.704 | 19.704 | met on the schematic |
-| low range, 2 mA to 20 uA in 100 ns, held to the high-range overshoot limit | at most 200 | 146.48 | mV | tt | 146.48 | 146.48 | met on the schematic |
+| high range, 0.2 to 20 mA in 100 ns, from the settled pre-step output | at most 250 | 151.07 | mV | tt | 151.07 | 151.07 | met on the schematic |
+| high range, 20 to 0.2 mA in 100 ns, from the settled pre-step output | at most 200 | 110 | mV | tt | 110 | 110 | met on the schematic |
+| low range, 20 uA to 2 mA in 100 ns, from the settled pre-step output | at most 150 | 116.2 | mV | tt | 116.2 | 116.2 | met on the schematic |
+| high range, 0.2 to 20 mA in 100 ns, extracted core | at most 150 | 151.07 | mV | tt | 151.07 | 151.07 | missed on the schematic (stretch) |
+| after each high-range load edge, until the output stays within 1.2 V +-36 mV | at most 10 | 0.72847 | us | tt | 0.72847 | 0.72847 | met on the schematic |
+| after each low-range load edge, until the output stays within 1.2 V +-36 mV | at most 10 | 1.8593 | us | tt | 1.8593 | 1.8593 | met on the schematic |
+| high range, excursion against the edge's own direction after each load edge | at most 250 | 135.22 | mV | tt | 135.22 | 135.22 | met on the schematic |
+| low range, excursion against the edge's own direction after each load edge | at most 150 | 19.71 | mV | tt | 19.71 | 19.71 | met on the schematic |
+| low range, 2 mA to 20 uA in 100 ns, held to the high-range overshoot limit | at most 200 | 146.55 | mV | tt | 146.55 | 146.55 | met on the schematic |
 | high range, reversals of the output above 10 mV within 2 us of each load edge | at most 4 | 4 | swings | tt | 4 | 4 | met on the schematic |
 | low range, reversals of the output above 10 mV within 2 us of each load edge | at most 4 | 3 | swings | tt | 3 | 3 | met on the schematic |
 
 ## step_ss_cold
 
-    signoff sim -j 2 --corner ss_cold --samples 0 --out build/datasheet/step_ss_cold build/datasheet/bilevel_ldo.toml step_high step_low
+    signoff sim -j 2 --corner ss_cold --samples 0 --out build/datasheet/step_ss_cold records/extracted.toml step_high step_low
 
-signoff sim exited with status 0 after 111 s.
+signoff sim exited with status 0 after 129 s.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| high range, 0.2 to 20 mA in 100 ns, from the settled pre-step output | at most 250 | 139.08 | mV | ss_cold | 139.08 | 139.08 | met on the schematic |
-| high range, 20 to 0.2 mA in 100 ns, from the settled pre-step output | at most 200 | 101.13 | mV | ss_cold | 101.13 | 101.13 | met on the schematic |
-| low range, 20 uA to 2 mA in 100 ns, from the settled pre-step output | at most 150 | 105 | mV | ss_cold | 105 | 105 | met on the schematic |
-| high range, 0.2 to 20 mA in 100 ns, extracted core | at most 150 | 139.08 | mV | ss_cold | 139.08 | 139.08 | met on the schematic (stretch) |
-| after each high-range load edge, until the output stays within 1.2 V +-36 mV | at most 10 | 1.1562 | us | ss_cold | 1.1562 | 1.1562 | met on the schematic |
-| after each low-range load edge, until the output stays within 1.2 V +-36 mV | at most 10 | 2.554 | us | ss_cold | 2.554 | 2.554 | met on the schematic |
-| high range, excursion against the edge's own direction after each load edge | at most 250 | 160.33 | mV | ss_cold | 160.33 | 160.33 | met on the schematic |
-| low range, excursion against the edge's own direction after each load edge | at most 150 | 18.013 | mV | ss_cold | 18.013 | 18.013 | met on the schematic |
-| low range, 2 mA to 20 uA in 100 ns, held to the high-range overshoot limit | at most 200 | 138.26 | mV | ss_cold | 138.26 | 138.26 | met on the schematic |
+| high range, 0.2 to 20 mA in 100 ns, from the settled pre-step output | at most 250 | 139.09 | mV | ss_cold | 139.09 | 139.09 | met on the schematic |
+| high range, 20 to 0.2 mA in 100 ns, from the settled pre-step output | at most 200 | 101.12 | mV | ss_cold | 101.12 | 101.12 | met on the schematic |
+| low range, 20 uA to 2 mA in 100 ns, from the settled pre-step output | at most 150 | 105.75 | mV | ss_cold | 105.75 | 105.75 | met on the schematic |
+| high range, 0.2 to 20 mA in 100 ns, extracted core | at most 150 | 139.09 | mV | ss_cold | 139.09 | 139.09 | met on the schematic (stretch) |
+| after each high-range load edge, until the output stays within 1.2 V +-36 mV | at most 10 | 1.1554 | us | ss_cold | 1.1554 | 1.1554 | met on the schematic |
+| after each low-range load edge, until the output stays within 1.2 V +-36 mV | at most 10 | 2.5589 | us | ss_cold | 2.5589 | 2.5589 | met on the schematic |
+| high range, excursion against the edge's own direction after each load edge | at most 250 | 160.28 | mV | ss_cold | 160.28 | 160.28 | met on the schematic |
+| low range, excursion against the edge's own direction after each load edge | at most 150 | 18.128 | mV | ss_cold | 18.128 | 18.128 | met on the schematic |
+| low range, 2 mA to 20 uA in 100 ns, held to the high-range overshoot limit | at most 200 | 138.45 | mV | ss_cold | 138.45 | 138.45 | met on the schematic |
 | high range, reversals of the output above 10 mV within 2 us of each load edge | at most 4 | 4 | swings | ss_cold | 4 | 4 | met on the schematic |
 | low range, reversals of the output above 10 mV within 2 us of each load edge | at most 4 | 3 | swings | ss_cold | 3 | 3 | met on the schematic |
 
 ## step_ff_hot
 
-    signoff sim -j 2 --corner ff_hot --samples 0 --out build/datasheet/step_ff_hot build/datasheet/bilevel_ldo.toml step_high step_low
+    signoff sim -j 2 --corner ff_hot --samples 0 --out build/datasheet/step_ff_hot records/extracted.toml step_high step_low
 
-signoff sim exited with status 0 after 65 s.
+signoff sim exited with status 0 after 112 s.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| high range, 0.2 to 20 mA in 100 ns, from the settled pre-step output | at most 250 | 207.14 | mV | ff_hot | 207.14 | 207.14 | met on the schematic |
-| high range, 20 to 0.2 mA in 100 ns, from the settled pre-step output | at most 200 | 161.46 | mV | ff_hot | 161.46 | 161.46 | met on the schematic |
-| low range, 20 uA to 2 mA in 100 ns, from the settled pre-step output | at most 150 | 142.44 | mV | ff_hot | 142.44 | 142.44 | met on the schematic |
-| high range, 0.2 to 20 mA in 100 ns, extracted core | at most 150 | 207.14 | mV | ff_hot | 207.14 | 207.14 | missed on the schematic (stretch) |
-| after each high-range load edge, until the output stays within 1.2 V +-36 mV | at most 10 | 0.51946 | us | ff_hot | 0.51946 | 0.51946 | met on the schematic |
-| after each low-range load edge, until the output stays within 1.2 V +-36 mV | at most 10 | 1.2935 | us | ff_hot | 1.2935 | 1.2935 | met on the schematic |
-| high range, excursion against the edge's own direction after each load edge | at most 250 | 107.24 | mV | ff_hot | 107.24 | 107.24 | met on the schematic |
+| high range, 0.2 to 20 mA in 100 ns, from the settled pre-step output | at most 250 | 206.07 | mV | ff_hot | 206.07 | 206.07 | met on the schematic |
+| high range, 20 to 0.2 mA in 100 ns, from the settled pre-step output | at most 200 | 161.48 | mV | ff_hot | 161.48 | 161.48 | met on the schematic |
+| low range, 20 uA to 2 mA in 100 ns, from the settled pre-step output | at most 150 | 142.63 | mV | ff_hot | 142.63 | 142.63 | met on the schematic |
+| high range, 0.2 to 20 mA in 100 ns, extracted core | at most 150 | 206.07 | mV | ff_hot | 206.07 | 206.07 | missed on the schematic (stretch) |
+| after each high-range load edge, until the output stays within 1.2 V +-36 mV | at most 10 | 0.51956 | us | ff_hot | 0.51956 | 0.51956 | met on the schematic |
+| after each low-range load edge, until the output stays within 1.2 V +-36 mV | at most 10 | 1.2941 | us | ff_hot | 1.2941 | 1.2941 | met on the schematic |
+| high range, excursion against the edge's own direction after each load edge | at most 250 | 107.27 | mV | ff_hot | 107.27 | 107.27 | met on the schematic |
 | low range, excursion against the edge's own direction after each load edge | at most 150 | 23.562 | mV | ff_hot | 23.562 | 23.562 | met on the schematic |
 | low range, 2 mA to 20 uA in 100 ns, held to the high-range overshoot limit | at most 200 | 170.36 | mV | ff_hot | 170.36 | 170.36 | met on the schematic |
 | high range, reversals of the output above 10 mV within 2 us of each load edge | at most 4 | 4 | swings | ff_hot | 4 | 4 | met on the schematic |
@@ -75,9 +75,9 @@ signoff sim exited with status 0 after 65 s.
 
 ## loop_gain_tt
 
-    signoff sim -j 2 --corner tt --at load_fraction=0,1 --samples 0 --out build/datasheet/loop_gain_tt build/datasheet/bilevel_ldo.toml loop_gain
+    signoff sim -j 2 --corner tt --at load_fraction=0,1 --samples 0 --out build/datasheet/loop_gain_tt records/extracted.toml loop_gain
 
-signoff sim exited with status 0 after 270 s.
+signoff sim exited with status 0 after 307 s.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -85,13 +85,13 @@ signoff sim exited with status 0 after 270 s.
 
 ## startup_tt
 
-    signoff sim -j 2 --corner tt --samples 0 --out build/datasheet/startup_tt build/datasheet/bilevel_ldo.toml startup
+    signoff sim -j 2 --corner tt --samples 0 --out build/datasheet/startup_tt records/extracted.toml startup
 
-signoff sim exited with status 0 after 127 s.
+signoff sim exited with status 0 after 129 s.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| from the start of the input ramp (1 us and 20 us) until the output stays within 1.2 V +-36 mV | at most 100 | 55.191 | us | tt high_range=0 | 37.231 | 55.191 | met on the schematic |
+| from the start of the input ramp (1 us and 20 us) until the output stays within 1.2 V +-36 mV | at most 100 | 55.191 | us | tt high_range=0 | 37.23 | 55.191 | met on the schematic |
 | highest output during start-up, 1 us and 20 us input ramps | at most 1.32 | 1.2002 | V | tt high_range=1 | 1.1984 | 1.2002 | met on the schematic |
 
 ## Failures
