@@ -161,15 +161,24 @@ every configuration):
     make test
 
 `make all` builds build/gds/ldo_core.gds from layout/ldo_core.py and compiles the Verilog-A
-model into build/model/bilevel_ldo.osdi with OpenVAF. The records that are too long
-for CI are `make crossings`, `make mismatch` and `make model-extracted` (the model bench on the
-extracted core), which write doc/records/, and
-`make layout-png` redraws the layout picture.
+model into build/model/bilevel_ldo.osdi with OpenVAF. The records that are too long for CI
+write doc/records/ (and the plots doc/plots/), failures included:
+
+| Target | Record |
+|---|---|
+| `make extracted` | every testbench row on the extracted core at the sign-off corners |
+| `make model-extracted` | the model bench on the extracted core |
+| `make crossings` | the block testbenches at the crossings of the specification's ranges |
+| `make mismatch` | the mismatch rows at ss_cold and ff_hot |
+| `make model-records` | range switching, PSRR and regulation on the model |
+| `make datasheet` | the datasheet's plots on the extracted core |
+| `make layout-png` | the layout picture |
 
 They need ngspice, OpenVAF, KLayout with its Python module (`$PYTHON_EXE`), Magic, Netgen, the IHP
 SG13G2 PDK under `$PDK_ROOT` and `signoff`, the project's sign-off command. `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failure is listed in signoff/pending with its reason. Python 3 with numpy runs
-the extractors in measure/, and pytest runs their tests.
+the extractors in measure/ and the model's fit in model/, and pytest runs their tests. The plots
+need matplotlib, which the plot targets install into build/venv.
 
 ## Layout
 

@@ -33,11 +33,11 @@ nanoseconds of an output edge, long before the loop can. Every device is sg13_hv
 
 The 5 us delays between range and a burst are held on the transistors at that delay alone (the
 range_burst testbench). The model's range-switch record at tt (doc/records/model.md, from
-`make model-records` at c95a134) sweeps the delay from 0.5 to 20 us. On the model the undershoot
-of a 20 mA burst stays between 132 and 136 mV for delays of 2 us and more and grows to 155 mV at
-0.5 us, which is still inside 250 mV. A delay below 5 us is nevertheless not offered, because the
-model's figures after a burst ends and at no load do not match the transistors (below), and no
-shorter delay has been run on the transistors.
+`make model-records` at 5cbdf41) sweeps the delay from 0.5 to 20 us. On the model a 20 mA burst
+undershoots 138 to 147 mV for every delay from 0.5 to 20 us, and after the burst ends the output
+settles within 0.63 us. A delay below 5 us is nevertheless not offered, because the model's
+undershoot is about 30 mV short of the transistors' at 5 us and no shorter delay has been run on
+the transistors.
 
 Every figure below is the worst over the sign-off corners tt (1.65 V, 27 C), ss_cold (1.5 V,
 -20 C, passives wcs) and ff_hot (1.8 V, 85 C, passives bcs) unless a row names fewer.
@@ -118,19 +118,19 @@ the extracted undershoots at tt (151.3 and 116.0 mV, from `make datasheet`) they
 
 ## Plots
 
-The plots come from `make datasheet` at commit bb8c777, which simulates the extracted core
+The plots come from `make datasheet` at commit 27e016c, which simulates the extracted core
 beside the schematic pass device, bias and divider. Their runs and every figure that those runs
 printed are in doc/records/datasheet.md. The grey band is 1.2 V +-36 mV.
 
-Load step in the high range at tt, ss_cold and ff_hot. The undershoot is 151.3, 139.1 and
-207.1 mV and the overshoot 110.1, 101.1 and 161.5 mV, with the output back in the band within
+Load step in the high range at tt, ss_cold and ff_hot. The undershoot is 151.1, 139.1 and
+206.1 mV and the overshoot 110.0, 101.1 and 161.5 mV, with the output back in the band within
 1.16 us of either edge:
 
 ![High-range load step](plots/step_high.png)
 
-Load step in the low range at tt, ss_cold and ff_hot. The undershoot is 116.0, 105.0 and
-142.4 mV and the overshoot 146.5, 138.3 and 170.4 mV, with the output back in the band within
-2.55 us:
+Load step in the low range at tt, ss_cold and ff_hot. The undershoot is 116.2, 105.8 and
+142.6 mV and the overshoot 146.6, 138.5 and 170.4 mV, with the output back in the band within
+2.56 us:
 
 ![Low-range load step](plots/step_low.png)
 
@@ -147,22 +147,21 @@ the band 55.2 us after the start of the ramp at the latest and peaks at 1.2002 V
 ### Model records
 
 These two plots come from the Verilog-A model fitted at tt, simulated alone by
-`make model-records` at commit c95a134. Their runs, tables and the transistor runs set beside
+`make model-records` at commit 5cbdf41. Their runs, tables and the transistor runs set beside
 them are in doc/records/model.md.
 
 PSRR of the model from 10 Hz to 100 MHz in both ranges at no load, 10 % and full load. At 10 kHz
-it is 23.9 dB in the low range and 37.1 dB in the high range at every load. The psrr testbench on
+it is 24.1 dB in the low range and 37.1 dB in the high range at every load. The psrr testbench on
 the transistors (schematic core, tt, 10 mA) gives 37.9 dB there:
 
 ![PSRR, model](plots/psrr_model.png)
 
 Largest distance of the output from 1.2 V against the delay between range and a burst, for each
 burst level (model, tt). The crosses are the range_burst testbench on the transistors (schematic
-core) at 20 mA and 5 us, 177 mV as range rises and 143 mV as it falls. As range rises the model's
-undershoot is 31 mV short of the transistors' (145 against 176 mV by the testbench's own
-measure). After the burst ends the model rings at 10 and 20 mA (218 to 325 mV, up to 22 swings),
-and at no load it oscillates in the high range, where the range_switch testbench on the
-transistors stays within 40 mV. Those curves describe the model and not the regulator:
+core) at 20 mA and 5 us. As range rises the model's undershoot is 144 mV against the transistors'
+175 mV, and after the burst ends 182 mV against 141 mV, with 4 swings on both. At no load both
+views stay within 40 mV of 1.2 V. The model rings 5 to 7 times at 5 and 10 mA bursts, where no
+transistor run has been made (signoff/pending, model_range_records):
 
 ![Range switch, model](plots/range_switch_model.png)
 
