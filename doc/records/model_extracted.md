@@ -10,9 +10,9 @@ The error is the difference of the two undershoots, held to at most 25 mV (model
 
 | Corner | Dip at 10 ns, model / transistors | Undershoot, model / transistors | Error | Status | Run time |
 |---|---|---|---|---|---|
-| tt | 86.6 / 86.5 mV | 144.5 / 151.1 mV | 6.6 mV | met | 264 s |
-| ss_cold | 76.6 / 80.0 mV | 123.1 / 139.1 mV | 16.0 mV | met | 404 s |
-| ff_hot | 98.1 / 94.8 mV | 192.6 / 206.1 mV | 13.5 mV | met | 287 s |
+| tt | 86.7 / 86.5 mV | 137.7 / 151.1 mV | 13.3 mV | met | 399 s |
+| ss_cold | 76.6 / 80.0 mV | 122.0 / 139.1 mV | 17.1 mV | met | 530 s |
+| ff_hot | 98.1 / 94.8 mV | 193.1 / 206.1 mV | 13.0 mV | met | 447 s |
 
 ## Fitted parameters
 
@@ -28,13 +28,13 @@ The error is the difference of the two undershoots, held to at most 25 mV (model
 | amplifier gm, low range (gm_low) | uS | 13.463 | 11.828 | 15.370 |
 | amplifier offset, low range (offset_low) | mV | -1.695 | -2.049 | -1.571 |
 | Miller capacitance (cc) | pF | 9.958 | 11.088 | 8.918 |
-| undershoot path onset (under_onset) | mV | 212.224 | 92.461 | 421.835 |
-| undershoot pulse threshold (under_threshold) | V | 0.530 | 0.181 | 0.627 |
-| undershoot pulse limit (under_limit) | uA | 102.086 | 107.425 | 64.693 |
-| overshoot pulse threshold (over_threshold) | V | -0.001 | 0.016 | 0.150 |
-| overshoot pulse limit (over_limit) | uA | 130.908 | 112.648 | 94.328 |
-| undershoot path fit, rms of peak (damper_under_fit_rms) |  | 0.029 | 0.018 | 0.032 |
-| overshoot path fit, rms of peak (damper_over_fit_rms) |  | 0.013 | 0.014 | 0.022 |
+| undershoot path onset (under_onset) | mV | 90.253 | 120.000 | 120.000 |
+| undershoot pulse threshold (under_threshold) | V | 0.278 | 0.124 | 0.268 |
+| undershoot pulse limit (under_limit) | uA | 97.066 | 103.979 | 60.795 |
+| overshoot pulse threshold (over_threshold) | V | 0.214 | 0.214 | 0.193 |
+| overshoot pulse limit (over_limit) | uA | 163.322 | 154.487 | 96.791 |
+| undershoot path fit, rms of peak (damper_under_fit_rms) |  | 0.042 | 0.035 | 0.056 |
+| overshoot path fit, rms of peak (damper_over_fit_rms) |  | 0.051 | 0.044 | 0.040 |
 
 ## Runs
 
