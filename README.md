@@ -29,40 +29,40 @@ Every device is sg13_hv because every block sits on the input rail.
                                └─────────────┘
 ```
 
-The datasheet draft, with the pins, operating conditions, results and plots, is doc/datasheet.md.
+The datasheet, with the pins, operating conditions, results, figure of merit and plots, is doc/datasheet.md.
 
 ## Results
 
 Each figure is the worst over the sign-off corners tt (1.65 V, 27 C), ss_cold (1.5 V, -20 C,
 passives wcs) and ff_hot (1.8 V, 85 C, passives bcs). Two views are given side by side:
 
-- Schematic: every block as transistors, from the `signoff run signoff/bilevel_ldo.toml` inside
-  `.ci/run` on a fresh clone of commit df52454 (SIGNOFF OPEN, model_agreement the only open row).
+- Schematic: every block as transistors, from `signoff run signoff/bilevel_ldo.toml` inside
+  `.ci/run` on a fresh clone of commit 843048d.
 - Extracted: ldo_core drawn (layout/ldo_core.py) and extracted by signoff, beside the schematic
-  pass device, bias and divider. These figures come from `signoff run signoff/bilevel_ldo.toml`
-  with ldo_core's layout key set, inside `.ci/run` on a fresh clone of commit 3360fd9. That run
-  took 2102 s for its rows, so the layout key is off in the configuration for now
-  (signoff/pending). It also missed range_switch_deviation, which the damper's load hold switch
-  has mended since. signoff/ldo_core.toml signs off the extracted core on
-  its own: drc, lvs, pex and undershoot_high at every corner.
+  pass device, bias and divider. The testbench rows come from `make extracted` at commit 16a475c
+  (doc/records/extracted.md), which runs every one of them with its own corners and samples, and
+  the model's agreement from `make model-extracted` at 27e016c (doc/records/model_extracted.md).
+  Those runs take about 35 minutes on 8 cores, so CI keeps ldo_core on its schematic in the
+  models configuration (signoff/pending, bilevel_extracted). signoff/ldo_core.toml signs off the
+  extracted core in CI on its own: drc, lvs, pex and undershoot_high at every corner.
 
 | Row | Limit | Schematic | Extracted |
 |---|---|---|---|
 | Output, both ranges, typical corner | 1.164 to 1.236 V | 1.1973 V, tt | 1.1972 V, tt |
-| Output, both ranges, every corner | 1.164 to 1.236 V | 1.1970 V, ss_cold | 1.1971 V, ff_hot |
-| Output accuracy, mean + 3 sigma, 30 samples | at most 1.236 V | 1.2066 V, ff_hot | 1.2058 V, ff_hot |
-| Output accuracy, mean - 3 sigma, 30 samples | at least 1.164 V | 1.1901 V, ff_hot | 1.1908 V, ff_hot |
-| High-range undershoot, 0.2 to 20 mA in 100 ns | at most 250 mV | 214.5 mV, ff_hot | 207.1 mV, ff_hot |
-| High-range overshoot, 20 to 0.2 mA in 100 ns | at most 200 mV | 172.0 mV, ff_hot | 161.5 mV, ff_hot |
-| Low-range undershoot, 20 uA to 2 mA in 100 ns | at most 150 mV | 148.7 mV, ff_hot | 142.4 mV, ff_hot |
+| Output, both ranges, every corner | 1.164 to 1.236 V | 1.1970 V, ss_cold | 1.1969 V, ss_cold |
+| Output accuracy, mean + 3 sigma, 30 samples | at most 1.236 V | 1.2059 V, ff_hot | 1.2064 V, ff_hot |
+| Output accuracy, mean - 3 sigma, 30 samples | at least 1.164 V | 1.1919 V, ff_hot | 1.1915 V, ff_hot |
+| High-range undershoot, 0.2 to 20 mA in 100 ns | at most 250 mV | 213.5 mV, ff_hot | 206.1 mV, ff_hot |
+| High-range overshoot, 20 to 0.2 mA in 100 ns | at most 200 mV | 171.9 mV, ff_hot | 161.5 mV, ff_hot |
+| Low-range undershoot, 20 uA to 2 mA in 100 ns | at most 150 mV | 148.7 mV, ff_hot | 142.6 mV, ff_hot |
 | Phase margin, loop broken at fb and at the pass gate | at least 45 deg | 59.9 deg, ff_hot | 59.2 deg, ff_hot |
 | Quiescent current, low range | at most 40 uA | 22.8 uA, tt | 22.8 uA, tt |
-| Quiescent current, high range | at most 170 uA | 108.4 uA, tt | 108.4 uA, tt |
+| Quiescent current, high range | at most 170 uA | 108.8 uA, tt | 108.8 uA, tt |
 | Start-up time, 1 us and 20 us ramps | at most 100 us | 71.5 us, ss_cold | 71.3 us, ss_cold |
 | Start-up peak | at most 1.32 V | 1.2008 V, ff_hot | 1.2008 V, ff_hot |
 | Bias start-up on a 200 us ramp | at most 250 us | 150.4 us, ss_cold | 150.6 us, ss_cold |
-| Model against transistors | at most 25 mV | pending | pending |
-| High-range undershoot (stretch) | at most 150 mV | 214.5 mV, missed | 207.1 mV, missed |
+| Model against transistors, high-range undershoot | at most 25 mV | 19.8 mV, ss_cold | 17.1 mV, ss_cold |
+| High-range undershoot (stretch) | at most 150 mV | 213.5 mV, ff_hot, missed | 206.1 mV, ff_hot, missed |
 | PSRR at 10 kHz, 10 mA (stretch) | at least 30 dB | 36.3 dB, ss_cold | 36.4 dB, ss_cold |
 
 The project's own rows:
@@ -70,34 +70,34 @@ The project's own rows:
 | Row | Limit | Schematic | Extracted |
 |---|---|---|---|
 | Settling after a high-range load edge | at most 10 us | 1.16 us, ss_cold | 1.16 us, ss_cold |
-| Settling after a low-range load edge | at most 10 us | 2.35 us, ss_cold | 2.55 us, ss_cold |
-| Rebound after a high-range load edge | at most 250 mV | 164.8 mV, ss_cold | 160.3 mV, ss_cold |
+| Settling after a low-range load edge | at most 10 us | 2.35 us, ss_cold | 2.56 us, ss_cold |
+| Rebound after a high-range load edge | at most 250 mV | 164.6 mV, ss_cold | 160.3 mV, ss_cold |
 | Rebound after a low-range load edge | at most 150 mV | 24.4 mV, ff_hot | 23.6 mV, ff_hot |
-| Low-range overshoot | at most 200 mV | 173.7 mV, ff_hot | 170.4 mV, ff_hot |
+| Low-range overshoot | at most 200 mV | 173.6 mV, ff_hot | 170.4 mV, ff_hot |
 | Range switched at 0 and 2 mA, deviation | at most 150 mV | 52.7 mV, ff_hot | 50.8 mV, ff_hot |
 | Range switched, settling | at most 10 us | 1.66 us, tt | 1.62 us, ff_hot |
-| Burst 5 us after range rises, undershoot | at most 250 mV | 233.6 mV, ff_hot | 227.5 mV, ff_hot |
+| Burst 5 us after range rises, undershoot | at most 250 mV | 233.1 mV, ff_hot | 227.1 mV, ff_hot |
 | Burst ending 5 us before range falls, overshoot | at most 200 mV | 171.9 mV, ff_hot | 161.5 mV, ff_hot |
-| Swings after a high-range load edge | at most 4 | 4, every corner | 4, every corner |
-| Swings after a low-range load edge | at most 4 | 3 | 3 |
-| Swings after a range change | at most 4 | 1 | 1 |
-| Swings after a burst edge | at most 4 | 4 | 4 |
-| High-range undershoot, 10 mismatch samples at tt | at most 250 mV | 164.6 mV | 155.7 mV |
-| Low-range undershoot, 10 mismatch samples at tt | at most 150 mV | 123.4 mV | 120.1 mV |
-| High-range quiescent current, 10 mismatch samples at tt | at most 170 uA | 118.0 uA | 117.9 uA |
+| Settled output of the model, both ranges, no load and full load | 1.164 to 1.236 V | 1.1970 V, ss_cold | model only |
+| Swings after a high-range load edge | at most 4 swings | 4 swings, tt | 4 swings, tt |
+| Swings after a low-range load edge | at most 4 swings | 3 swings, tt | 3 swings, tt |
+| Swings after a range change | at most 4 swings | 1 swing, tt | 1 swing, ff_hot |
+| Swings after a burst edge | at most 4 swings | 4 swings, tt | 4 swings, tt |
+| High-range undershoot, 10 mismatch samples at tt | at most 250 mV | 164.5 mV, tt | 157.3 mV, tt |
+| Low-range undershoot, 10 mismatch samples at tt | at most 150 mV | 123.5 mV, tt | 120.5 mV, tt |
+| High-range quiescent current, 10 mismatch samples at tt | at most 170 uA | 118.4 uA, tt | 119.4 uA, tt |
 
-The three range-change rows come from `signoff sim` on range_switch at tt, ss_cold and ff_hot
-at commit 9e06a22, after the load hold switch was added to the damper (note "Range change
-fires the undershoot path"). The extracted column there uses a copy of the configuration with
-ldo_core's layout key set.
+The model's settled-output row is simulated on the model alone, so it has no extracted figure.
+The model's error on the extracted core is 13.3 mV at tt, 17.1 mV at ss_cold and 13.0 mV at
+ff_hot, and on the schematic core in CI 16.0, 19.8 and 17.1 mV.
+The Verilog-A model, its fit and its records are described in doc/model.md, and the datasheet
+(doc/datasheet.md) gives the pins, the operating conditions, the figure of merit and the plots.
 
 Before the damper's hold-off and its damped overshoot sense, the high-range step reversed vout
 26 times at tt and 47 times at ss_cold within 2 us of an edge (doc/failures/damper-ringing.md).
 Outside the sign-off corners (doc/records/crossings.md, extracted core) every row is met except
 the high-range swing count at ff_cold_high (5) and tt_wcs (6). The mismatch record at ss_cold
-and ff_hot is doc/records/mismatch.md. The crossing record was written before the
-quiescent testbench was changed to start from the settled regulator, and the extracted figures
-above also predate that change; its figures did not move at tt.
+and ff_hot on the extracted core is doc/records/mismatch.md.
 
 ## Drawn core
 

@@ -1,4 +1,4 @@
-# bilevel-ldo datasheet (draft)
+# bilevel-ldo datasheet
 
 bilevel-ldo is an output-capacitorless low-dropout regulator on IHP SG13G2 that makes 1.2 V for an
 always-on core domain from a 1.5 to 1.8 V input. The range pin selects a sensing range of up to
@@ -48,73 +48,69 @@ Two views are given. In the extracted view, ldo_core is drawn by layout/ldo_core
 by signoff beside the schematic pass device, bias and divider. In the schematic view every block
 is simulated from its SPICE schematic. The runs are:
 
-- Extracted: `signoff run signoff/bilevel_ldo.toml` with ldo_core's layout key set, in CI on a
-  fresh clone of commit 3360fd9. Its quiescent figures predate the quiescent testbench that starts
-  from the settled regulator; at tt they did not move.
-- Schematic: `signoff run signoff/bilevel_ldo.toml` in CI on a fresh clone of commit df52454,
-  which ended SIGNOFF OPEN with model_agreement the only open row.
+- Schematic: `signoff run signoff/bilevel_ldo.toml` in CI (`.ci/run`) on a fresh clone of
+  commit 843048d.
+- Extracted: `make extracted` at commit 16a475c (doc/records/extracted.md) for every testbench
+  row, and `make model-extracted` at 27e016c (doc/records/model_extracted.md) for the model's
+  agreement with the extracted core. CI simulates the schematic core in the models
+  configuration, because the extracted rows take about 35 minutes on 8 cores, and signs off the
+  extracted core on its own (DRC, LVS, extraction and undershoot_high at every corner).
 
 Rows of the specification (signoff/bilevel_ldo.limits.toml):
 
-| Row | Limit | Extracted, worst and corner | Schematic, worst and corner |
+| Row | Limit | Schematic | Extracted |
 |---|---|---|---|
-| regulation_typical | 1.164 to 1.236 V | 1.1972 V, tt | 1.1973 V, tt |
-| regulation_corners | 1.164 to 1.236 V | 1.1971 V, ff_hot | 1.1970 V, ss_cold |
-| output_accuracy_high (mean + 3 sigma, 30 samples) | at most 1.236 V | 1.2058 V, ff_hot | 1.2066 V, ff_hot |
-| output_accuracy_low (mean - 3 sigma, 30 samples) | at least 1.164 V | 1.1908 V, ff_hot | 1.1901 V, ff_hot |
-| undershoot_high (0.2 to 20 mA in 100 ns) | at most 250 mV | 207.1 mV, ff_hot | 214.5 mV, ff_hot |
-| overshoot_high (20 to 0.2 mA in 100 ns) | at most 200 mV | 161.5 mV, ff_hot | 172.0 mV, ff_hot |
-| undershoot_low (20 uA to 2 mA in 100 ns) | at most 150 mV | 142.4 mV, ff_hot | 148.7 mV, ff_hot |
-| phase_margin (broken at fb and at the pass gate) | at least 45 deg | 59.2 deg, ff_hot | 59.9 deg, ff_hot |
-| quiescent_low (tt only) | at most 40 uA | 22.8 uA, tt | 22.8 uA, tt |
-| quiescent_high (tt only) | at most 170 uA | 108.4 uA, tt | 108.4 uA, tt |
-| startup_time (1 us and 20 us ramps) | at most 100 us | 71.3 us, ss_cold | 71.5 us, ss_cold |
-| startup_peak | at most 1.32 V | 1.2008 V, ff_hot | 1.2008 V, ff_hot |
-| bias_startup (200 us ramp) | at most 250 us | 150.6 us, ss_cold | 150.4 us, ss_cold |
-| model_agreement | at most 25 mV | open, model not built | open, model not built |
-| undershoot_high_stretch (stretch) | at most 150 mV | 207.1 mV, ff_hot, missed | 214.5 mV, ff_hot, missed |
-| psrr_stretch (10 kHz, 10 mA, stretch) | at least 30 dB | 36.4 dB, ss_cold | 36.3 dB, ss_cold |
+| Output, both ranges, typical corner | 1.164 to 1.236 V | 1.1973 V, tt | 1.1972 V, tt |
+| Output, both ranges, every corner | 1.164 to 1.236 V | 1.1970 V, ss_cold | 1.1969 V, ss_cold |
+| Output accuracy, mean + 3 sigma, 30 samples | at most 1.236 V | 1.2059 V, ff_hot | 1.2064 V, ff_hot |
+| Output accuracy, mean - 3 sigma, 30 samples | at least 1.164 V | 1.1919 V, ff_hot | 1.1915 V, ff_hot |
+| High-range undershoot, 0.2 to 20 mA in 100 ns | at most 250 mV | 213.5 mV, ff_hot | 206.1 mV, ff_hot |
+| High-range overshoot, 20 to 0.2 mA in 100 ns | at most 200 mV | 171.9 mV, ff_hot | 161.5 mV, ff_hot |
+| Low-range undershoot, 20 uA to 2 mA in 100 ns | at most 150 mV | 148.7 mV, ff_hot | 142.6 mV, ff_hot |
+| Phase margin, loop broken at fb and at the pass gate | at least 45 deg | 59.9 deg, ff_hot | 59.2 deg, ff_hot |
+| Quiescent current, low range | at most 40 uA | 22.8 uA, tt | 22.8 uA, tt |
+| Quiescent current, high range | at most 170 uA | 108.8 uA, tt | 108.8 uA, tt |
+| Start-up time, 1 us and 20 us ramps | at most 100 us | 71.5 us, ss_cold | 71.3 us, ss_cold |
+| Start-up peak | at most 1.32 V | 1.2008 V, ff_hot | 1.2008 V, ff_hot |
+| Bias start-up on a 200 us ramp | at most 250 us | 150.4 us, ss_cold | 150.6 us, ss_cold |
+| Model against transistors, high-range undershoot | at most 25 mV | 19.8 mV, ss_cold | 17.1 mV, ss_cold |
+| High-range undershoot (stretch) | at most 150 mV | 213.5 mV, ff_hot, missed | 206.1 mV, ff_hot, missed |
+| PSRR at 10 kHz, 10 mA (stretch) | at least 30 dB | 36.3 dB, ss_cold | 36.4 dB, ss_cold |
 
 The project's own rows (signoff/bilevel_ldo.toml):
 
-| Row | Limit | Extracted, worst and corner | Schematic, worst and corner |
+| Row | Limit | Schematic | Extracted |
 |---|---|---|---|
-| settling_high | at most 10 us | 1.16 us, ss_cold | 1.16 us, ss_cold |
-| settling_low | at most 10 us | 2.55 us, ss_cold | 2.35 us, ss_cold |
-| rebound_high | at most 250 mV | 160.3 mV, ss_cold | 164.8 mV, ss_cold |
-| rebound_low | at most 150 mV | 23.6 mV, ff_hot | 24.4 mV, ff_hot |
-| overshoot_low | at most 200 mV | 170.4 mV, ff_hot | 173.7 mV, ff_hot |
-| range_switch_deviation (0 and 2 mA) | at most 150 mV | 197.9 mV, ss_cold, missed | 75.6 mV, ss_cold |
-| range_switch_settling | at most 10 us | 5.27 us, ss_cold | 2.41 us, ss_cold |
-| range_burst_undershoot | at most 250 mV | 227.5 mV, ff_hot | 233.6 mV, ff_hot |
-| range_burst_overshoot | at most 200 mV | 161.5 mV, ff_hot | 171.9 mV, ff_hot |
-| swing_high | at most 4 | 4, every corner | 4, every corner |
-| swing_low | at most 4 | 3 | 3 |
-| range_switch_swing | at most 4 | 3 | 3 |
-| range_burst_swing | at most 4 | 4 | 4 |
-| undershoot_high_mismatch (10 samples, tt) | at most 250 mV | 155.7 mV | 164.6 mV |
-| undershoot_low_mismatch (10 samples, tt) | at most 150 mV | 120.1 mV | 123.4 mV |
-| quiescent_high_mismatch (10 samples, tt) | at most 170 uA | 117.9 uA | 118.0 uA |
+| Settling after a high-range load edge | at most 10 us | 1.16 us, ss_cold | 1.16 us, ss_cold |
+| Settling after a low-range load edge | at most 10 us | 2.35 us, ss_cold | 2.56 us, ss_cold |
+| Rebound after a high-range load edge | at most 250 mV | 164.6 mV, ss_cold | 160.3 mV, ss_cold |
+| Rebound after a low-range load edge | at most 150 mV | 24.4 mV, ff_hot | 23.6 mV, ff_hot |
+| Low-range overshoot | at most 200 mV | 173.6 mV, ff_hot | 170.4 mV, ff_hot |
+| Range switched at 0 and 2 mA, deviation | at most 150 mV | 52.7 mV, ff_hot | 50.8 mV, ff_hot |
+| Range switched, settling | at most 10 us | 1.66 us, tt | 1.62 us, ff_hot |
+| Burst 5 us after range rises, undershoot | at most 250 mV | 233.1 mV, ff_hot | 227.1 mV, ff_hot |
+| Burst ending 5 us before range falls, overshoot | at most 200 mV | 171.9 mV, ff_hot | 161.5 mV, ff_hot |
+| Settled output of the model, both ranges, no load and full load | 1.164 to 1.236 V | 1.1970 V, ss_cold | model only |
+| Swings after a high-range load edge | at most 4 swings | 4 swings, tt | 4 swings, tt |
+| Swings after a low-range load edge | at most 4 swings | 3 swings, tt | 3 swings, tt |
+| Swings after a range change | at most 4 swings | 1 swing, tt | 1 swing, ff_hot |
+| Swings after a burst edge | at most 4 swings | 4 swings, tt | 4 swings, tt |
+| High-range undershoot, 10 mismatch samples at tt | at most 250 mV | 164.5 mV, tt | 157.3 mV, tt |
+| Low-range undershoot, 10 mismatch samples at tt | at most 150 mV | 123.5 mV, tt | 120.5 mV, tt |
+| High-range quiescent current, 10 mismatch samples at tt | at most 170 uA | 118.4 uA, tt | 119.4 uA, tt |
 
-The range-switch deviation on the extracted core is missed and not analysed yet. Until it is met
-in the whole configuration, CI signs off ldo_core's extraction on its own (DRC, LVS, extraction
-and undershoot_high at every corner) and simulates the schematic core in the models
-configuration.
+The model's settled-output row (model_output) is a DC fit of the Verilog-A model alone, with no
+extracted figure. doc/model.md describes the model and its fit.
 
 ## Figure of merit
 
 We give FOM = Cout * dVout * Iq / dIload^2 with Cout = 100 pF, dVout the worst undershoot of the
-extracted view and Iq the quiescent current at tt (both from the extracted run above).
+extracted view (ff_hot) and Iq the quiescent current at tt, both from `make extracted` at 16a475c.
 
 | Range | dIload | dVout | Iq | FOM |
 |---|---|---|---|---|
-| High | 19.8 mA | 207.1 mV (ff_hot) | 108.4 uA | 5.73 ps |
-| Low | 1.98 mA | 142.4 mV (ff_hot) | 22.8 uA | 82.8 ps |
-
-The ff_hot undershoots are reproduced by `make datasheet` at bb8c777 (below). With the
-schematic view's undershoots (214.5 and 148.7 mV) the figures are 5.93 ps and 86.5 ps, and with
-the extracted undershoots at tt (151.3 and 116.0 mV, from `make datasheet`) they are 4.18 ps and
-67.5 ps.
+| High | 19.8 mA | 206.1 mV (ff_hot) | 108.8 uA | 5.72 ps |
+| Low | 1.98 mA | 142.6 mV (ff_hot) | 22.8 uA | 83.1 ps |
 
 ## Plots
 
