@@ -89,14 +89,12 @@ OPTRAN = "optran 1 1 1 20n 120u 20u"
 OPTRAN_SLOW = "optran 1 1 1 10n 150u 40u"
 
 
-def power_up_variants(lines, plain=False):
-    """The deck with each way of finding its operating point, fastest first."""
-    ways = ([] if not plain else [None]) + [OPTRAN, OPTRAN_SLOW]
-    variants = []
-    for way in ways:
-        variant = [line for line in lines if line != OPTRAN]
-        if way is not None:
-            variant.insert(variant.index(".control") + 1, way)
+def power_up_variants(lines):
+    """The deck as it is, then with each power-up inside optran, fastest first."""
+    variants = [list(lines)]
+    for way in (OPTRAN, OPTRAN_SLOW):
+        variant = list(lines)
+        variant.insert(variant.index(".control") + 1, way)
         variants.append(variant)
     return variants
 
@@ -285,7 +283,7 @@ def miller(runner, vdd, vcore, gate, fb, seeds, frequency=1e4):
     lines += seeded_copy("high", vcore, "fb", "vout", seeds)
     lines += [".control", "op", *bias_guard(["high"]), "echo rest_a = $&i(vhigh)",
               f"ac lin 1 {frequency} {frequency}", "write miller.raw i(vhigh)", ".endc"]
-    result, _ = runner.run_with_fallbacks("miller", power_up_variants(lines, plain=True), raws=["miller.raw"],
+    result, _ = runner.run_with_fallbacks("miller", power_up_variants(lines), raws=["miller.raw"],
                                           check=at_rest("miller", "high", vdd))
     return result["miller.raw"]["i(vhigh)"][0], frequency
 
@@ -323,9 +321,9 @@ def damper(runner, vdd, vcore, gate, fb, seeds):
     gate and fb map each path ("under", "over") to its held gate and its balance, so each path
     is run at the load of the edge it answers.
 
-    The high range usually finds its operating point by Newton, so these decks power up inside
-    optran only when that fails. A transient fallback point is caught by the bias guard and by
-    the gate current at rest, which must be the small balance current with fb at the balance.
+    Newton starts from the rest point, and these decks power up inside optran only when that
+    fails. Every point is caught by the bias guard and by the gate current at rest, which must be
+    the small balance current with fb at the balance.
     """
     time = None
     currents = {}
@@ -350,12 +348,8 @@ def damper(runner, vdd, vcore, gate, fb, seeds):
         variants = [plain] + [lines + [".control", way, f"save i(v{name}) v(ready_{name}) v(nbias_{name})", tran,
                                        *first, *shown, write, ".endc"] for way in (OPTRAN, OPTRAN_SLOW)]
 
-        def at_rest(text, name=name):
-            check_bias(text, [name], vdd)
-            if abs(spice.printed(text, "rest_a")) > 2e-6:
-                raise spice.SimulationError(f"damper_{name}: the amplifier is off its balance at rest")
-
-        result, _ = runner.run_with_fallbacks(f"damper_{name}", variants, raws=[f"damper_{name}.raw"], check=at_rest)
+        result, _ = runner.run_with_fallbacks(f"damper_{name}", variants, raws=[f"damper_{name}.raw"],
+                                              check=at_rest(f"damper_{name}", name, vdd))
         raw = result[f"damper_{name}.raw"]
         step_time = raw["time"].real
         grid = np.arange(0, DAMPER_STOP, 0.05e-9) if time is None else time
@@ -391,7 +385,7 @@ def step_lines(device_lines, title):
 def transistor_step(runner):
     lines = step_lines(runner.preamble("")[1:] + spice.top_level(), "high-range step on the transistors")
     lines += ["xldo vin 0 vref range vout bilevel_ldo", STEP_NODESET + " v(xldo.xregulator.xcore.ref_soft)=1.0",
-              ".control", "optran 1 1 1 20n 120u 20u", "save v(vout) v(profile) v(xldo.fb) v(vref)",
+              ".control", OPTRAN, "save v(vout) v(profile) v(xldo.fb) v(vref)",
               STEP_TRAN,
               "meas tran fb_start find v(xldo.fb) at=9.9u", "meas tran vref_start find v(vref) at=9.9u",
               "let fb_error = abs(fb_start - vref_start)", "echo fb_error_v = $&fb_error",

@@ -27,12 +27,6 @@ RUNS = [
 ]
 
 
-def commit():
-    result = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], cwd=ROOT,
-                            capture_output=True, text=True)
-    return result.stdout.strip() or "unknown commit"
-
-
 def simulate(jobs):
     results = []
     for folder, benches, options in RUNS:
@@ -140,7 +134,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("-j", "--jobs", type=int, default=2)
     arguments = parser.parse_args(argv)
-    revision = commit()
+    revision = plots.revision()
     BUILD.mkdir(parents=True, exist_ok=True)
     start = time.monotonic()
     results = simulate(arguments.jobs)

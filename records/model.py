@@ -70,12 +70,6 @@ class RecordError(RuntimeError):
     pass
 
 
-def revision():
-    result = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], cwd=ROOT,
-                            capture_output=True, text=True)
-    return result.stdout.strip() or "unknown commit"
-
-
 def signoff_sim(out, bench, options=()):
     command = ["signoff", "sim", "-j", "1", "--corner", CORNER, "--samples", "0", *options,
                "--out", str(out.relative_to(ROOT)), CONFIGURATION, bench]
@@ -395,15 +389,7 @@ def record(state):
               "the range_burst testbench, and level 0 is the range_switch testbench at 0 mA (range up at 10 us "
               "and down at 30 us, where the model's level-0 case holds range high for 30.2 us at a 5 us delay).", ""]
     for key, folder in (("transistors", TRANSISTORS), ("switch", SWITCH)):
-        run = state[key]
-        lines += ["    " + " ".join(run["command"]), "",
-                  f"signoff sim exited with status {run['status']} after {run['seconds']:.0f} s.", ""]
-        table = folder / "spec" / "table.md"
-        if table.is_file():
-            lines += [table.read_text().rstrip(), ""]
-        else:
-            lines += ["No table was written. The end of its output:", ""]
-            lines += ["    " + line for line in run["output"].strip().splitlines()[-10:]] + [""]
+        lines += run_lines(state[key], folder)
     lines += transistor_rows(state)
     lines += ["## PSRR", "",
               "AC of 1 V on vin, vout/vin, at vin 1.65 V and 27 C with a constant load current and 100 pF. "
@@ -488,17 +474,20 @@ def psrr_rows(state):
             lines.append(f"| {label} | {load:g} mA | {psrr_at(curve, 1e4):.1f} dB |")
     lines += ["", "The specification's stretch row psrr_stretch (at least 30 dB at 10 kHz and 10 mA in the high "
               "range) is judged on the transistors by the psrr testbench. That testbench was run once at tt on "
-              "the schematic core beside the model's 10 mA point:", "",
-              "    " + " ".join(state["psrr_bench"]["command"]), "",
-              f"signoff sim exited with status {state['psrr_bench']['status']} after "
-              f"{state['psrr_bench']['seconds']:.0f} s.", ""]
-    table = PSRR_BENCH / "spec" / "table.md"
-    if table.is_file():
-        lines += [table.read_text().rstrip(), ""]
-    else:
-        lines += ["No table was written. The end of its output:", ""]
-        lines += ["    " + line for line in state["psrr_bench"]["output"].strip().splitlines()[-10:]] + [""]
+              "the schematic core beside the model's 10 mA point:", ""]
+    lines += run_lines(state["psrr_bench"], PSRR_BENCH)
     return lines
+
+
+def run_lines(run, folder):
+    """A signoff sim run on the transistors: its command, its status and its table or the end of its output."""
+    lines = ["    " + " ".join(run["command"]), "",
+             f"signoff sim exited with status {run['status']} after {run['seconds']:.0f} s.", ""]
+    table = folder / "spec" / "table.md"
+    if table.is_file():
+        return lines + [table.read_text().rstrip(), ""]
+    lines += ["No table was written. The end of its output:", ""]
+    return lines + ["    " + line for line in run["output"].strip().splitlines()[-10:]] + [""]
 
 
 def psrr_at(curve, frequency):
@@ -596,7 +585,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     jobs = max(1, min(arguments.jobs, 2))
     started = time.monotonic()
-    state = {"revision": revision(), "failures": [], "fit_error": None}
+    state = {"revision": plots.revision(), "failures": [], "fit_error": None}
     BUILD.mkdir(parents=True, exist_ok=True)
 
     # Fit beside the two testbenches on the transistors, one ngspice each

@@ -1,5 +1,6 @@
 """Draw the datasheet's plots from the raw files of the datasheet runs."""
 
+import subprocess
 import sys
 from pathlib import Path
 
@@ -23,6 +24,13 @@ BAND = 0.036
 
 class PlotError(RuntimeError):
     pass
+
+
+def revision():
+    """The commit that a plot is made at, marked dirty when the tree has changes."""
+    result = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], cwd=ROOT,
+                            capture_output=True, text=True)
+    return result.stdout.strip() or "unknown commit"
 
 
 def _read(path, plot):
