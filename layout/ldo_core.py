@@ -1,9 +1,17 @@
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
-# The kit's PCells register the SG13_dev library on import
+# The kit's PCells register the SG13_dev library on import. The import writes each PCell's
+# preprocessed source under a fixed name in the temporary directory, so two builds at once (the
+# planted faults are built side by side) read each other's half-written files. Each build gets
+# its own directory.
+tempfile.tempdir = tempfile.mkdtemp(prefix="ldo_core_pcells_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
 sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
 import sg13g2_pycell_lib  # noqa: E402,F401
