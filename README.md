@@ -37,7 +37,7 @@ Each figure is the worst over the sign-off corners tt (1.65 V, 27 C), ss_cold (1
 passives wcs) and ff_hot (1.8 V, 85 C, passives bcs). Two views are given side by side:
 
 - Schematic: every block as transistors, from `signoff run signoff/bilevel_ldo.toml` inside
-  `.ci/run` on a fresh clone of commit 843048d.
+  `.ci/run` on a fresh clone of commit 445cd02.
 - Extracted: ldo_core drawn (layout/ldo_core.py) and extracted by signoff, beside the schematic
   pass device, bias and divider. The testbench rows come from `make extracted` at commit 16a475c
   (doc/records/extracted.md), which runs every one of them with its own corners and samples, and

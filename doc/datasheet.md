@@ -49,7 +49,7 @@ by signoff beside the schematic pass device, bias and divider. In the schematic 
 is simulated from its SPICE schematic. The runs are:
 
 - Schematic: `signoff run signoff/bilevel_ldo.toml` in CI (`.ci/run`) on a fresh clone of
-  commit 843048d.
+  commit 445cd02.
 - Extracted: `make extracted` at commit 16a475c (doc/records/extracted.md) for every testbench
   row, and `make model-extracted` at 27e016c (doc/records/model_extracted.md) for the model's
   agreement with the extracted core. CI simulates the schematic core in the models
