@@ -14,16 +14,18 @@ vfraction fraction 0 pwl(0 0 10u 0 12u 0.5 22u 0.5 24u 1)
 escale load_ma 0 fraction 0 {full_ma}
 xload vout 0 load_ma bench_load
 
-* Starting values near the regulated point for the operating-point solver
-.nodeset v(vout)=1.2 v(xldo.gate)=1.25 v(xldo.fb)=1.0 v(xldo.xregulator.nbias)=0.61 v(xldo.xregulator.pbias)=0.91 v(xldo.xregulator.xcore.ref_soft)=1.0
+* STARTING VALUES
+.param range_at_start={high_range}
+.include start.spice
+.nodeset v(vout)=1.2 v(xldo.fb)=1.0 v(xldo.gate)={vdd-0.45-0.1*high_range}
 
 .control
 * A staircase of loads from the settled regulator, each level averaged over the end of its
-* plateau. Where Newton, gmin and source stepping all fail, the operating point comes from a
-* power-up inside optran, a 20 us ramp of every source and 120 us in all.
-* The load moves in 2 us ramps, which the damper does not answer, since only settled levels
-* count here. Load regulation is monotonic, so the ends of the staircase bound the output.
-optran 1 1 1 20n 120u 20u
+* plateau. The load moves in 2 us ramps, which the damper does not answer, since only settled
+* levels count here. Load regulation is monotonic, so the ends of the staircase bound the output.
+* The operating point comes from Newton, gmin or source stepping. The transient fallback is cut
+* to 10 ns, which leaves the bias in its zero state, so a point that needs it fails the guard.
+optran 1 1 1 1n 10n 0
 save v(vout) v(xldo.fb) v(vref) v(xldo.xregulator.ready) v(vin)
 tran 10n 34u 0 100n
 meas tran fb_start find v(xldo.fb) at=9.9u

@@ -9,7 +9,12 @@ vreference reference 0 {vref}
 rreference reference vref 10k
 vrange range_drive 0 {high_range*vcore}
 rrange range_drive range 1k
-xldo vin 0 vref range vout driver_fb load_fb driver_gate load_gate bilevel_ldo_loop
+* The wrapper gives the regulator the same hierarchy as in the other testbenches, so that they
+* share their starting values.
+.subckt bench_loop vin vss vref range vout fb_divider fb_amplifier gate_core gate_pass
+xregulator vin vss vref range vout fb_divider fb_amplifier gate_core gate_pass bilevel_ldo_loop
+.ends bench_loop
+xldo vin 0 vref range vout driver_fb load_fb driver_gate load_gate bench_loop
 vload load_ma 0 {load_fraction*full_ma}
 xload vout 0 load_ma bench_load
 
@@ -28,14 +33,20 @@ igate 0 load_gate dc 0 ac 0
 vtick tick 0 dc 0 ac 1
 bseenfb seen_fb 0 v = v(driver_fb)*v(tick)
 bseenvref seen_vref 0 v = v(vref)*v(tick)
-bseenready seen_ready 0 v = v(xldo.ready)*v(tick)
+bseenready seen_ready 0 v = v(xldo.xregulator.ready)*v(tick)
 bseenvin seen_vin 0 v = v(vin)*v(tick)
 
+* STARTING VALUES
+.param range_at_start={high_range}
+.include start.spice
+.nodeset v(vout)=1.2 v(driver_fb)=1.0 v(load_fb)=1.0
+.nodeset v(driver_gate)={vdd-0.45-0.1*high_range} v(load_gate)={vdd-0.45-0.1*high_range}
+
 .control
-* Every ac run takes its operating point from a power-up inside optran, a 20 us ramp of every
-* source and 120 us in all. Where an ac run solved its point by Newton after an earlier optran
-* run, its loop gain came out near -150 dB, so Newton, gmin and source stepping are skipped.
-optran 0 0 0 20n 120u 20u
+* Every ac run solves its own operating point, which its sense outputs carry to the guard.
+* The operating point comes from Newton, gmin or source stepping. The transient fallback is cut
+* to 10 ns, which leaves the bias in its zero state, so a point that needs it fails the guard.
+optran 1 1 1 1n 10n 0
 foreach side fb gate
   * each probe source, then the raw file of its run
   set runs = ( v{$side} {$side}_voltage i{$side} {$side}_current )

@@ -22,13 +22,15 @@ bseenready seen_ready 0 v = v(xldo.xregulator.ready)*v(tick)
 bseenvin seen_vin 0 v = v(vin)*v(tick)
 
 
-* Starting values near the regulated point for the operating-point solver
-.nodeset v(vout)=1.2 v(xldo.gate)=1.25 v(xldo.fb)=1.0 v(xldo.xregulator.nbias)=0.61 v(xldo.xregulator.pbias)=0.91 v(xldo.xregulator.xcore.ref_soft)=1.0
+* STARTING VALUES
+.param range_at_start=1
+.include start.spice
+.nodeset v(vout)=1.2 v(xldo.fb)=1.0 v(xldo.gate)={vdd-0.55}
 
 .control
-* Where Newton, gmin and source stepping all fail, the operating point comes from a power-up
-* inside optran, a 20 us ramp of every source and 120 us in all.
-optran 1 1 1 20n 120u 20u
+* The operating point comes from Newton, gmin or source stepping. The transient fallback is cut
+* to 10 ns, which leaves the bias in its zero state, so a point that needs it fails the guard.
+optran 1 1 1 1n 10n 0
 ac dec 20 100 10meg
 let fb_error = abs(real(v(seen_fb)[0]) - real(v(seen_vref)[0]))
 let ready_margin = real(v(seen_ready)[0]) - real(v(seen_vin)[0]) + 0.2

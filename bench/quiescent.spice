@@ -12,15 +12,16 @@ xldo vin 0 vref range vout bilevel_ldo
 vload load_ma 0 0
 xload vout 0 load_ma bench_load
 
-* Starting values near the regulated point for the operating-point solver
-.nodeset v(vout)=1.2 v(xldo.gate)=1.25 v(xldo.fb)=1.0 v(xldo.xregulator.nbias)=0.61 v(xldo.xregulator.pbias)=0.91 v(xldo.xregulator.xcore.ref_soft)=1.0
+* STARTING VALUES
+.param range_at_start={high_range}
+.include start.spice
+.nodeset v(vout)=1.2 v(xldo.fb)=1.0 v(xldo.gate)={vdd-0.45-0.1*high_range}
 
 .control
-* The supply current is averaged over 10 us of the settled regulator. Where Newton, gmin and
-* source stepping all fail, the operating point comes from a power-up inside optran, a 20 us
-* ramp of every source and 120 us in all. A real power-up at 200 ns steps stopped on a
-* time-step error at ss_cold in the high range.
-optran 1 1 1 20n 120u 20u
+* The supply current is averaged over 10 us of the settled regulator.
+* The operating point comes from Newton, gmin or source stepping. The transient fallback is cut
+* to 10 ns, which leaves the bias in its zero state, so a point that needs it fails the guard.
+optran 1 1 1 1n 10n 0
 save i(vsupply) v(xldo.fb) v(vref) v(xldo.xregulator.ready) v(vin)
 tran 10n 20u 0 200n
 meas tran supply_a avg i(vsupply) from=10u to=20u

@@ -12,14 +12,16 @@ xldo vin 0 vref range vout bilevel_ldo
 vprofile profile 0 pwl(0 0.02 10u 0.02 10.1u 2 30u 2 30.1u 0.02 50u 0.02)
 xload vout 0 profile bench_load
 
-* Starting values near the regulated point for the operating-point solver
-.nodeset v(vout)=1.2 v(xldo.gate)=1.25 v(xldo.fb)=1.0 v(xldo.xregulator.nbias)=0.61 v(xldo.xregulator.pbias)=0.91 v(xldo.xregulator.xcore.ref_soft)=1.0
+* STARTING VALUES
+.param range_at_start=0
+.include start.spice
+.nodeset v(vout)=1.2 v(xldo.fb)=1.0 v(xldo.gate)={vdd-0.45}
 
 .control
-* The record starts from the settled regulator. Where Newton, gmin and source stepping all
-* fail, its operating point comes from a power-up inside optran, a 20 us ramp of every source
-* and 120 us in all. The guard below rejects a point with the bias in its zero state.
-optran 1 1 1 20n 120u 20u
+* The record starts from the settled regulator.
+* The operating point comes from Newton, gmin or source stepping. The transient fallback is cut
+* to 10 ns, which leaves the bias in its zero state, so a point that needs it fails the guard.
+optran 1 1 1 1n 10n 0
 save v(vout) v(profile) v(xldo.fb) v(vref) v(xldo.xregulator.ready) v(vin)
 tran 1n 50u 0 20n
 

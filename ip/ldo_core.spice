@@ -49,22 +49,26 @@ xrangeload range_b pbias vin vin sg13_hv_pmos w=10u l=8u ; 0.25 uA
 * Range follows vout, and the high range loads vout with the bleed. Without hysteresis the
 * shifter chatters at its trip during start-up, so the low range adds 0.75 uA of load and
 * the high range is entered about 40 mV above the level that holds it.
-xrangehyst range_b pbias hyst vin sg13_hv_pmos w=30u l=8u ng=2 ; 0.75 uA, low range only
-xrangehystswitch hyst range_hv vin vin sg13_hv_pmos w=1u l=0.5u
+xrangehyst hyst pbias vin vin sg13_hv_pmos w=30u l=8u ng=2 ; 0.75 uA, low range only
+xrangehystswitch range_b range_hv hyst vin sg13_hv_pmos w=1u l=0.5u ; drain side, so the idle source rests at vin
 xrangep range_hv range_b vin vin sg13_hv_pmos w=1u l=0.5u
 xrangen range_hv range_b vss vss sg13_hv_nmos w=1u l=0.5u
 
 * HIGH-RANGE BLEED
 * 60 uA lifts the minimum pass current to 70 uA with the divider, for the phase margin.
 * The cascode on top keeps load steps on vout out of the sink's gate.
-* The sink's gate follows nbias through 1 Mohm and is discharged by 0.25 uA, so the bleed
-* fades over a few microseconds. Cut in 1 ns it is a 60 uA load release that the low-range
-* loop can't follow, and it would also close a fast loop from vout through the range pin
-* back onto vout.
-xbleedpass nbias range_hv bleed_feed vss sg13_hv_nmos w=1u l=0.45u
+* The sink's gate follows its own 1 uA diode through 1 Mohm and is discharged by 0.25 uA, so
+* the bleed fades over a few microseconds. Cut in 1 ns it is a 60 uA load release that the
+* low-range loop can't follow, and it would also close a fast loop from vout through the range
+* pin back onto vout. Charging the sink's gate straight from nbias dipped every nbias mirror
+* for several microseconds after a range rise.
+xbleedleg bleed_leg pbias vin vin sg13_hv_pmos w=10u l=2u ; one pbias unit
+xbleedpass bleed_feed range_b bleed_leg vin sg13_hv_pmos w=1u l=0.5u ; drain side, so the idle leg rests at vin
+xbleeddiode bleed_feed bleed_feed vss vss sg13_hv_nmos w=10u l=2u ; one nbias unit
 xbleedfilter bleed_feed bleed_bias vss rhigh w=0.5u l=368u ; 1 Mohm, about 4 us with the sink's gate
 xbleedoff bleed_bias range_b bleed_off vss sg13_hv_nmos w=1u l=0.45u
 xbleedoffsink bleed_off nbias vss vss sg13_hv_nmos w=10u l=8u ; 0.25 uA
 xbleedcascode vout vin bleed vss sg13_hv_nmos w=10u l=0.5u
 xbleed bleed bleed_bias vss vss sg13_hv_nmos w=600u l=2u ng=8 ; 60 nbias units in eight fingers
+xbleedkeeper bleed nbias vss vss sg13_hv_nmos w=1u l=8u ; 25 nA holds the cascode on while the sink is off
 .ends ldo_core

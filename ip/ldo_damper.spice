@@ -17,13 +17,15 @@ xuld1 under_out nbias under_snk1 vss sg13_hv_nmos w=40u l=2u ng=2 ; 4 units
 xuenn1 under_snk1 vin vss vss sg13_hv_nmos w=10u l=0.45u
 
 * UNDERSHOOT INVERTER, HIGH RANGE CELL
-xuenp2 under_src2 low_range vin vin sg13_hv_pmos w=10u l=0.4u
-xusw2 under_out under_in under_src2 under_src2 sg13_hv_pmos w=27.5u l=0.5u ng=5 ; 2.75 times the low-range cell
-xuld2 under_out nbias under_snk2 vss sg13_hv_nmos w=110u l=2u ng=5 ; 11 units
-xuenn2 under_snk2 range vss vss sg13_hv_nmos w=10u l=0.45u
+* The enable switches sit between under_out and the cell's drains, so an idle cell rests on its
+* own rails and its drains leave the low-range inverter output unloaded.
+xusw2 under_pull2 under_in vin vin sg13_hv_pmos w=27.5u l=0.5u ng=5 ; 2.75 times the low-range cell
+xuenp2 under_out low_range under_pull2 vin sg13_hv_pmos w=10u l=0.4u
+xuld2 under_load2 nbias vss vss sg13_hv_nmos w=110u l=2u ng=5 ; 11 units
+xuenn2 under_out range under_load2 vss sg13_hv_nmos w=10u l=0.45u
 * On a range fall the load copy must stay until low_range has cut the pull-up copy, or under_out
 * jumps and fires the undershoot pulse. A second switch on the delayed range holds it that long.
-xuhold2 under_snk2 range_delayed vss vss sg13_hv_nmos w=10u l=0.45u
+xuhold2 under_out range_delayed under_load2 vss sg13_hv_nmos w=10u l=0.45u
 
 * UNDERSHOOT PULSE
 xcund2 under_gate under_out cap_cmim w=26u l=26u ; 1 pF
@@ -67,10 +69,10 @@ xold1 over_out pbias over_src1 vin sg13_hv_pmos w=40u l=2u ng=2 ; 4 units
 xoenp1 over_src1 vss vin vin sg13_hv_pmos w=10u l=0.4u
 
 * OVERSHOOT INVERTER, HIGH RANGE CELL
-xoenn2 over_snk2 range vss vss sg13_hv_nmos w=10u l=0.45u
-xosw2 over_out over_in over_snk2 vss sg13_hv_nmos w=27.5u l=0.5u ng=5 ; 2.75 times the low-range cell
-xold2 over_out pbias over_src2 vin sg13_hv_pmos w=110u l=2u ng=5 ; 11 units
-xoenp2 over_src2 low_range vin vin sg13_hv_pmos w=10u l=0.4u
+xosw2 over_pull2 over_in vss vss sg13_hv_nmos w=27.5u l=0.5u ng=5 ; 2.75 times the low-range cell
+xoenn2 over_out range over_pull2 vss sg13_hv_nmos w=10u l=0.45u
+xold2 over_load2 pbias vin vin sg13_hv_pmos w=110u l=2u ng=5 ; 11 units
+xoenp2 over_out low_range over_load2 vin sg13_hv_pmos w=10u l=0.4u
 
 * OVERSHOOT PULSE
 xcovr2 over_gate over_out cap_cmim w=36u l=36u ; 2 pF

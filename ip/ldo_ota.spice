@@ -31,10 +31,6 @@ xdiodeb turn turn vss vss sg13_hv_nmos w=8u l=4u
 xsinka out turn vss vss sg13_hv_nmos w=8u l=4u
 xsinkb out turn vss vss sg13_hv_nmos w=8u l=4u
 
-* RANGE COMPLEMENT
-xinvp rangeb range vin vin sg13_hv_pmos w=1u l=0.5u
-xinvn rangeb range vss vss sg13_hv_nmos w=1u l=0.45u
-
 * GATE PULL-UP
 * The sense pair compares half of the inp-side current with 0.72 of the
 * inn-side current. Only the difference above that ratio (fb about 11 mV
@@ -45,11 +41,15 @@ xsensen excess turn vss vss sg13_hv_nmos w=11.5u l=4u ; ratio 0.72 to the turn d
 xexcess excess excess vss vss sg13_hv_nmos w=1u l=2u
 xgainhigh pullgate excess limit vss sg13_hv_nmos w=45u l=2u ; gain 45, both ranges
 xgainlow lowgain excess limit vss sg13_hv_nmos w=45u l=2u ; another 45 in the low range, whose excess is about five times smaller
-xgainswitch pullgate rangeb lowgain vss sg13_hv_nmos w=2u l=0.45u
+xgainswitch pullgate range lowgain vin sg13_hv_pmos w=2u l=0.4u ; PMOS, because pullgate rests at vin
+xgainshort lowgain range limit vss sg13_hv_nmos w=1u l=0.45u ; shorts the idle gain device in the high range
 * The limit device sits below the gain devices and saturates softly, which
 * caps the pull-up near 60 uA.
 xlimit limit nbias vss vss sg13_hv_nmos w=30u l=2u ; three units in one finger
 xpulldiode pullgate pullgate vin vin sg13_hv_pmos w=1u l=0.5u
+* In regulation the gain devices carry only leakage, so the keeper holds the pull-up firmly
+* off. The gain devices outpull its 25 nA long before the excess reaches 1 nA.
+xpullkeeper pullgate vss vin vin sg13_hv_pmos w=0.3u l=200u ; about 25 nA at tt
 xpull out pullgate pullsource vin sg13_hv_pmos w=20u l=0.5u ; ratio 20
 * A one-fiftieth copy of the pass device feeds the pull-up, so the pull-up
 * fades once the pass current falls below about 50 times its own. A pull-up
