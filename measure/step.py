@@ -6,16 +6,17 @@ import sys
 from . import rawfile, transient
 
 
-def figures(vectors, node, profile, window, target, band, swing_span=2e-6, swing_threshold=0.010):
+def figures(vectors, node, profile, window, target, band, swing_span=2e-6, swing_threshold=0.010,
+            swing_after_ramp=False):
     time = vectors["time"].real
     if node not in vectors or profile not in vectors:
         raise transient.MeasureError(f"the raw file lacks {node} or {profile}")
     value, load = vectors[node].real, vectors[profile].real
-    steps = transient.edges(time, load)
-    if not any(direction > 0 for _, direction in steps) or not any(direction < 0 for _, direction in steps):
-        raise transient.MeasureError("the load profile needs a rising and a falling step")
+    steps = transient.ramps(time, load)
+    if not any(step[-1] > 0 for step in steps) or not any(step[-1] < 0 for step in steps):
+        raise transient.MeasureError("the profile needs a rising and a falling step")
     result = {"undershoot_mv": 0.0, "overshoot_mv": 0.0, "rebound_mv": 0.0, "settle_us": 0.0, "swing_count": 0}
-    for number, (edge, direction) in enumerate(steps):
+    for number, (edge, ramp_end, direction) in enumerate(steps):
         stop = steps[number + 1][0] if number + 1 < len(steps) else float(time[-1])
         down = transient.undershoot(time, value, edge, stop, window) * 1e3
         up = transient.overshoot(time, value, edge, stop, window) * 1e3
@@ -27,7 +28,9 @@ def figures(vectors, node, profile, window, target, band, swing_span=2e-6, swing
         result["deviation_mv"] = max(result.get("deviation_mv", 0.0), down, up)
         # Not settled by the next edge: report the whole window, a lower bound that fails any limit shorter than it.
         result["settle_us"] = max(result["settle_us"], (stop - edge if settle is None else settle) * 1e6)
-        swings = transient.swing_count(time, value, edge, min(stop, edge + swing_span), swing_threshold)
+        # A slow edge, such as a supply ramp, is counted through its whole ramp and swing_span beyond.
+        swing_stop = (ramp_end if swing_after_ramp else edge) + swing_span
+        swings = transient.swing_count(time, value, edge, min(stop, swing_stop), swing_threshold)
         result["swing_count"] = max(result["swing_count"], swings)
     return result
 
@@ -42,12 +45,14 @@ def main(argv=None):
     parser.add_argument("--band", type=float, default=0.036)
     parser.add_argument("--swing-span", type=float, default=2e-6, help="time after each edge in which swings count, s")
     parser.add_argument("--swing-threshold", type=float, default=0.010, help="least move that counts as a swing, V")
+    parser.add_argument("--swing-after-ramp", action="store_true",
+                        help="count swings until swing-span after each edge's ramp ends, not after it starts")
     parser.add_argument("--prefix", default="")
     arguments = parser.parse_args(argv)
     try:
         result = figures(rawfile.read(arguments.raw, "Transient"), arguments.node, arguments.profile,
                          arguments.window, arguments.target, arguments.band,
-                         arguments.swing_span, arguments.swing_threshold)
+                         arguments.swing_span, arguments.swing_threshold, arguments.swing_after_ramp)
     except (OSError, rawfile.RawFileError, transient.MeasureError) as error:
         print(f"measure.step: {error}", file=sys.stderr)
         return 1

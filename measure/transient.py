@@ -92,12 +92,16 @@ def swing_count(time, value, edge, stop, threshold):
     return count
 
 
-def edges(time, profile, fraction=0.01):
-    """Start times of the load profile's steps, with +1 for a rise and -1 for a fall."""
+def ramps(time, profile, fraction=0.01):
+    """Steps of the profile as (start, end, direction), with +1 for a rise and -1 for a fall.
+
+    A step starts at the last sample before the profile leaves its plateau by more than fraction
+    of its span, and ends where the profile stops moving in the step's direction.
+    """
     time, profile = _check(time, profile)
     span = float(np.max(profile) - np.min(profile))
     if span <= 0:
-        raise MeasureError("the load profile never moves")
+        raise MeasureError("the profile never moves")
     found = []
     plateau = profile[0]
     index = 1
@@ -107,7 +111,12 @@ def edges(time, profile, fraction=0.01):
             direction = 1 if profile[index] > plateau else -1
             while index + 1 < profile.size and (profile[index + 1] - profile[index]) * direction > 0:
                 index += 1
-            found.append((float(time[start]), direction))
+            found.append((float(time[start]), float(time[index]), direction))
             plateau = profile[index]
         index += 1
     return found
+
+
+def edges(time, profile, fraction=0.01):
+    """Start times of the load profile's steps, with +1 for a rise and -1 for a fall."""
+    return [(start, direction) for start, _, direction in ramps(time, profile, fraction)]

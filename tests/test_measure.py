@@ -46,6 +46,23 @@ def ringing_record(case):
     return {"time": time, "v(vout)": value, "v(profile)": load}
 
 
+def line_record(case):
+    time = np.linspace(0, case["supply"][-1][0], 140001)
+    supply = np.interp(time, *zip(*case["supply"]))
+    value = np.full_like(time, case["level"])
+    for (start, _, _), corners in zip(transient.ramps(time, supply), (case["rising"], case["falling"])):
+        if corners:
+            offsets, millivolts = zip(*corners)
+            value += np.interp(time - start, offsets, millivolts, left=0.0, right=0.0) * 1e-3
+    return {"time": time, "v(vout)": value, "v(vin)": supply}
+
+
+def line_command(path, capsys):
+    status = step.main([str(path), "--profile", "v(vin)", "--swing-after-ramp"])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    return status, printed
+
+
 def figures(case, tmp_path, build=record):
     path = write_raw(tmp_path / "step.raw", build(CASES[case]))
     return step.figures(rawfile.read(path), "v(vout)", "v(profile)", 1e-6, 1.2, 0.036)
@@ -129,6 +146,68 @@ def test_swing_count_printed(tmp_path, capsys):
     assert step.main([str(path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
     assert printed["swing_count"] == "4"
+
+
+# LINE TRANSIENT
+
+def test_ramp_start_and_end():
+    data = line_record(CASES["line_ringing_in_ramp"])
+    found = transient.ramps(data["time"], data["v(vin)"])
+    assert [direction for *_, direction in found] == [1, -1]
+    # 1 % of the 0.3 V span is reached 100 ns into each 10 us ramp.
+    assert found[0][0] == pytest.approx(10.1e-6, abs=2e-9)
+    assert found[0][1] == pytest.approx(20e-6, abs=1e-9)
+    assert found[1][0] == pytest.approx(40.1e-6, abs=2e-9)
+    assert found[1][1] == pytest.approx(50e-6, abs=1e-9)
+
+
+def test_line_swings_through_the_ramp(tmp_path, capsys):
+    case = CASES["line_ringing_in_ramp"]
+    path = write_raw(tmp_path / "line.raw", line_record(case))
+    status, printed = line_command(path, capsys)
+    assert status == 0
+    assert int(printed["swing_count"]) == case["swing_count"]
+    assert float(printed["deviation_mv"]) == pytest.approx(case["deviation_mv"], abs=0.5)
+    # Counted from the start of the ramp alone, the window closes before any of them.
+    vectors = rawfile.read(path)
+    assert step.figures(vectors, "v(vout)", "v(vin)", 1e-6, 1.2, 0.036)["swing_count"] == case["swing_count_from_start"]
+
+
+@pytest.mark.parametrize("case", ["line_rising_worse", "line_falling_worse"])
+def test_line_worse_edge(case, tmp_path, capsys):
+    path = write_raw(tmp_path / "line.raw", line_record(CASES[case]))
+    status, printed = line_command(path, capsys)
+    assert status == 0
+    assert float(printed["deviation_mv"]) == pytest.approx(CASES[case]["deviation_mv"], abs=0.5)
+    assert int(printed["swing_count"]) == CASES[case]["swing_count"]
+
+
+def test_line_without_supply_fails(tmp_path, capsys):
+    data = line_record(CASES["line_ringing_in_ramp"])
+    del data["v(vin)"]
+    path = write_raw(tmp_path / "line.raw", data)
+    assert line_command(path, capsys)[0] == 1
+
+
+def test_line_one_way_supply_fails(tmp_path, capsys):
+    data = line_record(CASES["line_ringing_in_ramp"])
+    data["v(vin)"] = np.where(data["time"] < 20e-6, data["v(vin)"], 1.8)
+    path = write_raw(tmp_path / "line.raw", data)
+    assert line_command(path, capsys)[0] == 1
+
+
+def test_line_flat_supply_fails(tmp_path, capsys):
+    data = line_record(CASES["line_ringing_in_ramp"])
+    data["v(vin)"] = np.full_like(data["time"], 1.5)
+    path = write_raw(tmp_path / "line.raw", data)
+    assert line_command(path, capsys)[0] == 1
+
+
+def test_line_garbled_raw_fails(tmp_path, capsys):
+    whole = write_raw(tmp_path / "whole.raw", line_record(CASES["line_ringing_in_ramp"])).read_bytes()
+    path = tmp_path / "line.raw"
+    path.write_bytes(whole[: whole.index(b"Binary:") + 7] + b"\x00" * 100)
+    assert line_command(path, capsys)[0] == 1
 
 
 # RAW FILES

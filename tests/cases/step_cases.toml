@@ -74,3 +74,33 @@ load = [[0.0, 0.0], [10e-6, 0.0], [10.1e-6, 20.0], [30e-6, 20.0], [30.1e-6, 0.2]
 rising = [[0.0, 0.0], [30e-9, -80.0], [70e-9, 40.0], [110e-9, -30.0], [150e-9, 25.0], [190e-9, -20.0], [230e-9, 5.0], [300e-9, 0.0]]
 falling = [[0.0, 0.0], [30e-9, 80.0], [90e-9, -20.0], [200e-9, 0.0]]
 swing_count = 5
+
+# Line transients: the input ramps 1.5 to 1.8 V in 10 us and back, and vout carries corner points
+# [time after the start of each ramp in s, offset from the level in mV] as above.
+# Inside the ramp: -20, +20, -20 and back to 0 give 3 swings, then -30 and back give 2 more 1.25 us
+# after the ramp's end. The -40 mV dip 3 us after the end lies outside the window.
+[line_ringing_in_ramp]
+level = 1.2
+supply = [[0.0, 1.5], [10e-6, 1.5], [20e-6, 1.8], [40e-6, 1.8], [50e-6, 1.5], [70e-6, 1.5]]
+rising = [[0.0, 0.0], [6e-6, 0.0], [6.05e-6, -20.0], [6.1e-6, 20.0], [6.15e-6, -20.0], [6.2e-6, 0.0], [11.3e-6, 0.0], [11.35e-6, -30.0], [11.4e-6, 0.0], [13e-6, 0.0], [13.05e-6, -40.0], [13.1e-6, 0.0]]
+falling = []
+deviation_mv = 40.0
+swing_count = 5
+swing_count_from_start = 0
+
+# The worse edge is picked for both figures, whichever edge it is.
+[line_rising_worse]
+level = 1.2
+supply = [[0.0, 1.5], [10e-6, 1.5], [20e-6, 1.8], [40e-6, 1.8], [50e-6, 1.5], [70e-6, 1.5]]
+rising = [[0.0, 0.0], [3e-6, 65.0], [3.2e-6, 30.0], [3.4e-6, 50.0], [3.6e-6, 20.0], [9e-6, 0.0]]
+falling = [[0.0, 0.0], [4e-6, -20.0], [9e-6, 0.0]]
+deviation_mv = 65.0
+swing_count = 3
+
+[line_falling_worse]
+level = 1.2
+supply = [[0.0, 1.5], [10e-6, 1.5], [20e-6, 1.8], [40e-6, 1.8], [50e-6, 1.5], [70e-6, 1.5]]
+rising = [[0.0, 0.0], [4e-6, 20.0], [9e-6, 0.0]]
+falling = [[0.0, 0.0], [3e-6, -65.0], [3.2e-6, -30.0], [3.4e-6, -50.0], [3.6e-6, -20.0], [9e-6, 0.0]]
+deviation_mv = 65.0
+swing_count = 3
