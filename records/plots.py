@@ -4,11 +4,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -33,6 +29,14 @@ def revision():
     return result.stdout.strip() or "unknown commit"
 
 
+def _pyplot():
+    # Imported on first use, so that the record scripts can take revision() without matplotlib.
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot
+    return matplotlib.pyplot
+
+
 def _read(path, plot):
     if not path.is_file():
         raise PlotError(f"{path.relative_to(ROOT)} is missing")
@@ -52,14 +56,14 @@ def _save(figure, target, title, source):
     figure.tight_layout(rect=(0, 0.03, 1, 0.95))
     target.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(target, dpi=DPI, metadata={"Software": None})
-    plt.close(figure)
+    _pyplot().close(figure)
 
 
 # LOAD STEPS
 # Each corner's raw file holds vout and the load profile (mA per volt), edges at 10 us and 30 us.
 
 def load_step(runs, target, title, source, current_unit):
-    figure, axes = plt.subplots(2, 2, figsize=SIZE, sharex="col", gridspec_kw={"height_ratios": [3, 1]})
+    figure, axes = _pyplot().subplots(2, 2, figsize=SIZE, sharex="col", gridspec_kw={"height_ratios": [3, 1]})
     windows = ((9.8, 13.0), (29.8, 33.0))
     drawn = 0
     for corner, path in runs:
@@ -91,7 +95,7 @@ def load_step(runs, target, title, source, current_unit):
 # Tian's loop gain at the fb break is drawn; the legend gives the phase margin at both breaks.
 
 def loop_gain(points, target, title, source):
-    figure, (magnitude, phase) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
+    figure, (magnitude, phase) = _pyplot().subplots(2, 1, figsize=SIZE, sharex=True)
     for label, folder, colour, style in points:
         margins = {}
         curve = None
@@ -123,7 +127,7 @@ def loop_gain(points, target, title, source):
 # Both ramps run in one deck, vout_fast on the 1 us ramp and vout_slow on the 20 us ramp.
 
 def startup(points, target, title, source):
-    figure, axis = plt.subplots(figsize=SIZE)
+    figure, axis = _pyplot().subplots(figsize=SIZE)
     for label, path, style in points:
         vectors = _read(path, "Transient")
         time = vectors["time"].real * 1e6
@@ -144,7 +148,7 @@ def startup(points, target, title, source):
 def psrr(curves, target, title, source):
     if not curves:
         raise PlotError("no PSRR curve to draw")
-    figure, axis = plt.subplots(figsize=SIZE)
+    figure, axis = _pyplot().subplots(figsize=SIZE)
     for label, frequency, value, colour, style in curves:
         axis.semilogx(frequency, value, color=colour, ls=style, lw=1, label=label)
     axis.axvline(1e4, color="0.5", lw=0.8, ls=":")
@@ -166,7 +170,7 @@ def range_delays(data, minimum, target, title, source):
     series, marker = data
     if not any(series.values()):
         raise PlotError("no range-switch case to draw")
-    figure, axes = plt.subplots(1, 2, figsize=SIZE, sharey=True)
+    figure, axes = _pyplot().subplots(1, 2, figsize=SIZE, sharey=True)
     for axis, direction, name in ((axes[0], "up", "range rises, then the burst"),
                                   (axes[1], "down", "burst ends, then range falls")):
         for (which, level), points in series.items():

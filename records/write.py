@@ -1,6 +1,7 @@
 """Run the long records outside CI with signoff sim and write them under doc/records/."""
 
 import argparse
+import datetime
 import math
 import os
 import re
@@ -11,6 +12,10 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from records import plots  # noqa: E402
+
 BUILD = ROOT / "build" / "records"
 
 # RECORDS
@@ -126,7 +131,7 @@ def model_lines(done):
             if log.is_file():
                 lines += [f"The end of {log.relative_to(ROOT)}:", ""]
                 lines += ["    " + line for line in log.read_text().strip().splitlines()[-10:]] + [""]
-        lines += [f"signoff sim exited with status {status}.", ""]
+        lines += [f"signoff sim exited with status {status} after {seconds:.0f} s.", ""]
     return lines
 
 
@@ -154,48 +159,64 @@ RECORDS = {
 }
 
 
+def simulate(command):
+    """Run one signoff sim; a command that can't start is a failed run with its reason as output."""
+    start = time.monotonic()
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        status, output = result.returncode, result.stdout + result.stderr
+    except OSError as error:
+        status, output = 127, f"{command[0]}: {error}"
+    return status, output, time.monotonic() - start
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", choices=sorted(RECORDS))
     parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
     arguments = parser.parse_args(argv)
     make_runs, title, summary = RECORDS[arguments.record]
+    revision = plots.revision()
+    started = datetime.datetime.now(datetime.timezone.utc)
+    wall_start = time.monotonic()
     runs = make_runs()
     source = ("Every figure comes from ldo_core extracted from its layout, beside the schematic pass device, "
               "bias and divider (records/extracted.toml).")
     if arguments.record != "model_extracted":
         source += " signoff's tables say 'schematic' for every row because those three blocks are schematics."
-    lines = [f"# {title}", "",
-             f"Written by `make {arguments.record.replace('_', '-')}` (records/write.py), which runs `signoff sim` "
-             f"below; do not edit by hand. {source}", "", summary, ""]
+    lines = []
     failed = 0
     done = []
     for heading, configuration, benches, options in runs:
         out = BUILD / arguments.record / heading.split(":")[0].split(",")[0].split(" ")[0]
         command = ["signoff", "sim", "-j", str(arguments.jobs), "--out", str(out), *options, configuration, *benches]
-        start = time.monotonic()
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        seconds = time.monotonic() - start
+        status, output, seconds = simulate(command)
         if arguments.record == "model_extracted":
             figures, log = command_figures(out, heading)
-            failed += result.returncode != 0 or "undershoot_error_mv" not in figures
-            done.append((heading, figures, result.returncode, seconds,
-                         (command, result.stdout + result.stderr, log)))
+            failed += status != 0 or "undershoot_error_mv" not in figures
+            done.append((heading, figures, status, seconds, (command, output, log)))
             continue
         table = out / "spec" / "table.md"
         lines += [f"## {heading}", "", "    " + " ".join(command[:2] + command[6:]), ""]
+        failed += status != 0 or not table.is_file()
         if table.is_file():
             lines += [table.read_text().rstrip(), ""]
         else:
-            failed += 1
             lines += ["No table was written: the run stopped. The end of its output:", ""]
-            lines += ["    " + line for line in (result.stdout + result.stderr).strip().splitlines()[-10:]] + [""]
-        lines += [f"signoff sim exited with status {result.returncode}.", ""]
+            lines += ["    " + line for line in output.strip().splitlines()[-10:]] + [""]
+        lines += [f"signoff sim exited with status {status} after {seconds:.0f} s.", ""]
     if done:
         lines += model_lines(done)
+    wall = time.monotonic() - wall_start
+    verdict = f"{failed} of {len(runs)} runs failed." if failed else "Every run gave its figures."
+    head = [f"# {title}", "",
+            f"Written by `make {arguments.record.replace('_', '-')}` (records/write.py), which runs `signoff sim` "
+            f"below; do not edit by hand. {source}", "",
+            f"Made at {revision}, started {started:%Y-%m-%d %H:%M} UTC. The runs took {wall:.0f} s. {verdict}", "",
+            summary, ""]
     target = ROOT / "doc" / "records" / f"{arguments.record}.md"
     target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text("\n".join(lines))
+    target.write_text("\n".join(head + lines))
     print(f"wrote {target.relative_to(ROOT)}")
     return 1 if failed else 0
 
