@@ -1,205 +1,285 @@
 Design review
 =============
 
-The plan was checked before design work against the specification, by working concrete cases
-through it at the worst corner. Each finding below is a case that fails the plan as first written,
-with the fix that was taken into the design and the testbench row that now covers it. No limit
-was eased for any of them.
-
-First review
-------------
+Each row is a case that failed the plan or the design when it was read against the
+specification, with the fix that was taken and what now covers it. Cases 1 to 10 came from the
+first reading of the plan, 11 to 14 from the second, 15 to 24 from the first transistor-level
+design and the plan for the drawn core, and 25 to 40 from the drawn core and the model at
+4ee7c2b. No limit was eased for any of them.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 12 30 28
+   :widths: 4 32 8 32 24
 
-   * - Failing case
+   * - No.
+     - Failing case
      - Severity
-     - Fix
+     - Fix or reason
      - Covered by
-   * - High range, no load. A 10 uA tail against the 70 uA minimum pass current gives
+   * - 1
+     - High range, no load. A 10 uA tail against the 70 uA minimum pass current gives
        Gm/gm_pass of 0.078, above the 0.07 that 45 degrees needs.
-     - Blocks phase_margin
-     - High-range tail cut to 6 uA (ratio 0.047). Nulling rppd kept within 3 to 8 kohm.
-     - loop_gain at load_fraction 0, both ranges, every corner
-   * - Start-up on a 20 us ramp. While fb is below the reference the 1 uA amplifier drives the
-       gate too far and vout follows VIN to about 1.35 V.
-     - Blocks startup_peak
-     - Soft-start RC on the reference, held discharged until the bias is ready, and an amplifier
-       gate pull-up that acts only when fb is above the reference.
-     - startup, 1 us and 20 us ramps, both ranges, every corner
-   * - Range switched from high to low at 2 mA. Changing the inverter bias in 1 ns swings the
+     - blocks
+     - High-range tail cut to 6 uA (ratio 0.047). The nulling resistor is an rppd of about
+       1 kohm, because at 3 to 8 kohm it formed a pole near 5 MHz with the pass gate (see the
+       note on the nulling resistor).
+     - phase_margin, from no load to full load, both ranges, every corner
+   * - 2
+     - Start-up on a 20 us ramp. The 1 uA amplifier drives the gate too far while fb is
+       below the reference, and vout follows VIN to about 1.35 V.
+     - blocks
+     - Soft-start RC on the reference, held discharged until the bias is ready, and a gate
+       pull-up that acts only when fb is above the reference.
+     - startup_peak and startup_time, 1 us and 20 us ramps, every corner
+   * - 3
+     - Range switched high to low at 2 mA. Changing the inverter bias in 1 ns swings the
        inverter output to a rail and fires a pulse transistor.
-     - Main mode change fails, and no specification row sees it
+     - blocks
      - The range pin switches in matched copies of each inverter and current limit.
-     - range_switch at 0 and 2 mA, rows range_switch_deviation and range_switch_settling
-   * - Low-range step with a 0.5 mA pulse current. The pass current overshoots the load, the
-       overshoot path fires and a second dip reaches 300 mV.
-     - Blocks undershoot_low
-     - Pulse current limited to about 50 uA (low range) and 150 uA (high range).
-     - step_low and step_high at every corner, second dip inside the window
-   * - A fixed rest voltage on the pulse gates either never turns them on at ss_cold or
-       conducts 31 uA at ff_hot.
-     - Blocks the step rows or regulation_corners
+     - range_switch_deviation and range_switch_settling at 0 and 2 mA
+   * - 4
+     - Low-range step with a 0.5 mA pulse current. The pass current overshoots the load and
+       a second dip reaches 300 mV.
+     - blocks
+     - Pulse current limited per range.
+     - undershoot_low and undershoot_high, second dip inside the window
+   * - 5
+     - A fixed rest voltage on the pulse gates never turns them on at ss_cold and conducts
+       31 uA at ff_hot.
+     - blocks
      - Each pulse gate rests from a replica about 0.2 V below its threshold.
-     - regulation and step benches at ss_cold and ff_hot, quiescent at tt
-   * - Low-range damper onset at ff_hot needs about 150 mV of output movement, the whole limit.
-     - Risks undershoot_low
+     - regulation_corners, the step rows, quiescent_high
+   * - 6
+     - Low-range damper onset at ff_hot needs about 150 mV of output movement.
+     - risk
      - 4 uA inverter bias in the low range and replica-biased pulse gates.
-     - step_low at every corner, crossing ff at 85 C with 1.5 V
-   * - The damper closes a second loop through the pass gate, which a probe at fb leaves closed.
-     - Risks phase_margin and the step rows
+     - undershoot_low at every corner, the crossings record
+   * - 7
+     - The damper closes a second loop through the pass gate, which a probe at fb leaves
+       closed.
+     - risk
      - loop_gain breaks the loop at fb and at the pass gate and prints both margins.
-     - loop_gain, both break points, both ranges, every corner
-   * - A failed operating point turns into a short transient and figures are taken at a wrong
+     - phase_margin
+   * - 8
+     - A failed operating point becomes a short transient, and figures are taken at a wrong
        point.
-     - Risks phase_margin, regulation and accuracy
-     - Every testbench checks fb against the reference and the bias ready flag, and prints no
+     - risk
+     - Every testbench checks fb against the reference and the bias ready flag and prints no
        figure when either is wrong.
-     - the guard in every testbench; one recorded run with the bias start-up removed
-   * - A divider unit of W = 0.5 um gives 19 mV of ratio error at 3 sigma.
-     - Risks output_accuracy_low
-     - Divider units of W = 3 um and L = 43 um, and amplifier devices of at least 14 um^2.
-     - accuracy, 30 samples at every corner
-   * - A linear high-pass model of the damper acts from the first millivolt and disagrees with
-       the transistors by tens of mV.
-     - Risks model_agreement
-     - Each model damper path gets the switching device's exponential onset, threshold and limit.
-     - model testbench at every corner (not built yet, listed as pending)
-
-The guard of finding 8 was exercised once on a copy of the design with the bias start-up device
-(xkick in ldo_bias) removed, running the regulation testbench at tt (signoff sim). In the low
-range the bias stayed in its zero state, fb read 0.996 V below the reference with ready low, and
-the testbench printed no vout_v. In the high range ngspice stopped on a time-step error in the
-damper, so that run gave no figure either.
-
-Second review
--------------
-
-A second reading of the plan and the specification found four more cases. Each was taken to the
-shortest run that shows it, and the result is kept as a row of the project's own configuration.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 12 30 28
-
-   * - Failing case
-     - Severity
-     - Fix
-     - Covered by
-   * - High-range step at ss_cold with the range pin driven from logic on vout. A 250 mV dip
-       takes the range high level to about 0.91 V, so the NMOS range switches keep only 0.07 V
-       of overdrive just when the damper and tail need them.
-     - Risks undershoot_high, and the benches held range steady so they could not see it
-     - Range is level-shifted into the VIN domain at the core's input (a wide NMOS against a
-       0.25 uA load, then a VIN inverter), and every block switches on that copy. The step,
-       start-up and range benches drive range from a source that follows vout.
+     - the guard in every testbench
+   * - 9
+     - A divider unit of W = 0.5 um gives 19 mV of ratio error at 3 sigma.
+     - risk
+     - Divider units of W = 3 um and L = 43 um, amplifier devices of at least 14 um^2.
+     - output_accuracy_high and output_accuracy_low, 30 samples
+   * - 10
+     - A linear high-pass model of the damper acts from the first millivolt and misses the
+       transistors by tens of mV.
+     - risk
+     - Each model damper path has the switching device's exponential onset, the pulse
+       device's threshold and its limit.
+     - model_agreement at every corner, the model_extracted record
+   * - 11
+     - With range driven from logic on vout, a 250 mV dip leaves the NMOS range switches
+       0.07 V of overdrive at ss_cold.
+     - risk
+     - Range is level-shifted into the VIN domain at the core's input, and the benches drive
+       range from a source that follows vout.
      - step_high, range_switch, range_burst and startup at every corner
-   * - Low-range load release. The gate pull-up can drive the gate to VIN, and the 1 uA tail
-       then needs microseconds to bring it back while vout droops, so a rebound or an
-       oscillation could pass every specification row.
-     - No row saw a rebound or a slow recovery
-     - The case held, with a different cause. The pull-up was shown not to matter, but the
-       damper's overshoot pulse drove the gate to VIN and the slow droop then fired the
-       undershoot path, a limit cycle of up to 30 us. The undershoot sense time constant was
-       halved and the low-range overshoot unit feeds the gate through a copy of the pass
-       device, so it can't switch the pass device off. Settling and rebound are measured
-       after every edge in both ranges.
-     - rows settling_high, settling_low, rebound_high, rebound_low and overshoot_low
-   * - The rows that the specification sets on the extracted core are judged on the
-       schematic, because the configuration has kind models and no drawn core.
-     - Layout parasitics on the damper could break undershoot_high unseen
-     - A configuration of kind analog for the drawn ldo_core will carry the extracted-core
-       rows. Until the core is drawn, those rows stand in signoff/pending.
-     - signoff/pending (ldo_core layout and its analog configuration are not built yet)
-   * - No delay was defined between raising range and a 20 mA burst, or between the end of a
-       burst and lowering range. A burst 100 ns after range rises meets a damper whose
-       coupling nodes are still settling.
-     - Risks undershoot_high and overshoot_high in the chip's main sequence
-     - The datasheet sets a minimum of 5 us from range high to a burst, and from the end of a
-       burst to range low. range_burst runs both sequences at those delays.
-     - rows range_burst_undershoot and range_burst_overshoot
-
-Third review
-------------
-
-The design that met every row on the schematic was run again and its waveforms were read (cases
-11 to 14). The plan for the drawn core was then worked through by hand against the netlists
-(cases 15 to 18). Two more cases came up while the testbenches were made fast enough for the
-extracted core (cases 19 and 20). No limit was eased for any of them.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 12 30 28
-
-   * - Failing case
-     - Severity
-     - Fix
-     - Covered by
-   * - 11. High-range step at tt and ss_cold. While the 100 ns ramp rises the two damper paths
-       fire in turn at about 80 MHz and vout swings 1.00 to 1.31 V. The 204 to 207 mV undershoot
-       was the trough of that oscillation. Other corners showed 3 to 14 reversals per edge.
-     - Blocks a design review, undershoot_high met by chance
-     - Each path has a busy node that blocks the other path's pulse device through a series
-       switch for 300 to 400 ns. A capacitor across the overshoot sense inverter keeps its fast
-       loop in phase, the undershoot pulse is degenerated in the high range and its limit is
-       105 uA. See the damper ringing note.
-     - rows swing_high, swing_low, range_switch_swing and range_burst_swing (at most 4 reversals
-       above 10 mV within 2 us of each edge), every corner; met on the schematic in CI and on the
-       extracted core in one recorded run, missed at two crossings (signoff/pending)
-   * - 12. loop_gain checked one operating point and then let each of its four ac runs solve
-       its own, unchecked.
-     - Risks phase_margin
-     - Each ac run carries its own operating point in its results (sense sources multiplied by
-       an AC tick), and each is checked before its raw file is written.
-     - the guard in loop_gain and psrr, every run
-   * - 13. The bench load drew its current from t = 0 and pulled vout to -1.3 V during the
-       supply ramp.
-     - Testbench realism
-     - The load's current fades below about 0.2 V, so it can't pull its rail below ground. The
-       load testbenches start from the settled operating point, so no load acts during a power-up.
-     - every testbench through bench_load
-   * - 14. undershoot_low 144.2 of 150 mV and overshoot_high 187 of 200 mV at ff_hot, before
-       extraction adds capacitance to the coupling nodes.
-     - Risks two locked rows on the extracted core
-     - 10 % margin on the schematic as a target. It is met on overshoot_high and missed on
-       undershoot_low and the burst undershoot at ff_hot, see the README.
-     - step_low, step_high and range_burst on the extracted core
-   * - 15. Once ldo_core has a layout the damper fault, which patched only the schematic, changes
-       nothing that is simulated.
-     - The fault is no longer caught
-     - The patch shrinks the sense capacitor in the schematic and in the layout script, and its
-       build remakes the GDS.
-     - the damper fault in CI
-   * - 16. The divider fault (four units below fb) does not move the model agreement row.
-     - The model fault is not caught
-     - A short DC fit of the model prints its settled output, held by its own row.
-     - not built yet, listed in signoff/pending with the model
-   * - 17. Magic extracts one device per finger and the schematic core had 620 fingers.
-     - CI beyond 30 minutes
-     - The limit, replica, reference and bleed arrays are drawn as a few wide fingers, with ng to
-       match. The extracted core carries 176 MOS devices. Even so, the models configuration on
-       the extracted core took 2102 s of simulation, because half of the accuracy runs at tt and
-       ss_cold fell back to optran, so its layout key is off for now.
-     - CI wall time, signoff/pending
-   * - 18. A loop-gain run with a pulse device held on has no operating point.
-     - The planned proof of the damper fix can't run
-     - The fast loop is judged in transient by the swing rows.
-     - the swing rows
-   * - 19. With the hold-off devices in the damper, a power-up inside optran at 50 or 100 ns
-       steps stopped on a time-step error during the supply ramp.
-     - Any such run voids its figures
-     - The testbenches solve the operating point from starting values near the regulated point,
-       and fall back to optran at 20 ns steps.
-     - every testbench at every corner, mismatch samples included
-   * - 20. An ac run that solved its point by Newton after an earlier optran run had no AC
-       excitation, and its guard passed because all of its sense outputs read zero.
-     - Risks phase_margin
-     - Every loop_gain run takes its point from optran, and the guard also requires the sensed
-       supply above 1 V.
+   * - 12
+     - Low-range load release. The overshoot pulse drove the gate to VIN and the slow droop
+       then fired the undershoot path, a limit cycle of up to 30 us.
+     - risk
+     - Undershoot sense time constant halved, and the low-range overshoot unit feeds the gate
+       through a copy of the pass device.
+     - settling_high, settling_low, rebound_high, rebound_low, overshoot_low
+   * - 13
+     - The rows that the specification sets on the extracted core were judged on the
+       schematic.
+     - risk
+     - ldo_core is drawn and signed off with its extraction in its own configuration.
+     - undershoot_high in signoff/ldo_core.toml, the extracted record
+   * - 14
+     - No delay was set between raising range and a 20 mA burst, or between a burst's end
+       and lowering range.
+     - risk
+     - The datasheet sets 5 us at least for both, and range_burst runs both at that delay.
+     - range_burst_undershoot, range_burst_overshoot
+   * - 15
+     - High-range step at tt and ss_cold. The two damper paths fired in turn at about
+       80 MHz during the ramp, and the undershoot figure was the trough of that oscillation.
+     - blocks
+     - A busy node on each path holds the other path's pulse device off for 300 to 400 ns, a
+       capacitor across the overshoot inverter keeps its fast loop in phase, and the high-range
+       undershoot pulse is degenerated (see the note on damper ringing).
+     - swing_high, swing_low, range_switch_swing, range_burst_swing (at most 4 reversals above
+       10 mV within 2 us of each edge)
+   * - 16
+     - loop_gain checked one operating point and let each of its four ac runs solve its own.
+     - risk
+     - Each ac run carries its own operating point in its results and is checked before its
+       raw file is written.
      - the guard in loop_gain and psrr
+   * - 17
+     - The bench load drew its current from t = 0 and pulled vout to -1.3 V during the
+       supply ramp.
+     - minor
+     - The load's current fades below about 0.2 V, and the load benches start from the settled
+       point.
+     - bench_load in every testbench
+   * - 18
+     - undershoot_low 144.2 of 150 mV and overshoot_high 187 of 200 mV at ff_hot before
+       extraction.
+     - risk
+     - 10 % margin on the schematic as a target, met on overshoot_high and missed on
+       undershoot_low and range_burst_undershoot.
+     - the extracted record
+   * - 19
+     - Once ldo_core is drawn, a damper fault that patches only the schematic changes nothing
+       that is simulated.
+     - blocks
+     - The patch changes the schematic and the layout script alike, and its build remakes the
+       GDS.
+     - the damper fault in CI (undershoot_high)
+   * - 20
+     - The divider fault (four units below fb) moves no row.
+     - blocks
+     - A short DC fit of the model prints its settled output.
+     - the divider fault in CI (model_output)
+   * - 21
+     - Magic extracts one device per finger, and the schematic core had 620 fingers.
+     - risk
+     - Limit, replica, reference and bleed arrays drawn as a few wide fingers, with ng to match.
+     - CI wall time; the models configuration keeps the schematic core until case 25 is closed
+   * - 22
+     - A loop-gain run with a pulse device held on has no operating point.
+     - risk
+     - The fast loop is judged in transient instead.
+     - the swing rows
+   * - 23
+     - A power-up inside optran at 50 or 100 ns steps stopped on a time-step error during
+       the supply ramp.
+     - blocks
+     - Starting values near the regulated point, and a fallback at 20 ns steps.
+     - every testbench at every corner
+   * - 24
+     - An ac run that solved its point by Newton after an optran run had no excitation, and
+       its guard passed on sense outputs of zero.
+     - risk
+     - The guard also requires the sensed supply above 1 V.
+     - the guard in loop_gain and psrr
+   * - 25
+     - Low range. The damper's idle high-range cells leave four nodes held by leakage, so
+       the point comes from a 120 us power-up, which is slow enough on the extracted core to
+       keep it out of the models configuration.
+     - blocks
+     - Enable switches on the drain side, every node defined in both range states, and the
+       range shifter's state in the starting values.
+     - no fallback note in either report; the models configuration with ldo_core's layout key
+       within 30 minutes
+   * - 26
+     - A range rise dips nbias by 22.5 mV at ff_hot, because the bleed filter charges the
+       sink gate from it, and every nbias mirror runs near 80 % at a burst 5 us later.
+     - risk
+     - The bleed filter is fed from its own range-switched bias leg.
+     - range_burst_undershoot at every corner
+   * - 27
+     - Both pulse devices can conduct at once, because each busy node moves only once its
+       pulse carries several uA.
+     - risk
+     - A hold-off that acts from about 1 uA of pulse current, or a non-overlap driven by the
+       pulse gates.
+     - both pulse currents recorded through every step edge at the sign-off corners; the swing
+       rows
+   * - 28
+     - High-range release at ss_cold. The overshoot pulse holds the pass device off after
+       vout has come back, and vout falls to 1.035 V.
+     - risk
+     - The overshoot pulse ends once vout returns through its level.
+     - rebound_high, to be tightened to 100 mV once met
+   * - 29
+     - A supply step of 0.3 V in 10 us at 20 mA. vout dips about 100 mV at ss_cold on the
+       falling edge, and the overshoot path fires several times on the rising edge.
+     - risk
+     - A line-transient testbench and its rows.
+     - line_deviation (within 100 mV of the settled output) and line_swing (at most 4) on the
+       line testbench at every corner
+   * - 30
+     - Latch-up. 2,713 um^2 of N+ diffusion lies more than 20 um from a substrate tie,
+       which the kit's LU.b deck does not flag.
+     - blocks
+     - Substrate-tie columns beside every tall NMOS group.
+     - the project's latch-up check on the built GDS in CI, with a 'tool:' pending row
+   * - 31
+     - The pulse devices are not drawn matched to their rest replicas.
+     - risk
+     - Equal fingers in one row and one well, interleaved, with dummies.
+     - the layout script and its LVS
+   * - 32
+     - The pass-device replicas sit 84 to 380 um from the pass device, with other finger
+       widths.
+     - risk
+     - Not built yet. They become end fingers of the pass array once the pass device is drawn.
+     - LVS of the drawn pass device
+   * - 33
+     - The model's damper has no range input, and its burst undershoot 1 to 20 us after
+       range rises is 19 to 37 mV short of the transistors.
+     - risk
+     - Not built yet. Range-dependent damper parameters with a lagged switch-over, fitted in
+       both ranges.
+     - the model's range-switch record beside transistor runs at 1 and 5 us
+   * - 34
+     - The model's undershoot onset sits at its fit bound at ss_cold and ff_hot, and one
+       fixed constant was not listed.
+     - risk
+     - Not built yet. A moderate-inversion form for the switching device. Every fixed
+       parameter is now listed with its reason in the model notes.
+     - the model bench's parameter report
+   * - 35
+     - Documents described a dropped fit, and four records carried no commit or run time.
+     - minor
+     - Records stamped with their commit, start time and run time; model notes rewritten from
+       the code and the records; this table.
+     - reading the documents
+   * - 36
+     - A body-bias replica at the pass device's own current density would draw about
+       1 mA at tt.
+     - blocks
+     - Not built yet. The plan servoes the well on threshold through a replica near 1 uA, in
+       the high range only, within 5 uA.
+     - quiescent_low and quiescent_high with ldo_body in place
+   * - 37
+     - After the damper change, hyst and lowgain (high range) and pullgate are still held
+       by leakage.
+     - risk
+     - hyst's switch on the drain side, a range switch on lowgain, a keeper of tens of nA on
+       pullgate.
+     - no fallback in any CI run
+   * - 38
+     - signoff's fallback note never changes a verdict, so a fallback passes the guard after
+       a long power-up.
+     - blocks
+     - Every testbench limits the fallback to 10 ns (optran 1 1 1 1n 10n 0), which leaves the
+       bias unsettled, so the guard withholds the figure. loop_gain takes its points by
+       Newton.
+     - the guard in every testbench
+   * - 39
+     - CI with every block drawn would need at least 16 minutes for the models
+       configuration alone.
+     - risk
+     - Not built yet. Each drawn block gets its own configuration with one short row.
+     - CI wall time
+   * - 40
+     - 34 fingers of 60 um make no whole-finger replica ratios, and replicas in the pass
+       well have their bulk on the well.
+     - minor
+     - Not built yet. Whole-finger ratios with both fade points derived again, and the replica
+       bulks on the well in ldo_pass.
+     - LVS of ldo_pass; the pull-up and overshoot fade rows
 
-The loop-gain guard was exercised on a copy of the design with the bias start-up device (xkick in
-ldo_bias) commented out, at tt in the low range at no load (signoff sim). All four ac runs
-printed "operating point failed" with fb 0.996 V below the reference and no figure was written.
-That run used the guard before the supply check of case 20 was added.
+The guard of case 8 was exercised on a copy with the bias start-up device (xkick in ldo_bias)
+removed, on the regulation testbench at tt (signoff sim). In the low range fb stayed 0.996 V below
+the reference with ready low and no vout_v was printed. In the high range ngspice stopped on a
+time-step error, so that run gave no figure either. The loop-gain guard was exercised the same way
+in the low range at no load, before the supply check of case 24, and none of its four ac runs
+wrote a figure.
