@@ -198,8 +198,9 @@ design and the plan for the drawn core, and 25 to 40 from the drawn core and the
      - The overshoot pulse ends once vout returns through its level.
      - rebound_high, to be tightened to 100 mV once met
    * - 29
-     - A supply step of 0.3 V in 10 us at 20 mA. vout dips about 100 mV at ss_cold on the
-       falling edge, and the overshoot path fires several times on the rising edge.
+     - A fast supply step of 0.3 V at 20 mA in the high range. vout dips about 100 mV at
+       ss_cold on the falling edge, and the overshoot path fires several times on the rising
+       edge.
      - risk
      - A line-transient testbench and its rows.
      - line_deviation (within 100 mV of the settled output) and line_swing (at most 4) on the
