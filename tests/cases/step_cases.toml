@@ -77,7 +77,7 @@ swing_count = 5
 
 # Line transients: the input ramps 1.5 to 1.8 V in 10 us and back, and vout carries corner points
 # [time after the start of each ramp in s, offset from the level in mV] as above.
-# Inside the ramp: -20, +20, -20 and back to 0 give 3 swings, then -30 and back give 2 more 1.25 us
+# Inside the ramp: -20, +20, -20 and back to 0 give 3 swings, then -30 and back give 2 more 1.45 us
 # after the ramp's end. The -40 mV dip 3 us after the end lies outside the window.
 [line_ringing_in_ramp]
 level = 1.2
