@@ -29,7 +29,7 @@ xuhold2 under_snk2 range_delayed vss vss sg13_hv_nmos w=10u l=0.45u
 xcund2 under_gate under_out cap_cmim w=26u l=26u ; 1 pF
 xrrest under_rest under_gate vss rhigh w=0.5u l=300u ; 1 Mohm
 xurefp under_rest pbias vin vin sg13_hv_pmos w=2.5u l=4u ; 0.125 uA, rest gm low enough for the gate margin
-xuref under_rest under_rest vss vss sg13_hv_nmos w=320u l=0.5u ng=4 ; 8 times the pulse device
+xuref under_rest under_rest vss vss sg13_hv_nmos w=320u l=0.5u ng=8 ; 8 times the pulse device, in its 40 um fingers
 * In the high range the source resistor makes the pulse current follow under_gate instead of
 * switching it between zero and the limit, so the path no longer rings with the pass gate
 * during a ramp.
@@ -77,7 +77,7 @@ xcovr2 over_gate over_out cap_cmim w=36u l=36u ; 2 pF
 xorest over_rest over_gate vss rhigh w=0.5u l=300u ; 1 Mohm
 xorefn over_rest nbias vss vss sg13_hv_nmos w=2.5u l=4u ; 0.125 uA, rest gm low enough for the gate margin
 xoref over_rest over_rest vin vin sg13_hv_pmos w=320u l=0.4u ng=8 ; 2.7 times the pulse device, rests nearer threshold for the ff_hot overshoot
-xopulse gate over_gate over_src vin sg13_hv_pmos w=120u l=0.4u ng=1 ; wider for the ff_hot overshoot, where the pulse is limited by its gate drive
+xopulse gate over_gate over_src vin sg13_hv_pmos w=120u l=0.4u ng=3 ; wider for the ff_hot overshoot, where the pulse is limited by its gate drive
 xolock over_src over_block over_lim vin sg13_hv_pmos w=80u l=0.4u ; a narrower switch cost 25 mV of high-range overshoot at ff_hot
 xolim1 over_unit pbias vin vin sg13_hv_pmos w=500u l=2u ng=5 ; 50 uA
 * The low-range unit feeds the gate through a tenth-size copy of the pass device, so this pulse

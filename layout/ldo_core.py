@@ -314,8 +314,10 @@ def draw_ota(cell):
     gain_low = Mos(cell, "nmosHV", 45, 2, 13.2, wide_top)
     replica = Mos(cell, "pmosHV", 60, 0.4, 48.0, 146.3)
     pull = Mos(cell, "pmosHV", 20, 0.5, 50.4, 106.3)
-    ptap(cell, 2.5, 16.7, 84.3)
+    ptap(cell, 2.5, 17.8, 84.3)
     ntap(cell, 45.9, 54.5, 84.3)
+    # The east tie keeps the tops of the wide NMOS fingers within the 20 um latch-up distance (LU.b)
+    tie_column(cell, "ptap1", 16.8, 85.3, wide_top)
     # The west tie keeps the top of the replica within the 20 um latch-up distance (LU.a)
     place(cell, pcell("ntap1", w="1u", l="62u"), 45.9, 85.3)
     rect(cell, "Metal1", 45.98, 84.8, 46.82, 85.8)
@@ -433,6 +435,36 @@ def damper_gates(cell, devices):
     return [(left + right) / 2 for device in devices for left, right in device.gates]
 
 
+def finger_row(cell, kind, w, l, pattern, x, top, gap=0.8):
+    """Equal single-finger devices in one row, one for each letter of the pattern."""
+    row = []
+    for letter in pattern:
+        device = Mos(cell, kind, w, l, x, top)
+        row.append((letter, device))
+        x = device.strips[-1] + 0.15 + gap
+    return row
+
+
+def role(row, letter):
+    return [device for name, device in row if name == letter]
+
+
+def dummy(device, rail_y):
+    """Shorts a dummy finger's gate, source and drain onto the rail below it."""
+    device.tie(0)
+    device.tie(1)
+    device.drop(0, rail_y)
+
+
+def tie_column(cell, kind, x, bottom, top):
+    """A 1 um tie column above a tie row that ends at bottom, its Metal1 joined to the row's.
+
+    The column starts 0.5 um above the row, since the two PCells' contact grids don't line up.
+    """
+    place(cell, pcell(kind, w="1u", l=f"{round(top - bottom - 0.5, 3)}u"), x, bottom + 0.5)
+    rect(cell, "Metal1", x + 0.08, bottom - 0.3, x + 0.92, bottom + 0.8)
+
+
 def draw_damper(cell):
     sense_under = 26.0                           # xcund1 side, um
     couple_under = 26.0                          # xcund2 side, um
@@ -484,6 +516,8 @@ def draw_damper(cell):
     # Switches sit in wells of their own, since their bulk is their source.
     n_top, p_top = 56.5, 70.3
     ptap(cell, 1.0, 29.5, 33.0)
+    tie_column(cell, "ptap1", 1.0, 34.0, n_top)
+    tie_column(cell, "ptap1", 27.7, 34.0, 48.0)
     uld1, uld2, uenn1, uenn2, uhold2 = damper_row(cell, "nmosHV", [(40, 2, 2), (110, 2, 5), (10, 0.45, 1),
                                                                    (10, 0.45, 1), (10, 0.45, 1)], 3.0, n_top)
     uenn1.drop(0, 33.5)
@@ -582,35 +616,53 @@ def draw_damper(cell):
     rect(cell, "Metal1", 3.02, top + 2.3, 3.48, 107.85)
     serpentine(cell, 3.0, 108.0, 10, 30.0)                                   # xrrest, under_rest to under_gate
 
-    # Pulse device, degeneration short and lock side by side on the tie row, so the pulse current
-    # flows through two wide Metal1 plates and never leaves the row.
-    upulse = Mos(cell, "nmosHV", 40, 0.5, 42.5, 82.0)
-    udegshort = Mos(cell, "nmosHV", 40, 0.45, upulse.strips[-1] + 0.75, 82.0)
+    # The pulse device and its replica are equal fingers in one row, the pulse finger in the middle
+    # and a dummy at each end, so the replica sets the rest current under the same gradients. The
+    # degeneration short and the lock follow east of the row, each group between tie columns.
+    row_top = 82.0
+    column_a = 42.0
+    row = finger_row(cell, "nmosHV", 40, 0.5, "DRRRRPRRRRD", column_a + 1.9, row_top)
+    upulse, urefs = role(row, "P")[0], role(row, "R")
+    column_b = row[-1][1].strips[-1] + 1.05
+    udegshort = Mos(cell, "nmosHV", 40, 0.45, column_b + 1.9, row_top)
     ulock = Mos(cell, "nmosHV", 80, 0.45, udegshort.strips[-1] + 0.75, 122.0)
+    column_c = ulock.strips[-1] + 1.05
+    for device in role(row, "D"):
+        dummy(device, 40.8)
+    for device in urefs:
+        device.drop(0, 40.8)
+        device.tie(1)
+        device.tap(1, 80.5)
+    m2(cell, urefs[0].strips[1], urefs[-1].strips[1], 80.5)                    # under_rest
+    m3(cell, urefs[0].strips[1], 80.5, 105.7)
+    m2(cell, 15.85, urefs[0].strips[1], 105.7)
     upulse.gate()
     damper_stack(cell, 32.6, upulse.gate_y, "Metal2")
-    m2(cell, 32.6, sum(upulse.gates[0]) / 2, upulse.gate_y)
-    via(cell, upulse.strips[0], 64.0, "Metal1", "Metal4")                    # gate
-    damper_strap(cell, upulse, udegshort, 42.0, 82.0)                        # under_deg
-    damper_strap(cell, udegshort, ulock, 42.0, 82.0)                         # under_src
+    m2(cell, 32.6, sum(upulse.gates[0]) / 2, upulse.gate_y)                     # under_gate
+    via(cell, upulse.strips[1], 64.0, "Metal1", "Metal4")                      # gate
+    upulse.tap(0, 81.5)
+    udegshort.tap(0, 81.5)
+    damper_strap(cell, udegshort, ulock, 42.0, 82.0)                           # under_src
     udegshort.gate()
     low_x = sum(udegshort.gates[0]) / 2
     via(cell, low_x, udegshort.gate_y, "Metal2", "Metal3")
     m3(cell, low_x, udegshort.gate_y, low_range, ends=False)
     via(cell, low_x, low_range, "Metal3", "Metal4")
 
-    # Degeneration resistor above the short
-    place(cell, pcell("rppd", w="1u", l="4u"), udegshort.strips[0] - 0.08, 83.6)
-    rect(cell, "Metal1", 43.6, 81.8, 44.3, 83.47)                           # under_deg
-    rect(cell, "Metal1", 43.6, 83.17, 44.9, 83.47)
-    rect(cell, "Metal1", 44.9, 87.73, ulock.strips[0] + 0.08, 88.03)         # under_src
+    # Degeneration resistor above the east half of the row, on under_deg and under_src tracks
+    resistor_x = urefs[-2].strips[0]
+    place(cell, pcell("rppd", w="1u", l="4u"), resistor_x - 0.5, 84.0)
+    via(cell, resistor_x, 83.72, "Metal1", "Metal2")
+    wire(cell, "Metal2", resistor_x, 81.5, resistor_x, 83.72)                  # under_deg
+    via(cell, resistor_x, 88.28, "Metal1", "Metal2")
+    ulock.tap(0, 88.28)
+    m2(cell, resistor_x, ulock.strips[0], 88.28)                              # under_src
 
     # Busy sense, gated on the under_gate track
-    ubusy = Mos(cell, "nmosHV", 1, 0.5, 40.9, 82.0)
+    ubusy = Mos(cell, "nmosHV", 1, 0.5, 40.9, row_top)
     ubusy.gate()
     ubusy.tap(1, 81.5)
-    upulse.tap(1, 81.5)
-    m2(cell, ubusy.strips[1], upulse.strips[1], 81.5)                        # under_deg
+    m2(cell, ubusy.strips[1], udegshort.strips[0], 81.5)                      # under_deg
     ubusy.tap(0, 81.5, top="Metal3")
     wire(cell, "Metal3", ubusy.strips[0], 81.5, ubusy.strips[0], 101.0)      # under_busy
     via(cell, ubusy.strips[0], 101.0, "Metal2", "Metal3")
@@ -636,46 +688,56 @@ def draw_damper(cell):
     rect(cell, "TGO", 19.5, 108.7, 25.2, 113.0)
 
     # UNDERSHOOT ARRAYS
-    # Short devices stand on the tie row and carry the tracks, since NMOS diffusion must lie within
-    # 20 um of a substrate tie.
+    # The main limit stands on the tie row between tie columns, since every portion of NMOS
+    # diffusion must lie within 20 um of a substrate tie. The range-switched copies hang below the
+    # tie row over a second one on vss.
     array_top = 142.0
-    uref = Mos(cell, "nmosHV", 320, 0.5, ulock.strips[-1] + 0.75, 122.0, ng=4)
-    ulim1 = Mos(cell, "nmosHV", 750, 2, uref.strips[-1] + 0.75, array_top, ng=8)
-    ulsw2 = Mos(cell, "nmosHV", 10, 0.45, ulim1.strips[-1] + 0.75, 52.0)
-    ulim2 = Mos(cell, "nmosHV", 150, 2, ulsw2.strips[-1] + 0.75, 72.0, ng=5)
-    ulsw3 = Mos(cell, "nmosHV", 10, 0.45, ulim2.strips[-1] + 0.75, 52.0)
-    ulim3 = Mos(cell, "nmosHV", 150, 2, ulsw3.strips[-1] + 0.75, 72.0, ng=5)
-    under_end = ulim3.strips[-1] + 0.15
+    ulim1 = Mos(cell, "nmosHV", 750, 2, column_c + 1.9, array_top, ng=8)
+    column_d = ulim1.strips[-1] + 1.05
+    under_end = column_d + 1.0
     ptap(cell, 42.0, under_end + 0.5, 40.3)
+    tie_column(cell, "ptap1", column_a, 41.3, 79.5)
+    tie_column(cell, "ptap1", column_b, 41.3, row_top)
+    tie_column(cell, "ptap1", column_c, 41.3, array_top)
+    tie_column(cell, "ptap1", column_d, 41.3, array_top)
     rect(cell, "Metal1", 42.0, 0.8, 42.8, 41.0)                             # vss
     rect(cell, "Metal1", under_end - 0.3, 0.8, under_end + 0.5, 41.0)
-    for device, indices in ((uref, (0, 2, 4)), (ulim1, (0, 2, 4, 6, 8)), (ulim2, (0, 2, 4)), (ulim3, (0, 2, 4))):
-        for index in indices:
-            device.drop(index, 40.8)
-    uref.gate()
-    uref.tie(1)
-    uref.tie(3)
-    damper_join(cell, uref, [1], 105.7, x1=15.85)                            # under_rest
+    for index in (0, 2, 4, 6, 8):
+        ulim1.drop(index, 40.8)
     damper_join(cell, ulock, [1], 49.0)
-    damper_join(cell, ulim1, [1, 3, 5, 7], 49.0, x1=ulock.strips[1])
-    damper_join(cell, ulsw2, [0], 49.0, x1=ulock.strips[1])
-    damper_join(cell, ulsw3, [0], 49.0, x1=ulock.strips[1])                  # under_lim
-    damper_join(cell, ulsw2, [1], 50.6)
-    damper_join(cell, ulim2, [1, 3, 5], 50.6, x1=ulsw2.strips[1])            # under_lim2
-    damper_join(cell, ulsw3, [1], 50.6)
-    damper_join(cell, ulim3, [1, 3, 5], 50.6, x1=ulsw3.strips[1])            # under_lim3
-    for device in (ulim1, ulim2, ulim3):
-        xs = damper_gates(cell, [device])
-        m3(cell, xs[0], nbias, device.gate_y, ends=False)
-        via(cell, xs[0], device.gate_y, "Metal2", "Metal3")
-        via(cell, xs[0], nbias, "Metal3", "Metal4")
-    for device in (ulsw2, ulsw3):
-        device.gate()
-        xs = [sum(device.gates[0]) / 2]
-        m3(cell, xs[0], device.gate_y, range_, ends=False)
-        via(cell, xs[0], device.gate_y, "Metal2", "Metal3")
-        via(cell, xs[0], range_, "Metal3", "Metal4")
-    rect(cell, "TGO", 41.7, 39.8, under_end + 0.8, 143.0)
+    damper_join(cell, ulim1, [1, 3, 5, 7], 49.0, x1=ulock.strips[1])         # under_lim
+    xs = damper_gates(cell, [ulim1])
+    m3(cell, xs[0], nbias, ulim1.gate_y, ends=False)
+    via(cell, xs[0], ulim1.gate_y, "Metal2", "Metal3")
+    via(cell, xs[0], nbias, "Metal3", "Metal4")
+
+    lower_top, switch_top = 38.5, 36.5
+    ptap(cell, 42.0, column_c + 1.0, 2.0)
+    ulsw2 = Mos(cell, "nmosHV", 10, 0.45, 43.7, switch_top)
+    ulim2 = Mos(cell, "nmosHV", 150, 2, ulsw2.strips[-1] + 0.75, lower_top, ng=5)
+    ulsw3 = Mos(cell, "nmosHV", 10, 0.45, ulim2.strips[-1] + 0.75, switch_top)
+    ulim3 = Mos(cell, "nmosHV", 150, 2, ulsw3.strips[-1] + 0.75, lower_top, ng=5)
+    for device in (ulim2, ulim3):
+        for index in (0, 2, 4):
+            device.drop(index, 2.5)
+    lim_x = column_c + 0.5
+    ulsw2.tap(0, 28.5)
+    ulsw3.tap(0, 28.5)
+    m2(cell, ulsw2.strips[0], lim_x, 28.5)
+    m3(cell, lim_x, 28.5, 49.0)                                              # under_lim
+    damper_join(cell, ulsw2, [1], 30.0)
+    damper_join(cell, ulim2, [1, 3, 5], 30.0, x1=ulsw2.strips[1])            # under_lim2
+    damper_join(cell, ulsw3, [1], 30.0)
+    damper_join(cell, ulim3, [1, 3, 5], 30.0, x1=ulsw3.strips[1])            # under_lim3
+    damper_gates(cell, [ulim2, ulim3])
+    nbias_x = column_d + 0.5
+    m2(cell, ulim3.gates[-1][1] - 0.2, nbias_x, ulim3.gate_y)                # nbias
+    via(cell, nbias_x, ulim3.gate_y, "Metal2", "Metal3")
+    m3(cell, nbias_x, ulim3.gate_y, nbias, ends=False)
+    via(cell, nbias_x, nbias, "Metal3", "Metal4")
+    ulsw2.gate()
+    ulsw3.gate()
+    rect(cell, "TGO", 41.7, 1.7, under_end + 0.8, 143.0)
 
     # RANGE COMPLEMENT
     split = under_end + 1.7
@@ -702,11 +764,15 @@ def draw_damper(cell):
     rect(cell, "TGO", split + 1.8, 7.8, split + 10.1, 13.2)
 
     # GATE LINE
-    wire(cell, "Metal4", upulse.strips[0], 64.0, split, 64.0)
+    wire(cell, "Metal4", upulse.strips[1], 64.0, split, 64.0)
     wire(cell, "Metal4", split, -7.0, split, 64.0)
+    m2(cell, sum(ulsw2.gates[0]) / 2, split - 0.4, ulsw2.gate_y)               # range
+    via(cell, split - 0.4, ulsw2.gate_y, "Metal2", "Metal3")
 
     # OVERSHOOT ARRAYS
-    # Well ties run up between the rows, since no P+ diffusion may lie over 20 um from one.
+    # Well ties run up between the rows, since no P+ diffusion may lie over 20 um from one. The
+    # pulse device and its replica share one row as in the undershoot path, with the pulse fingers
+    # spread so that both have one centroid.
     well = split + 1.3
     ties = [well + 0.7]
     olim3 = Mos(cell, "pmosHV", 500, 2, ties[0] + 1.9, array_top, ng=5)
@@ -717,23 +783,17 @@ def draw_damper(cell):
     olim1 = Mos(cell, "pmosHV", 500, 2, olsw2.strips[-1] + 1.05, array_top, ng=5)
     oreplica = Mos(cell, "pmosHV", 300, 0.4, olim1.strips[-1] + 1.05, 117.0, ng=4)
     ties.append(oreplica.strips[-1] + 1.05)
-    oref = Mos(cell, "pmosHV", 320, 0.4, ties[-1] + 1.9, 122.0, ng=8)
-    opulse = Mos(cell, "pmosHV", 120, 0.4, oref.strips[-1] + 1.05, 122.5)
-    olock = Mos(cell, "pmosHV", 80, 0.4, opulse.strips[-1] + 0.85, 122.5)  # wider gap for pSD space
-    over_end = olock.strips[-1] + 0.15
-    ntap(cell, ties[0], oref.strips[-1] + 0.15, 40.3)
-
-    # The pulse finger reaches below the tie row, so a tie of its own runs beside the lower end
-    foot = opulse.strips[0] - 2.05
-    ntap(cell, foot, foot + 1.0, opulse.bottom, height=round(38.3 - opulse.bottom, 3))
-    rect(cell, "Metal1", foot + 0.16, 37.9, foot + 0.84, 40.7)              # vin
-    rect(cell, "NWell", foot - 0.62, opulse.bottom - 0.62, over_end + 0.62, 39.6)
-    rect(cell, "TGO", foot - 0.8, opulse.bottom - 0.8, over_end + 0.9, 39.5)
+    olock = Mos(cell, "pmosHV", 80, 0.4, ties[-1] + 1.9, 122.0)
+    row = finger_row(cell, "pmosHV", 40, 0.4, "DRRPRRPRRPRRD", olock.strips[-1] + 0.95, 122.0)
+    opulses, orefs = role(row, "P"), role(row, "R")
+    ties.append(row[-1][1].strips[-1] + 1.05)
+    over_end = ties[-1] + 1.0
+    ntap(cell, ties[0], over_end, 40.3)
     for x in ties:
         ntap(cell, x, x + 1.0, 41.6, height=100.4)
         rect(cell, "Metal1", x + 0.16, 41.0, x + 0.84, 41.9)
     rect(cell, "Metal1", ties[0] + 0.16, 141.5, ties[0] + 0.84, 143.6)     # vin
-    for device, indices in ((olim3, (0, 2, 4)), (olim2, (0, 2, 4)), (olim1, (0, 2, 4)), (oref, (0, 2, 4, 6, 8))):
+    for device, indices in ((olim3, (0, 2, 4)), (olim2, (0, 2, 4)), (olim1, (0, 2, 4))):
         for index in indices:
             device.drop(index, 40.8)
     damper_join(cell, olim3, [1, 3, 5], 50.6, x2=olsw3.strips[0])
@@ -743,14 +803,11 @@ def draw_damper(cell):
     damper_join(cell, olim1, [1, 3, 5], 50.6, x2=oreplica.strips[4])
     for index in (0, 2, 4):
         oreplica.tap(index, 50.6)                                            # over_unit
-    damper_join(cell, olsw3, [1], 49.0, x2=olock.strips[1])
+    damper_join(cell, olsw3, [1], 49.0, x2=olock.strips[0])
     olsw2.tap(1, 49.0)
     oreplica.tap(1, 49.0)
     oreplica.tap(3, 49.0)
-    olock.tap(1, 49.0)                                                       # over_lim
-    damper_strap(cell, opulse, olock, 42.5, 122.5)                           # over_src
-    via(cell, opulse.strips[0], 64.0, "Metal1", "Metal4")
-    wire(cell, "Metal4", split, 64.0, opulse.strips[0], 64.0)               # gate
+    olock.tap(0, 49.0)                                                       # over_lim
     oreplica.gate()
     m2(cell, oreplica.gates[0][0] + 0.2, oreplica.gates[-1][1] - 0.2, oreplica.gate_y)
     replica_x = sum(oreplica.gates[1]) / 2
@@ -768,14 +825,30 @@ def draw_damper(cell):
         m3(cell, x, device.gate_y, low_range, ends=False)
         via(cell, x, device.gate_y, "Metal2", "Metal3")
         via(cell, x, low_range, "Metal3", "Metal4")
-    oref.gate()
-    for index in (1, 3, 5, 7):
-        oref.tie(index)
-    oref.tap(1, 120.0, top="Metal3")
-    m3(cell, oref.strips[1], 120.0, 134.0, ends=False)
-    via(cell, oref.strips[1], 134.0, "Metal2", "Metal3")
-    m2(cell, oref.strips[1], width - 8.85, 134.0)                             # over_rest
-    opulse.gate()
+
+    # Pulse and replica row: sources on the tie row, drains on tracks below and above the gates
+    for device in role(row, "D"):
+        dummy(device, 40.8)
+    for device in orefs:
+        device.drop(0, 40.8)
+        device.tie(1)
+        device.tap(1, 120.5)
+    m2(cell, orefs[0].strips[1], orefs[-1].strips[1], 120.5)
+    m3(cell, orefs[-1].strips[1], 120.5, 134.0)
+    m2(cell, orefs[-1].strips[1], width - 8.85, 134.0)                         # over_rest
+    for device in opulses:
+        device.gate()
+        device.tap(0, 121.4)
+        device.tap(1, 83.0)
+    olock.tap(1, 121.4)
+    m2(cell, olock.strips[1], opulses[-1].strips[0], 121.4)                  # over_src
+    m2(cell, opulses[0].strips[1], opulses[-1].strips[1], 83.0)              # gate
+    drain_x = opulses[1].strips[1]
+    via(cell, drain_x, 83.0, "Metal2", "Metal4")
+    wire(cell, "Metal4", drain_x, 64.0, drain_x, 83.0)
+    wire(cell, "Metal4", split, 64.0, drain_x, 64.0)
+    gate_x = sum(opulses[-1].gates[0]) / 2
+    m2(cell, sum(opulses[0].gates[0]) / 2, gate_x, opulses[0].gate_y)          # over_gate
     rect(cell, "NWell", well, 39.6, over_end + 0.62, 143.2)
     rect(cell, "TGO", well - 0.2, 39.5, over_end + 0.9, 143.4)
 
@@ -860,10 +933,10 @@ def draw_damper(cell):
     # OVERSHOOT PULSE
     place(cell, pcell("cmim", w=f"{couple_over}u", l=f"{couple_over}u"), column, 85.0)
     top = 85.0 + couple_over
-    gate_x = sum(opulse.gates[0]) / 2
+    gate_y = opulses[-1].gate_y
     rect(cell, "TopMetal1", column - 5.6, top - 2.0, width - 4.4, top + 3.5)  # over_gate
-    rect(cell, "TopMetal1", gate_x - 1.0, opulse.gate_y - 1.0, column - 5.6, opulse.gate_y + 1.0)
-    damper_stack(cell, gate_x, opulse.gate_y, "Metal2")                      # straight onto the pulse gate
+    rect(cell, "TopMetal1", gate_x - 1.0, gate_y - 1.0, column - 5.6, gate_y + 1.0)
+    damper_stack(cell, gate_x, gate_y, "Metal2")                             # straight onto the pulse gate
     serpentine(cell, column + 2.0, 126.0, 20, 15.0)                          # xorest, over_rest to over_gate
     damper_stack(cell, column + 2.25, top + 2.0, "Metal1")
     rect(cell, "Metal1", column + 2.02, top + 1.8, column + 2.48, 125.85)
@@ -954,12 +1027,13 @@ def draw_damper(cell):
     wire(cell, "Metal4", enable_x, ulock.gate_y, enable_x, enable_y)
 
     # OVERSHOOT HOLD-OFF
-    # The busy device stands on the pulse device's gate poly and source strip, so over_gate needs
-    # no track of its own. Its load, the undershoot block and the capacitor sit east of the well.
-    busy_top = opulse.top + 0.76 + 8.0
-    obusy = Mos(cell, "pmosHV", 8, 0.4, opulse.strips[0] - 0.15, busy_top)
-    rect(cell, "GatPoly", opulse.gates[0][0], opulse.top + 0.4, opulse.gates[0][1], obusy.bottom + 0.04)
-    rect(cell, "Metal1", opulse.strips[1], opulse.top - 0.2, opulse.strips[1] + 0.16, obusy.bottom + 0.24)  # over_src
+    # The busy device stands on the east pulse finger's gate poly and source strip, so over_gate
+    # needs no track of its own. Its load, the undershoot block and the capacitor sit east of the well.
+    pulse = opulses[-1]
+    busy_top = pulse.top + 0.76 + 8.0
+    obusy = Mos(cell, "pmosHV", 8, 0.4, pulse.strips[0] - 0.15, busy_top)
+    rect(cell, "GatPoly", pulse.gates[0][0], pulse.top + 0.4, pulse.gates[0][1], obusy.bottom + 0.04)
+    rect(cell, "Metal1", pulse.strips[0] - 0.16, pulse.top - 0.2, pulse.strips[0], obusy.bottom + 0.24)  # over_src
     olock.gate()
     lock_x = sum(olock.gates[0]) / 2
     via(cell, lock_x, olock.gate_y, "Metal2", "Metal3")
@@ -972,11 +1046,11 @@ def draw_damper(cell):
     ptap(cell, base, base + 9.0, 125.0)
     obusyload = Mos(cell, "nmosHV", 2.5, 2, base, 132.5)
     ublock = Mos(cell, "nmosHV", 1, 0.45, base + 3.4, 128.5)
-    obusy.tap(0, busy_y)
+    obusy.tap(1, busy_y)
     obusyload.drop(0, busy_y)
     via(cell, obusyload.strips[0], busy_y, "Metal1", "Metal2")
     ublock.gate()
-    m2(cell, obusy.strips[0], sum(ublock.gates[0]) / 2, busy_y)             # over_busy
+    m2(cell, obusy.strips[1], sum(ublock.gates[0]) / 2, busy_y)             # over_busy
     obusyload.drop(1, 125.5)
     ublock.drop(0, 125.5)
     obusyload.gate()
@@ -1233,10 +1307,11 @@ def draw_core(cell, ota, damper):
     # Eight 75 um fingers, so the extracted netlist carries eight devices, not sixty.
     bleed = Mos(cell, "nmosHV", 600, 2, 140.0, 156.5, ng=8)
     cascode = Mos(cell, "nmosHV", 10, 0.5, 167.0, 145.0)
-    ptap(cell, 139.0, 172.5, 79.5)
-    # The east tie keeps the cascode within the 20 um latch-up distance (LU.b)
-    place(cell, pcell("ptap1", w="1u", l="62u"), 171.5, 80.5)
-    rect(cell, "Metal1", 171.58, 80.0, 172.42, 81.0)
+    ptap(cell, 138.0, 172.5, 79.5)
+    # Tie columns on both sides keep every portion of the fingers and the cascode within the 20 um
+    # latch-up distance (LU.b)
+    tie_column(cell, "ptap1", 138.0, 80.5, 156.5)
+    tie_column(cell, "ptap1", 171.5, 80.5, 156.5)
     bleed.gate()
     cascode.gate()
     for index in range(0, 9, 2):
@@ -1262,7 +1337,7 @@ def draw_core(cell, ota, damper):
     rect(cell, "Metal1", 132.0, 79.53, 139.3, 80.47)        # vss
     via(cell, 132.3, 80.0, "Metal1", "Metal3")
     wire(cell, "Metal3", 132.3, 1.5, 132.3, 80.0)
-    rect(cell, "TGO", 138.3, 79.0, 173.0, 157.6)
+    rect(cell, "TGO", 137.5, 79.0, 173.0, 157.6)
 
     # GATE AND OUTPUT LINES
     rect(cell, "Metal4", 127.1, 5.0, width, 7.0)            # gate
