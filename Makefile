@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 VENV := build/venv
 
-.PHONY: all gds model layout-png pytest signoff test typical crossings mismatch extracted model-extracted datasheet model-records clean
+.PHONY: all gds model latchup layout-png pytest signoff test typical crossings mismatch extracted model-extracted datasheet model-records clean
 
 all: gds model
 
@@ -14,6 +14,11 @@ gds:
 	@"$(KLAYOUT_PYTHON)" -c "import klayout.db" 2>/dev/null || \
 		{ echo "KLAYOUT_PYTHON='$(KLAYOUT_PYTHON)' can't import klayout; set PYTHON_EXE or KLAYOUT_PYTHON" >&2; exit 1; }
 	$(KLAYOUT_PYTHON) layout/ldo_core.py
+
+# The kit's latch-up rules LU.a and LU.b on every portion of diffusion. The kit's deck passes a
+# diffusion shape that has any part within reach of a tie, so this check stands in for it.
+latchup: gds
+	$(KLAYOUT_PYTHON) layout/latchup.py build/gds/ldo_core.gds ldo_core
 
 # MODEL
 model: build/model/bilevel_ldo.osdi
@@ -27,7 +32,7 @@ layout-png: gds
 	$(KLAYOUT_PYTHON) layout/render.py
 
 pytest:
-	$(PYTHON) -m pytest -q tests
+	KLAYOUT_PYTHON="$(KLAYOUT_PYTHON)" $(PYTHON) -m pytest -q tests
 
 # Every configuration is run whole; the verdict is the last line of each report.
 signoff: all
@@ -36,7 +41,7 @@ signoff: all
 		signoff run -j $(JOBS) $$config; \
 	done
 
-test: all pytest
+test: all latchup pytest
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 	$(MAKE) --no-print-directory signoff
 
