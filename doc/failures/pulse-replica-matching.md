@@ -15,3 +15,12 @@ centroid. The overshoot row is D R R P R R P R R P R R D, whose three pulse fing
 centroid of the eight replica fingers. The overshoot hold-off device xobusy still stands on the
 east pulse finger's gate poly, above the row. LVS drops the four new dummies, and the extracted
 core carries them as devices with all four terminals on one rail.
+
+The split is not free. In the kit's models a 40 um replica finger rests the pulse device a little
+further from conduction than an 80 um one did, so the old drawing flattered the undershoot. With
+xuref in eight fingers, `signoff sim signoff/bilevel_ldo.toml step_low --corner ff_hot` gives
+150.04 mV of low-range undershoot on the schematic against 148.64 mV with four fingers, just over
+the 150 mV limit. The high-range undershoot at ff_hot rises from 213.5 to 216.7 mV on the
+schematic (step_high) and from 206.1 to 209.4 mV on the extracted core (`signoff run
+signoff/ldo_core.toml`). All of these runs are at 2ba20b4 with ip/ldo_damper.spice as committed.
+The low-range margin has to come back from the circuit, not from a mismatched replica.
