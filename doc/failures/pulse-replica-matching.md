@@ -17,10 +17,11 @@ east pulse finger's gate poly, above the row. LVS drops the four new dummies, an
 core carries them as devices with all four terminals on one rail.
 
 The split is not free. In the kit's models a 40 um replica finger rests the pulse device a little
-further from conduction than an 80 um one did, so the old drawing flattered the undershoot. With
-xuref in eight fingers, `signoff sim signoff/bilevel_ldo.toml step_low --corner ff_hot` gives
-150.04 mV of low-range undershoot on the schematic against 148.64 mV with four fingers, just over
-the 150 mV limit. The high-range undershoot at ff_hot rises from 213.5 to 216.7 mV on the
-schematic (step_high) and from 206.1 to 209.4 mV on the extracted core (`signoff run
-signoff/ldo_core.toml`). All of these runs are at 2ba20b4 with ip/ldo_damper.spice as committed.
-The low-range margin has to come back from the circuit, not from a mismatched replica.
+further from conduction than an 80 um one did, so the old drawing flattered the undershoot. On the
+schematic at ff_hot (`signoff sim signoff/bilevel_ldo.toml step_low --corner ff_hot` at 2ba20b4)
+the low-range undershoot is 150.04 mV with xuref in eight fingers and 148.64 mV with the same
+tree and four, just over the 150 mV limit. The high-range undershoot at ff_hot rises from
+213.5 mV (CI run of 445cd02) to 216.7 mV on the schematic (step_high, same command and commit),
+and on the extracted core from 206.07 mV (`signoff sim signoff/ldo_core.toml step_high --corner
+ff_hot` at 4ee7c2b) to 209.36 mV (`signoff run signoff/ldo_core.toml` at 1e1d06e). The low-range
+margin has to come back from the circuit, not from a mismatched replica.
