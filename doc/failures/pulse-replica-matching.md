@@ -16,8 +16,9 @@ centroid of the eight replica fingers. The overshoot hold-off device xobusy stil
 east pulse finger's gate poly, above the row. LVS drops the four new dummies, and the extracted
 core carries them as devices with all four terminals on one rail.
 
-The split is not free. In the kit's models a 40 um replica finger rests the pulse device a little
-further from conduction than an 80 um one did, so the old drawing flattered the undershoot. On the
+The split is not free. The kit's models treat a 40 um replica finger differently from an 80 um
+one, and the undershoot grows with the finger count of xuref alone (the rest point itself was not
+probed), so the old drawing flattered the undershoot through the mismatched fingers. On the
 schematic at ff_hot (`signoff sim signoff/bilevel_ldo.toml step_low --corner ff_hot` at 2ba20b4)
 the low-range undershoot is 150.04 mV with xuref in eight fingers and 148.64 mV with the same
 tree and four, just over the 150 mV limit. The high-range undershoot at ff_hot rises from
