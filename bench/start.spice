@@ -56,6 +56,8 @@
 
 * OVERSHOOT PATH
 .nodeset v(xldo.xregulator.xcore.xdamper.over_in)=0.64 v(xldo.xregulator.xcore.xdamper.over_out)=0.64
+.nodeset v(xldo.xregulator.xcore.xdamper.over_lead)=0.64
+.nodeset v(xldo.xregulator.xcore.xdamper_over_lead)=0.64
 .nodeset v(xldo.xregulator.xcore.xdamper.over_snk1)=0 v(xldo.xregulator.xcore.xdamper.over_src1)={vdd}
 .nodeset v(xldo.xregulator.xcore.xdamper.over_pull2)={range_at_start ? 0.63 : 0}
 .nodeset v(xldo.xregulator.xcore.xdamper.over_load2)={range_at_start ? vdd-0.66 : vdd}

@@ -46,11 +46,11 @@ xulsw3 under_lim range under_lim3 vss sg13_hv_nmos w=10u l=0.45u
 xulim3 under_lim3 nbias vss vss sg13_hv_nmos w=150u l=2u ng=5 ; 15 uA
 
 * UNDERSHOOT HOLD-OFF
-* under_busy falls while the pulse device conducts and recovers over about 300 to 400 ns, so the
-* overshoot pulse stays off through the recovery that this path has caused.
+* under_busy falls once the pulse device carries about 1 uA and recovers over about 0.5 us, so
+* the overshoot pulse stays off through the recovery that this path has caused.
 xubusy under_busy under_gate under_deg vss sg13_hv_nmos w=1u l=0.5u ; pulse W/40, its gate load on under_gate cost undershoot_low at ff_hot
-xubusyload under_busy pbias vin vin sg13_hv_pmos w=2.5u l=2u ; 0.25 uA
-xubusycap under_busy vss cap_cmim w=7u l=7u ; 70 fF, sets the hold-off
+xubusyload under_busy pbias vin vin sg13_hv_pmos w=2u l=8u ; 50 nA, trips at about 1 uA of pulse current
+xubusycap under_busy vss cap_cmim w=3.1u l=3.1u ; 14 fF, sets the hold-off
 xoblock over_block under_busy vin vin sg13_hv_pmos w=1u l=0.5u
 xoblockload over_block nbias vss vss sg13_hv_nmos w=10u l=2u ; 1 uA
 
@@ -60,7 +60,10 @@ xrovr over_out over_in vss rhigh w=0.5u l=300u ; 1 Mohm self-bias, input corner 
 * Above about 1 MHz the inverter alone would integrate vout, and the fast loop through the pass
 * gate then rings at about 55 MHz while the pulse conducts. The feedback capacitor makes the
 * inverter a charge amplifier with a gain of about 13 there, so the loop keeps its phase.
-xovrfb over_out over_in cap_cmim w=10u l=10u ; 0.15 pF
+* The resistor in series puts a zero near that frequency. Without it the first swing of a
+* release ramp took a second cycle above 10 mV at tt.
+xovrfb over_lead over_in cap_cmim w=10u l=10u ; 0.15 pF
+xovrlead over_out over_lead vss rhigh w=0.5u l=6u ; 20 kohm
 
 * OVERSHOOT INVERTER, LOW RANGE CELL
 xoenn1 over_snk1 vin vss vss sg13_hv_nmos w=10u l=0.45u
@@ -85,15 +88,19 @@ xolim1 over_unit pbias vin vin sg13_hv_pmos w=500u l=2u ng=5 ; 50 uA
 * The low-range unit feeds the gate through a tenth-size copy of the pass device, so this pulse
 * fades as the pass current falls and can't switch the pass device off at light load.
 xoreplica over_lim gate over_unit vin sg13_hv_pmos w=300u l=0.4u ng=4 ; pass W/10 at the pass L
+* In the high range one unit drives the gate directly and a larger one through the replica.
+* The pulse then fades as the pass device turns off and ends near the gate's new level. With
+* the whole high-range limit direct, it held the pass device off after vout had come back, and
+* the load pulled vout up to 146 mV below its level.
 xolsw2 over_lim low_range over_lim2 vin sg13_hv_pmos w=20u l=0.4u
-xolim2 over_lim2 pbias vin vin sg13_hv_pmos w=500u l=2u ng=5
-xolsw3 over_lim low_range over_lim3 vin sg13_hv_pmos w=20u l=0.4u
-xolim3 over_lim3 pbias vin vin sg13_hv_pmos w=500u l=2u ng=5
+xolim2 over_lim2 pbias vin vin sg13_hv_pmos w=500u l=2u ng=5 ; 50 uA
+xolsw3 over_unit low_range over_lim3 vin sg13_hv_pmos w=20u l=0.4u
+xolim3 over_lim3 pbias vin vin sg13_hv_pmos w=1500u l=2u ng=15 ; 150 uA, through the replica
 
 * OVERSHOOT HOLD-OFF
 xobusy over_busy over_gate over_src vin sg13_hv_pmos w=8u l=0.4u ; pulse W/15
-xobusyload over_busy nbias vss vss sg13_hv_nmos w=2.5u l=2u ; 0.25 uA
-xobusycap over_busy vss cap_cmim w=7u l=7u ; 70 fF, sets the hold-off
+xobusyload over_busy nbias vss vss sg13_hv_nmos w=2u l=8u ; 50 nA, trips at about 1 uA of pulse current
+xobusycap over_busy vss cap_cmim w=3.1u l=3.1u ; 14 fF, sets the hold-off
 xublock under_enable over_busy vss vss sg13_hv_nmos w=1u l=0.45u
 xuenload under_enable pbias vin vin sg13_hv_pmos w=10u l=2u ; 1 uA
 .ends ldo_damper
