@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 VENV := build/venv
 
-.PHONY: all gds model latchup layout-png pytest signoff test typical crossings mismatch extracted model-extracted datasheet model-records clean
+.PHONY: all gds model latchup layout-png pytest signoff test typical crossings mismatch extracted model-extracted datasheet model-records pulses clean
 
 all: gds model
 
@@ -79,6 +79,11 @@ datasheet: all $(VENV)/.plots
 # the range_burst testbench on the transistors take most of the time; the model runs take seconds.
 model-records: all $(VENV)/.plots
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(VENV)/bin/python records/model.py -j 2
+
+# Both damper pulse currents through the high-range load step at the sign-off corners, on the
+# schematic, with their plot in doc/plots/.
+pulses: all $(VENV)/.plots
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(VENV)/bin/python records/pulses.py -j $(JOBS)
 
 clean:
 	rm -rf build
