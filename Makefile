@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 VENV := build/venv
 
-.PHONY: all gds model latchup layout-png pytest signoff test typical crossings mismatch extracted model-extracted datasheet model-records pulses clean
+.PHONY: all gds model latchup layout-png pytest signoff test typical crossings mismatch datasheet model-records pulses clean
 
 all: gds model
 
@@ -56,13 +56,6 @@ crossings: all
 
 mismatch: all
 	$(PYTHON) records/write.py -j $(JOBS) mismatch
-
-extracted: all
-	$(PYTHON) records/write.py -j $(JOBS) extracted
-
-# The model bench is one command at each corner, so it runs on one core.
-model-extracted: all
-	$(PYTHON) records/write.py -j 1 model_extracted
 
 # DATASHEET
 # Load steps, loop gain and start-up on the extracted core, drawn into doc/plots/. It runs on two

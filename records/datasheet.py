@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 from records import plots  # noqa: E402
 
 BUILD = ROOT / "build" / "datasheet"
-CONFIGURATION = ROOT / "records" / "extracted.toml"
+CONFIGURATION = ROOT / "signoff" / "bilevel_ldo.toml"
 EXTRACTED_MARK = "* ldo_core, extracted by Magic"
 
 # RUNS
@@ -95,8 +95,7 @@ def record(revision, results, drawn, wall):
     lines = ["# Datasheet runs", "",
              "Written by `make datasheet` (records/datasheet.py, plots drawn by records/plots.py); do not edit "
              "by hand. Every run simulates ldo_core extracted by signoff from build/gds/ldo_core.gds, beside "
-             "the schematic pass device, bias and divider, through records/extracted.toml, which adds "
-             "ldo_core's layout key to signoff/bilevel_ldo.toml. The status column of "
+             "the schematic pass device, bias and divider, as signoff/bilevel_ldo.toml gives it. The status column of "
              "signoff's tables reads 'on the schematic' because those three blocks are schematics.", "",
              f"Made at {revision}. The runs took {wall:.0f} s.", "",
              "## Plots", "", "| Plot | Runs | Status |", "|---|---|---|"]
