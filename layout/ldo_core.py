@@ -238,21 +238,16 @@ def draw_ota(cell):
     diode_b = Mos(cell, "nmosHV", 8, 4, 19.8, mirror_top)
     sense = Mos(cell, "nmosHV", 11.5, 4, 25.4, mirror_top)
     excess = Mos(cell, "nmosHV", 1, 2, 31.0, mirror_top)
-    gain_switch = Mos(cell, "nmosHV", 2, 0.45, 51.4, mirror_top)
-    inverter_n = Mos(cell, "nmosHV", 1, 0.45, 53.5, mirror_top)
     ptap(cell, 2.5, 55.0, 46.6)
-    for unit in (diode_a, sink_a, sink_b, diode_b, sense, excess, inverter_n):
+    for unit in (diode_a, sink_a, sink_b, diode_b, sense, excess):
         unit.gate()
         unit.drop(0, 47.1)
-    gain_switch.gate()
     diode_a.tie(1)
     diode_b.tie(1)
     excess.tie(1)
     gate_y = mirror_top + 0.38
     m2(cell, 3.2, 29.9, gate_y)                      # turn
     m2(cell, 31.2, 33.34, gate_y)                    # excess
-    m2(cell, 51.5, 53.1, gate_y)                     # rangeb
-    m2(cell, 53.9, 57.5, gate_y)                     # range
 
     sink_a.tap(1, 61.9)
     sink_b.tap(1, 61.9)
@@ -260,13 +255,6 @@ def draw_ota(cell):
     sense.tap(1, 62.9)
     excess.tap(1, 62.9)
     m2(cell, sense.strips[1], excess.strips[1], 62.9)     # excess
-    gain_switch.tap(0, 62.9)
-    m2(cell, 45.0, gain_switch.strips[0], 62.9)          # pullgate
-    gain_switch.tap(1, 61.9)
-    m2(cell, 47.8, gain_switch.strips[1], 61.9)          # lowgain
-    inverter_n.tap(1, 62.9)
-    m2(cell, 52.9, 56.3, 62.9)                           # rangeb
-    m3(cell, 52.9, 62.9, gate_y)
 
     # LOAD ROW
     # Loads and mirrors in 12/3 units, common-centroid S L1 L2 T T L2 L1 S.
@@ -277,11 +265,12 @@ def draw_ota(cell):
                        ["source_a", "load1_a", "load2_a", "turn_a", "turn_b", "load2_b", "load1_b", "source_b"]):
         units[name] = Mos(cell, "pmosHV", 12, 3, x, load_top)
     pull_diode = Mos(cell, "pmosHV", 1, 0.5, 44.6, load_top)
-    inverter_p = Mos(cell, "pmosHV", 1, 0.5, 54.4, load_top)
+    gain_switch = Mos(cell, "pmosHV", 2, 0.4, 54.2, load_top)
     ntap(cell, 2.7, 55.7, 65.3)
-    for unit in [sense_p, pull_diode, inverter_p] + list(units.values()):
+    for unit in [sense_p, pull_diode] + list(units.values()):
         unit.gate()
         unit.drop(0, 65.8)
+    gain_switch.gate()
     for name in ("load1_a", "load1_b", "load2_a", "load2_b"):
         units[name].tie(1)
     pull_diode.tie(1)
@@ -292,8 +281,11 @@ def draw_ota(cell):
     m2(cell, 44.8, 45.2, gate_y)                     # pullgate
     m2(cell, 54.6, 57.5, gate_y)                     # range
 
-    inverter_p.tap(1, 81.8)
-    m2(cell, inverter_p.strips[1], 56.3, 81.8)           # rangeb
+    gain_switch.tap(0, 81.8)
+    m2(cell, 45.0, gain_switch.strips[0], 81.8)          # pullgate
+    gain_switch.drop(1, 79.8)
+    gain_switch.tap(1, 79.8)
+    m2(cell, 47.8, gain_switch.strips[1], 79.8)          # lowgain
     for unit in (units["source_a"], units["source_b"]):
         unit.tap(1, 80.8)
     m2(cell, units["source_a"].strips[1], 60.0, 80.8)    # out
@@ -312,6 +304,7 @@ def draw_ota(cell):
     limit = Mos(cell, "nmosHV", 30, 2, 6.4, 116.3)
     gain_high = Mos(cell, "nmosHV", 45, 2, 9.8, wide_top)
     gain_low = Mos(cell, "nmosHV", 45, 2, 13.2, wide_top)
+    gain_short = Mos(cell, "nmosHV", 1, 0.45, 18.6, 110.6)
     replica = Mos(cell, "pmosHV", 60, 0.4, 48.0, 146.3)
     pull = Mos(cell, "pmosHV", 20, 0.5, 50.4, 106.3)
     ptap(cell, 2.5, 17.8, 84.3)
@@ -321,7 +314,7 @@ def draw_ota(cell):
     # The west tie keeps the top of the replica within the 20 um latch-up distance (LU.a)
     place(cell, pcell("ntap1", w="1u", l="62u"), 45.9, 85.3)
     rect(cell, "Metal1", 45.98, 84.8, 46.82, 85.8)
-    for unit in (leg, limit, gain_high, gain_low, replica, pull):
+    for unit in (leg, limit, gain_high, gain_low, gain_short, replica, pull):
         unit.gate()
     leg.drop(0, 84.8)
     limit.drop(0, 84.8)
@@ -336,11 +329,15 @@ def draw_ota(cell):
     limit.tap(1, 110.0)
     gain_high.tap(0, 110.0)
     gain_low.tap(0, 110.0)
-    m2(cell, limit.strips[1], gain_low.strips[0], 110.0)  # limit
+    gain_short.tap(0, 110.0)
+    m2(cell, limit.strips[1], gain_short.strips[0], 110.0)  # limit
     gain_high.tap(1, 96.0)
     m2(cell, gain_high.strips[1], 45.0, 96.0)        # pullgate
     gain_low.tap(1, 98.0)
+    gain_short.drop(1, 98.0)
+    gain_short.tap(1, 98.0)
     m2(cell, gain_low.strips[1], 47.8, 98.0)         # lowgain
+    m2(cell, sum(gain_short.gates[0]) / 2, 57.5, gain_short.gate_y)  # range
     m2(cell, 45.0, 51.24, pull.gate_y)               # pullgate
     replica.tap(1, 100.0)
     pull.tap(0, 100.0)
@@ -362,17 +359,16 @@ def draw_ota(cell):
     m3(cell, 4.0, 9.8, 90.0)                         # rangeleg
     m3(cell, 31.5, mirror_top + 0.38, wide_gate)     # excess
     via(cell, 31.5, 77.8, "Metal2", "Metal3")
-    m3(cell, 45.0, 62.9, pull.gate_y)                # pullgate
+    m3(cell, 45.0, 81.8, pull.gate_y)                # pullgate
     for y in (gate_y, 96.0):
         via(cell, 45.0, y, "Metal2", "Metal3")
-    m3(cell, 47.8, 61.9, 98.0)                       # lowgain
+    m3(cell, 47.8, 79.8, 98.0)                       # lowgain
     m3(cell, 53.5, 80.8, replica.gate_y)             # out
     via(cell, 53.5, 94.0, "Metal2", "Metal3")
     m3(cell, 16.0, 61.9, 80.8)                       # out
     m3(cell, 26.0, mirror_top + 0.38, 79.8)          # turn
-    m3(cell, 56.3, 62.9, 81.8)                       # rangeb
-    m3(cell, 57.5, 12.68, 84.5, ends=False)          # range
-    for y in (12.68, mirror_top + 0.38, gate_y):
+    m3(cell, 57.5, 12.68, gain_short.gate_y, ends=False)  # range
+    for y in (12.68, gate_y, gain_short.gate_y):
         via(cell, 57.5, y, "Metal2", "Metal3")
 
     # SUPPLIES
@@ -398,7 +394,7 @@ def draw_ota(cell):
 
 
 # DAMPER
-DAMPER = (258.0, 13.0, 495.0, 158.0)             # region kept free for ldo_damper, core coordinates
+DAMPER = (258.0, 13.0, 530.0, 158.0)             # region kept free for ldo_damper, core coordinates
 
 
 def damper_stack(cell, x, y, bottom):
@@ -521,15 +517,16 @@ def draw_damper(cell):
     uld1, uld2, uenn1, uenn2, uhold2 = damper_row(cell, "nmosHV", [(40, 2, 2), (110, 2, 5), (10, 0.45, 1),
                                                                    (10, 0.45, 1), (10, 0.45, 1)], 3.0, n_top)
     uenn1.drop(0, 33.5)
-    uenn2.drop(1, 33.5)
-    uhold2.drop(1, 33.5)
+    for index in (0, 2, 4):
+        uld2.drop(index, 33.5)
     damper_join(cell, uld1, [0, 2], n_top - 5.0)
     damper_join(cell, uenn1, [1], n_top - 5.0, x1=uld1.strips[0])            # under_snk1
-    damper_join(cell, uld2, [0, 2, 4], n_top - 6.6)
-    damper_join(cell, uenn2, [0], n_top - 6.6, x1=uld2.strips[0], x2=uhold2.strips[0])
-    uhold2.tap(0, n_top - 6.6)                                               # under_snk2
+    damper_join(cell, uld2, [1, 3, 5], n_top - 6.6)
+    damper_join(cell, uenn2, [0], n_top - 6.6, x1=uld2.strips[1], x2=uhold2.strips[0])
+    uhold2.tap(0, n_top - 6.6)                                               # under_load2
     damper_join(cell, uld1, [1], n_top - 8.2)
-    damper_join(cell, uld2, [1, 3, 5], n_top - 8.2, x1=uld1.strips[1], x2=26.0)  # under_out
+    damper_join(cell, uenn2, [1], n_top - 8.2, x1=uld1.strips[1], x2=uhold2.strips[1])
+    uhold2.tap(1, n_top - 8.2)                                               # under_out
     damper_gates(cell, [uld1, uld2])
     m2(cell, 0.6, uld1.gates[0][0] + 0.2, uld1.gate_y)                       # nbias
     via(cell, 0.6, uld1.gate_y, "Metal2", "Metal3")
@@ -550,22 +547,21 @@ def draw_damper(cell):
     ntap(cell, 16.12, usw2.strips[-1] + 0.15, 58.3)
     rect(cell, "NWell", 2.38, 57.7, 6.6, 70.92)                             # vin
     rect(cell, "NWell", 9.4, 57.7, 12.7, 70.92)                             # under_src1
-    rect(cell, "NWell", 15.5, 57.7, 21.44, 70.92)                           # under_src2
-    for device in (uenp1, uenp2):
-        device.drop(0, 58.8)
+    rect(cell, "NWell", 15.5, 57.7, 21.44, 70.92)                           # vin
+    uenp1.drop(0, 58.8)
     for index in (0, 2):
         usw1.drop(index, 58.8)
     for index in (0, 2, 4):
         usw2.drop(index, 58.8)
-    via(cell, 4.5, 58.8, "Metal1", "Metal2")
+    for x in (1.4, 4.5, 18.5):
+        via(cell, x, 58.8, "Metal1", "Metal2")
     m2(cell, 1.4, vin_gate, 58.8)                                            # vin
-    via(cell, 1.4, 58.8, "Metal1", "Metal2")
     damper_join(cell, uenp1, [1], p_top - 1.2, x2=usw1.strips[0])
     usw1.tap(0, p_top - 1.2)                                                 # under_src1
-    damper_join(cell, uenp2, [1], p_top - 2.4, x2=usw2.strips[0])
-    usw2.tap(0, p_top - 2.4)                                                 # under_src2
-    damper_join(cell, usw1, [1], p_top - 3.6)
-    damper_join(cell, usw2, [1, 3, 5], p_top - 3.6, x1=usw1.strips[1], x2=40.85)  # under_out
+    damper_join(cell, uenp2, [1], p_top - 2.4)
+    damper_join(cell, usw2, [1, 3, 5], p_top - 2.4, x1=uenp2.strips[1])     # under_pull2
+    damper_join(cell, uenp2, [0], p_top - 3.6)
+    damper_join(cell, usw1, [1], p_top - 3.6, x1=uenp2.strips[0], x2=40.85)  # under_out
     uenp2.gate()
     m2(cell, 2.2, sum(uenp2.gates[0]) / 2, uenp2.gate_y)                    # low_range
     via(cell, 2.2, uenp2.gate_y, "Metal2", "Metal3")
@@ -775,12 +771,17 @@ def draw_damper(cell):
     # spread so that both have one centroid.
     well = split + 1.3
     ties = [well + 0.7]
-    olim3 = Mos(cell, "pmosHV", 500, 2, ties[0] + 1.9, array_top, ng=5)
-    olsw3 = Mos(cell, "pmosHV", 20, 0.4, olim3.strips[-1] + 1.05, 62.0)
-    olim2 = Mos(cell, "pmosHV", 500, 2, olsw3.strips[-1] + 1.05, array_top, ng=5)
-    ties.append(olim2.strips[-1] + 1.05)
-    olsw2 = Mos(cell, "pmosHV", 20, 0.4, ties[-1] + 1.9, 62.0)
-    olim1 = Mos(cell, "pmosHV", 500, 2, olsw2.strips[-1] + 1.05, array_top, ng=5)
+    # The 150 uA unit is drawn as two arrays of 8 and 7 fingers with a tie column between them,
+    # and its switch stands next to the replica's unit, whose source it feeds.
+    olim2 = Mos(cell, "pmosHV", 500, 2, ties[0] + 1.9, array_top, ng=5)
+    olsw2 = Mos(cell, "pmosHV", 20, 0.4, olim2.strips[-1] + 1.05, 62.0)
+    ties.append(olsw2.strips[-1] + 1.05)
+    olim3 = Mos(cell, "pmosHV", 800, 2, ties[-1] + 1.9, array_top, ng=8)
+    ties.append(olim3.strips[-1] + 1.05)
+    olim3b = Mos(cell, "pmosHV", 700, 2, ties[-1] + 1.9, array_top, ng=7)
+    olsw3 = Mos(cell, "pmosHV", 20, 0.4, olim3b.strips[-1] + 1.05, 62.0)
+    ties.append(olsw3.strips[-1] + 1.05)
+    olim1 = Mos(cell, "pmosHV", 500, 2, ties[-1] + 1.9, array_top, ng=5)
     oreplica = Mos(cell, "pmosHV", 300, 0.4, olim1.strips[-1] + 1.05, 117.0, ng=4)
     ties.append(oreplica.strips[-1] + 1.05)
     olock = Mos(cell, "pmosHV", 80, 0.4, ties[-1] + 1.9, 122.0)
@@ -793,18 +794,19 @@ def draw_damper(cell):
         ntap(cell, x, x + 1.0, 41.6, height=100.4)
         rect(cell, "Metal1", x + 0.16, 41.0, x + 0.84, 41.9)
     rect(cell, "Metal1", ties[0] + 0.16, 141.5, ties[0] + 0.84, 143.6)     # vin
-    for device, indices in ((olim3, (0, 2, 4)), (olim2, (0, 2, 4)), (olim1, (0, 2, 4))):
+    for device, indices in ((olim3, (0, 2, 4, 6, 8)), (olim3b, (0, 2, 4, 6)), (olim2, (0, 2, 4)), (olim1, (0, 2, 4))):
         for index in indices:
             device.drop(index, 40.8)
-    damper_join(cell, olim3, [1, 3, 5], 50.6, x2=olsw3.strips[0])
+    damper_join(cell, olim3, [1, 3, 5, 7], 50.6, x2=olsw3.strips[0])
+    damper_join(cell, olim3b, [1, 3, 5, 7], 50.6)
     olsw3.tap(0, 50.6)                                                       # over_lim3
     damper_join(cell, olim2, [1, 3, 5], 50.6, x2=olsw2.strips[0])
     olsw2.tap(0, 50.6)                                                       # over_lim2
-    damper_join(cell, olim1, [1, 3, 5], 50.6, x2=oreplica.strips[4])
+    damper_join(cell, olim1, [1, 3, 5], 50.6, x1=olsw3.strips[1], x2=oreplica.strips[4])
+    olsw3.tap(1, 50.6)
     for index in (0, 2, 4):
         oreplica.tap(index, 50.6)                                            # over_unit
-    damper_join(cell, olsw3, [1], 49.0, x2=olock.strips[0])
-    olsw2.tap(1, 49.0)
+    damper_join(cell, olsw2, [1], 49.0, x2=olock.strips[0])
     oreplica.tap(1, 49.0)
     oreplica.tap(3, 49.0)
     olock.tap(0, 49.0)                                                       # over_lim
@@ -814,7 +816,7 @@ def draw_damper(cell):
     via(cell, replica_x, oreplica.gate_y, "Metal2", "Metal3")
     wire(cell, "Metal3", replica_x, 64.0, replica_x, oreplica.gate_y)
     via(cell, replica_x, 64.0, "Metal3", "Metal4")
-    for device in (olim3, olim2, olim1):
+    for device in (olim3, olim3b, olim2, olim1):
         xs = damper_gates(cell, [device])
         m3(cell, xs[0], pbias, device.gate_y, ends=False)
         via(cell, xs[0], device.gate_y, "Metal2", "Metal3")
@@ -871,7 +873,14 @@ def draw_damper(cell):
     top_via(cell, column - 4.6, 31.5)
     rect(cell, "TopMetal1", column - 14.0, 37.0, column - 12.0, 41.5)       # over_out
     damper_stack(cell, column - 13.0, 40.5, "Metal3")
-    wire(cell, "Metal3", column - 13.0, 40.5, column - 6.15, 40.5)
+    # xovrlead, from the top plate up to the over_out riser
+    lead_x = column - 10.2
+    place(cell, pcell("rhigh", w="0.5u", l="6u"), lead_x, 42.0)
+    wire(cell, "Metal3", column - 13.0, 40.5, lead_x + 0.25, 40.5)          # over_lead
+    wire(cell, "Metal3", lead_x + 0.25, 40.5, lead_x + 0.25, 41.72)
+    via(cell, lead_x + 0.25, 41.72, "Metal1", "Metal3")
+    via(cell, lead_x + 0.25, 48.28, "Metal1", "Metal3")
+    wire(cell, "Metal3", lead_x + 0.25, 48.28, column - 6.15, 48.28)        # over_out
 
     # OVERSHOOT INVERTER
     n_top, p_top = 54.5, 80.3
@@ -879,14 +888,15 @@ def draw_damper(cell):
     osw1, osw2, oenn1, oenn2 = damper_row(cell, "nmosHV", [(10, 0.5, 2), (27.5, 0.5, 5), (10, 0.45, 1), (10, 0.45, 1)],
                                           column + 1.5, n_top)
     oenn1.drop(0, 43.5)
-    oenn2.drop(1, 43.5)
+    for index in (0, 2, 4):
+        osw2.drop(index, 43.5)
     damper_join(cell, osw1, [0, 2], n_top - 1.2)
     damper_join(cell, oenn1, [1], n_top - 1.2, x1=osw1.strips[0])            # over_snk1
-    damper_join(cell, osw2, [0, 2, 4], n_top - 2.4)
-    damper_join(cell, oenn2, [0], n_top - 2.4, x1=osw2.strips[0])            # over_snk2
+    damper_join(cell, osw2, [1, 3, 5], n_top - 2.4)
+    damper_join(cell, oenn2, [0], n_top - 2.4, x1=osw2.strips[1])            # over_pull2
     damper_join(cell, osw1, [1], n_top - 3.6, x1=column - 6.15)
     riser = column + 22.0
-    damper_join(cell, osw2, [1, 3, 5], n_top - 3.6, x1=osw1.strips[1], x2=riser)  # over_out
+    damper_join(cell, oenn2, [1], n_top - 3.6, x1=osw1.strips[1], x2=riser)  # over_out
     damper_gates(cell, [osw1, osw2])
     m2(cell, column - 4.6, osw1.gates[0][0] + 0.2, osw1.gate_y)             # over_in
     damper_stack(cell, column - 4.6, osw1.gate_y, "Metal2")
@@ -905,13 +915,14 @@ def draw_damper(cell):
     ntap(cell, column + 1.0, width - 1.0, 82.2)                              # latch-up distance
     rect(cell, "NWell", column + 0.3, 55.6, width - 0.3, 83.9)
     oenp1.drop(1, 56.8)
-    oenp2.drop(1, 56.8)
+    for index in (0, 2, 4):
+        old2.drop(index, 56.8)
     damper_join(cell, old1, [0, 2], p_top - 3.0)
     damper_join(cell, oenp1, [0], p_top - 3.0, x1=old1.strips[0])            # over_src1
-    damper_join(cell, old2, [0, 2, 4], p_top - 4.6)
-    damper_join(cell, oenp2, [0], p_top - 4.6, x1=old2.strips[0])            # over_src2
+    damper_join(cell, old2, [1, 3, 5], p_top - 4.6)
+    damper_join(cell, oenp2, [0], p_top - 4.6, x1=old2.strips[1])            # over_load2
     damper_join(cell, old1, [1], p_top - 6.2)
-    damper_join(cell, old2, [1, 3, 5], p_top - 6.2, x1=old1.strips[1], x2=riser)  # over_out
+    damper_join(cell, oenp2, [1], p_top - 6.2, x1=old1.strips[1], x2=riser)  # over_out
     xs = damper_gates(cell, [old1, old2])
     wire(cell, "Metal2", xs[0], old1.gate_y, xs[0], 81.7)
     m2(cell, xs[0], width - 0.6, 81.7)                                        # pbias
@@ -961,7 +972,7 @@ def draw_damper(cell):
     # Busy load, its capacitor and the overshoot block sit west of the pulse device, clear of the
     # coupling capacitor's plates. vss rises on Metal5 to keep it off the under_out end of xrund.
     via(cell, 41.7, 0.8, "Metal3", "Metal5")
-    wire(cell, "Metal5", 41.7, 0.8, 41.7, 88.0)                              # vss
+    wire(cell, "Metal5", 41.7, 0.8, 41.7, 92.4)                              # vss
     oblockload = Mos(cell, "nmosHV", 10, 2, 37.5, 80.5)
     oblockload.gate()
     nbias_west = sum(oblockload.gates[0]) / 2
@@ -978,11 +989,12 @@ def draw_damper(cell):
     wire(cell, "Metal4", block_x, 76.0, block_x, block_y)                   # over_block
     rect(cell, "TGO", 36.9, 68.2, 42.6, 83.2)
 
-    ubusyload = Mos(cell, "pmosHV", 2.5, 2, 32.0, 103.0)
+    # The 8 um load reaches west over the coupling capacitor's edge, clear of the Metal3 line at 30.9.
+    ubusyload = Mos(cell, "pmosHV", 2, 8, 25.0, 103.0)
     oblock = Mos(cell, "pmosHV", 1, 0.5, 35.4, 103.0)
-    ntap(cell, 32.0, oblock.strips[-1] + 0.15, 98.3)
-    rect(cell, "NWell", 31.3, 97.6, 37.3, 103.62)
-    rect(cell, "TGO", 31.0, 97.3, 37.6, 104.0)
+    ntap(cell, 25.0, oblock.strips[-1] + 0.15, 98.3)
+    rect(cell, "NWell", 24.3, 97.6, 37.3, 103.62)
+    rect(cell, "TGO", 24.0, 97.3, 37.6, 104.0)
     ubusyload.drop(1, 98.8)
     damper_strap(cell, ubusyload, oblock, 102.0, 103.0)                      # vin
     rect(cell, "Metal1", 34.84, 102.5, 35.14, 107.2)
@@ -1002,10 +1014,10 @@ def draw_damper(cell):
     via(cell, block_x, 102.4, "Metal1", "Metal4")
 
     # Hold-off capacitor, top plate up to the busy riser
-    place(cell, pcell("cmim", w="7u", l="7u"), 33.0, 87.0)
+    place(cell, pcell("cmim", w="3.1u", l="3.1u"), 37.0, 91.0)
     rect(cell, "TopMetal1", 36.0, 92.0, ubusy.strips[0] + 1.0, 98.0)        # under_busy
     damper_stack(cell, ubusy.strips[0], 97.0, "Metal3")
-    rect(cell, "Metal5", 38.5, 87.6, 41.9, 88.4)                            # vss
+    rect(cell, "Metal5", 38.5, 91.6, 41.9, 92.4)                            # vss
 
     # Enable load, next to the lock gate
     uenload = Mos(cell, "pmosHV", 10, 2, 36.0, 132.0)
@@ -1043,9 +1055,9 @@ def draw_damper(cell):
 
     base = over_end + 2.0
     busy_y = 128.88
-    ptap(cell, base, base + 9.0, 125.0)
-    obusyload = Mos(cell, "nmosHV", 2.5, 2, base, 132.5)
-    ublock = Mos(cell, "nmosHV", 1, 0.45, base + 3.4, 128.5)
+    ptap(cell, base, base + 15.0, 125.0)
+    obusyload = Mos(cell, "nmosHV", 2, 8, base, 132.5)
+    ublock = Mos(cell, "nmosHV", 1, 0.45, base + 10.4, 128.5)
     obusy.tap(1, busy_y)
     obusyload.drop(0, busy_y)
     via(cell, obusyload.strips[0], busy_y, "Metal1", "Metal2")
@@ -1061,14 +1073,16 @@ def draw_damper(cell):
     via(cell, ublock.strips[1], 128.0, "Metal1", "Metal4")
     wire(cell, "Metal4", ublock.strips[1], 128.0, ublock.strips[1], enable_y)
     wire(cell, "Metal4", enable_x, enable_y, ublock.strips[1], enable_y)    # under_enable
-    rect(cell, "TGO", over_end + 0.8, 124.6, base + 9.3, 133.4)
+    rect(cell, "TGO", over_end + 0.8, 124.6, base + 16.3, 133.4)
 
     # Hold-off capacitor, bottom plate tied to the east vss riser
-    place(cell, pcell("cmim", w="7u", l="7u"), base, 126.2)
+    place(cell, pcell("cmim", w="3.1u", l="3.1u"), base, 126.2)
+    rect(cell, "Metal5", base + 3.0, 126.0, base + 7.4, 127.0)               # vss
     damper_stack(cell, base - 1.6, busy_y, "Metal2")
-    rect(cell, "TopMetal1", base - 2.6, busy_y - 1.0, base + 1.0, busy_y + 1.0)  # over_busy
-    via(cell, base + 8.5, 125.5, "Metal1", "Metal5")
-    rect(cell, "Metal5", base + 7.0, 125.3, base + 8.9, 130.5)               # vss
+    rect(cell, "TopMetal1", base - 2.6, busy_y - 1.0, base + 2.81, busy_y + 1.0)  # over_busy, flush with the plate
+    via(cell, base + 13.5, 125.5, "Metal1", "Metal5")
+    rect(cell, "Metal5", base + 13.1, 125.3, base + 13.9, 130.5)             # vss
+    rect(cell, "Metal5", base + 7.0, 125.3, base + 8.9, 130.5)
     rect(cell, "Metal5", base + 7.0, 128.5, width - 2.5, 130.5)
     via(cell, width - 3.0, 129.5, "Metal3", "Metal5")
 
@@ -1116,7 +1130,7 @@ def draw_core(cell, ota, damper):
     # LOGIC ROWS
     # Ready inverter, soft-start clear, pass-gate hold, precharge, range level shifter and the
     # bleed switches. NMOS terminals rise and PMOS terminals drop on Metal3 to the Metal2
-    # tracks between the rows.
+    # tracks between the rows. The bleed's own leg sits in a well at the east end of the NMOS row.
     n_top, p_top = 81.0, 111.2
     ready_n = Mos(cell, "nmosHV", 1, 0.5, 4.0, n_top)
     clear = Mos(cell, "nmosHV", 1, 1, 6.5, n_top)
@@ -1127,7 +1141,9 @@ def draw_core(cell, ota, damper):
     range_n = Mos(cell, "nmosHV", 1, 0.5, 29.0, n_top)
     bleed_sink = Mos(cell, "nmosHV", 10, 8, 31.5, n_top)
     bleed_off = Mos(cell, "nmosHV", 1, 0.45, 41.5, n_top)
-    bleed_pass = Mos(cell, "nmosHV", 1, 0.45, 44.0, n_top)
+    bleed_diode = Mos(cell, "nmosHV", 10, 2, 44.0, n_top)
+    bleed_leg = Mos(cell, "pmosHV", 10, 2, 50.3, n_top)
+    bleed_pass = Mos(cell, "pmosHV", 1, 0.5, 53.8, n_top)
     ready_p = Mos(cell, "pmosHV", 1, 0.5, 4.0, p_top)
     hold_set = Mos(cell, "pmosHV", 1, 0.5, 6.5, p_top)
     hold_load = Mos(cell, "pmosHV", 2.5, 2, 9.0, p_top)
@@ -1140,19 +1156,28 @@ def draw_core(cell, ota, damper):
     hyst_switch = Mos(cell, "pmosHV", 1, 0.5, 53.0, p_top)
     range_p = Mos(cell, "pmosHV", 1, 0.5, 55.5, p_top)
     nmos = [ready_n, clear, hold_sense, release_n, range_pull, range_in, range_n, bleed_sink, bleed_off,
-            bleed_pass]
+            bleed_diode]
     pmos = [ready_p, hold_set, hold_load, release_p, gate_hold, precharge_switch, precharge, range_load,
             range_hyst, hyst_switch, range_p]
     ptap(cell, 3.0, 47.0, 68.5)
     ntap(cell, 3.6, 57.3, 94.2)
-    for unit in nmos + pmos:
+    for unit in nmos + pmos + [bleed_leg, bleed_pass]:
         unit.gate()
-    for unit in nmos[:8]:
+    for unit in nmos[:8] + [bleed_diode]:
         unit.drop(0, 69.0)
-    for unit in (ready_p, hold_set, hold_load, release_p, gate_hold, precharge, range_load, hyst_switch,
-                 range_p):
+    bleed_diode.tie(1)
+    for unit in (ready_p, hold_set, hold_load, release_p, gate_hold, precharge, range_load, range_p):
         unit.drop(0, 94.7)
+    range_hyst.drop(0, 94.7)
+    range_hyst.drop(2, 94.7)
     rect(cell, "NWell", 2.9, 93.4, 58.0, 112.2)
+
+    # Bleed leg well, tied up to the vin tie row of the PMOS row
+    place(cell, pcell("ntap1", w="1u", l="9u"), 48.4, 71.0)
+    rect(cell, "NWell", 47.78, 70.38, 55.6, 81.62)
+    rect(cell, "Metal1", 48.48, 79.0, 49.32, 94.5)                       # vin
+    rect(cell, "Metal1", 49.2, 75.0, bleed_leg.strips[0] + 0.08, 76.0)
+    damper_strap(cell, bleed_leg, bleed_pass, 80.1, 80.9)               # bleed_leg
     rect(cell, "TGO", 2.4, 68.0, 58.5, 112.5)
 
     # Gate segments
@@ -1176,10 +1201,8 @@ def draw_core(cell, ota, damper):
     bleed_sink.tap(1, n_track)
     bleed_off.tap(0, n_track)
     m2(cell, bleed_sink.strips[1], bleed_off.strips[0], n_track)    # bleed_off
-    bleed_pass.tap(0, n_track)
-    m2(cell, 43.8, bleed_pass.strips[0], n_track)                   # bleed_feed
-    bleed_pass.tap(1, n_track)
-    m2(cell, bleed_pass.strips[1], 45.6, n_track)                   # nbias
+    bleed_pass.tap(1, n_track)                                      # bleed_feed
+    m2(cell, 53.3, sum(bleed_pass.gates[0]) / 2, n_gate)            # range_b
     for unit, x in ((ready_p, 5.4), (hold_set, 6.6), (hold_load, 12.4), (release_p, 15.0), (gate_hold, 17.0)):
         unit.tap(1, p_track)
         m2(cell, unit.strips[1], x, p_track)
@@ -1188,12 +1211,12 @@ def draw_core(cell, ota, damper):
     precharge.tap(1, p_track)
     m2(cell, precharge_switch.strips[1], precharge.strips[1], p_track)   # precharge
     range_load.tap(1, p_track - 1.0)
-    range_hyst.tap(1, p_track - 1.0)
-    m2(cell, range_load.strips[1], range_hyst.strips[1], p_track - 1.0)  # range_b
-    range_hyst.tap(0, p_track)
-    range_hyst.tap(2, p_track)
-    hyst_switch.tap(1, p_track)
-    m2(cell, range_hyst.strips[0], hyst_switch.strips[1], p_track)       # hyst
+    hyst_switch.drop(1, p_track - 1.0)
+    hyst_switch.tap(1, p_track - 1.0)
+    m2(cell, range_load.strips[1], hyst_switch.strips[1], p_track - 1.0)  # range_b
+    range_hyst.tap(1, p_track)
+    hyst_switch.tap(0, p_track)
+    m2(cell, range_hyst.strips[1], hyst_switch.strips[0], p_track)       # hyst
     range_p.tap(1, p_track)
     m2(cell, range_p.strips[1], 57.0, p_track)                           # range_hv
 
@@ -1207,9 +1230,9 @@ def draw_core(cell, ota, damper):
     m2(cell, 0.2, 26.84, range_)
     m2(cell, 28.2, 56.09, range_b)
     m2(cell, 30.6, 63.5, range_hv)
-    m2(cell, 1.0, 45.6, nbias)
-    m2(cell, 0.2, 21.0, pbias)
-    m2(cell, 43.8, 58.0, bleed_feed)
+    m2(cell, 1.0, 32.5, nbias)
+    m2(cell, 0.2, 51.64, pbias)
+    m2(cell, 45.34, 58.0, bleed_feed)
     m2(cell, 17.0, 64.6, gate)
 
     # Risers: (x, bottom, top), with a via onto Metal2 at each listed height
@@ -1237,9 +1260,10 @@ def draw_core(cell, ota, damper):
         (36.0, ref_soft, 115.72, [ref_soft]),
         (42.065, n_gate, p_track - 1.0, [n_gate, range_b, p_track - 1.0]),
         (43.0, n_track, 115.72, [n_track]),
-        (43.8, n_track, bleed_feed, [n_track, bleed_feed]),
-        (44.565, n_gate, range_hv, [n_gate, range_hv]),
-        (45.6, n_track, nbias, [n_track, nbias]),
+        (45.34, n_gate, bleed_feed, [n_gate, bleed_feed]),
+        (51.64, n_gate, pbias, [n_gate, pbias]),
+        (53.3, n_gate, range_b, [n_gate, range_b]),
+        (54.83, n_track, bleed_feed, [n_track, bleed_feed]),
         (53.59, range_hv, p_gate, [range_hv, p_gate]),
         (56.09, range_b, p_gate, [range_b, p_gate]),
         (57.0, range_hv, p_track, [range_hv, p_track]),
@@ -1305,21 +1329,29 @@ def draw_core(cell, ota, damper):
 
     # BLEED
     # Eight 75 um fingers, so the extracted netlist carries eight devices, not sixty.
-    bleed = Mos(cell, "nmosHV", 600, 2, 140.0, 156.5, ng=8)
+    bleed_top = 155.0
+    bleed = Mos(cell, "nmosHV", 600, 2, 140.0, bleed_top, ng=8)
     cascode = Mos(cell, "nmosHV", 10, 0.5, 167.0, 145.0)
-    ptap(cell, 138.0, 172.5, 79.5)
+    keeper = Mos(cell, "nmosHV", 1, 8, 173.5, 145.0)
+    ptap(cell, 138.0, 172.5, 78.0)
     # Tie columns on both sides keep every portion of the fingers and the cascode within the 20 um
     # latch-up distance (LU.b)
-    tie_column(cell, "ptap1", 138.0, 80.5, 156.5)
-    tie_column(cell, "ptap1", 171.5, 80.5, 156.5)
+    tie_column(cell, "ptap1", 138.0, 79.0, bleed_top)
+    tie_column(cell, "ptap1", 171.5, 79.0, bleed_top)
     bleed.gate()
     cascode.gate()
     for index in range(0, 9, 2):
-        bleed.drop(index, 80.0)
+        bleed.drop(index, 78.5)
     for index in range(1, 9, 2):
         bleed.tap(index, 144.5)
     cascode.tap(0, 144.5)
-    m2(cell, bleed.strips[1], cascode.strips[0], 144.5)     # bleed
+    keeper.tap(1, 144.5)
+    m2(cell, bleed.strips[1], keeper.strips[1], 144.5)      # bleed
+    rect(cell, "Metal1", 172.3, 144.1, keeper.strips[0] + 0.08, 144.9)   # vss
+    keeper.gate()
+    keeper_gate = sum(keeper.gates[0]) / 2
+    m3(cell, keeper_gate, keeper.gate_y, 150.0)             # nbias
+    via(cell, keeper_gate, 150.0, "Metal3", "Metal4")
     m2(cell, 138.0, bleed.gates[-1][1], bleed.gate_y)       # bleed_bias
     wire(cell, "Metal4", 43.0, 115.72, 138.0, 115.72)
     via(cell, 138.0, 115.72, "Metal3", "Metal4")
@@ -1334,10 +1366,27 @@ def draw_core(cell, ota, damper):
     wire(cell, "Metal3", 169.5, 77.0, 169.5, 136.5)
     via(cell, 169.5, 77.0, "Metal3", "Metal5")
     rect(cell, "Metal5", 168.5, 74.5, 170.5, 77.5)
-    rect(cell, "Metal1", 132.0, 79.53, 139.3, 80.47)        # vss
-    via(cell, 132.3, 80.0, "Metal1", "Metal3")
-    wire(cell, "Metal3", 132.3, 1.5, 132.3, 80.0)
-    rect(cell, "TGO", 137.5, 79.0, 173.0, 157.6)
+    rect(cell, "Metal1", 132.0, 78.03, 139.3, 78.97)        # vss
+    via(cell, 132.3, 78.5, "Metal1", "Metal3")
+    wire(cell, "Metal3", 132.3, 1.5, 132.3, 78.5)
+    rect(cell, "TGO", 137.5, 77.5, 182.5, 156.7)
+
+    # PULL-UP KEEPER
+    # One 200 um gate under the vin rail from the amplifier's pullgate riser into the damper
+    # region. Its well tie runs under the rail, its source end lies under the damper's rail, and
+    # the gate drops to the bleed's west tie column.
+    pull_keeper = pcell("pmosHV", w="0.3u", l="200u", ng="1")
+    keeper_x, keeper_y = ox + 44.85, 157.2
+    place(cell, pull_keeper, keeper_x, keeper_y)
+    ntap(cell, keeper_x, keeper_x + 200.68, 158.6)
+    rect(cell, "NWell", keeper_x - 0.62, keeper_y - 0.62, keeper_x + 201.3, 159.84)
+    rect(cell, "NWell", ox + 45.2, oy + 147.5, ox + 55.2, keeper_y)     # into the replica well
+    rect(cell, "TGO", keeper_x - 0.62, 155.9, keeper_x + 201.3, keeper_y)  # joins the amplifier, bleed and damper
+    via(cell, keeper_x + 0.15, keeper_y + 0.15, "Metal1", "Metal3")
+    wire(cell, "Metal3", keeper_x + 0.15, oy + 106.68, keeper_x + 0.15, keeper_y + 0.15)  # pullgate
+    rect(cell, "GatPoly", 138.3, 155.9, 138.7, keeper_y - 0.1)
+    rect(cell, "Cont", 138.42, 156.0, 138.58, 156.16)
+    rect(cell, "Metal1", 138.08, 154.8, 138.92, 156.3)                   # vss
 
     # GATE AND OUTPUT LINES
     rect(cell, "Metal4", 127.1, 5.0, width, 7.0)            # gate
