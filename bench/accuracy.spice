@@ -15,9 +15,9 @@ escale load_ma 0 fraction 0 {full_ma}
 xload vout 0 load_ma bench_load
 
 * STARTING VALUES
-.param range_at_start={high_range}
+.param range_at_start={high_range} supply_at_start={vdd}
 .include start.spice
-.nodeset v(vout)=1.2 v(xldo.fb)=1.0 v(xldo.gate)={vdd-0.45-0.1*high_range}
+.nodeset v(vout)=1.2 v(xldo.fb)=1.0 v(xldo.gate)={vdd-1.0}
 
 .control
 * A staircase of loads from the settled regulator, each level averaged over the end of its

@@ -14,11 +14,11 @@ xldo vin 0 vref range vout bilevel_ldo
 vload load_ma 0 20
 xload vout 0 load_ma bench_load
 
-* Starting values at 1.5 V and 20 mA for the operating-point solver, with the range shifter high
-.nodeset v(vout)=1.2 v(xldo.gate)=0.48 v(xldo.fb)=1.0 v(xldo.xregulator.nbias)=0.61 v(xldo.xregulator.pbias)=0.76
-.nodeset v(xldo.xregulator.ready)=1.5 v(xldo.xregulator.xcore.ref_soft)=1.0
-.nodeset v(xldo.xregulator.xcore.range_b)=0 v(xldo.xregulator.xcore.range_hv)=1.5
-.nodeset v(xldo.xregulator.xcore.xdamper.under_gate)=0.41 v(xldo.xregulator.xcore.xdamper.over_gate)=1.14
+* STARTING VALUES
+* The input starts at 1.5 V at every corner.
+.param range_at_start=1 supply_at_start=1.5
+.include start.spice
+.nodeset v(vout)=1.2 v(xldo.fb)=1.0 v(xldo.gate)=0.5
 
 .control
 * The record starts from the settled regulator at 1.5 V. The transient fallback is cut to 10 ns,

@@ -37,10 +37,10 @@ bseenready seen_ready 0 v = v(xldo.xregulator.ready)*v(tick)
 bseenvin seen_vin 0 v = v(vin)*v(tick)
 
 * STARTING VALUES
-.param range_at_start={high_range}
+.param range_at_start={high_range} supply_at_start={vdd}
 .include start.spice
 .nodeset v(vout)=1.2 v(driver_fb)=1.0 v(load_fb)=1.0
-.nodeset v(driver_gate)={vdd-0.45-0.1*high_range} v(load_gate)={vdd-0.45-0.1*high_range}
+.nodeset v(driver_gate)={vdd-1.0} v(load_gate)={vdd-1.0}
 
 .control
 * Every ac run solves its own operating point, which its sense outputs carry to the guard.

@@ -14,9 +14,9 @@ vprofile profile 0 pwl(0 0.2 15u 0.2 15.1u 20 35u 20 35.1u 0.2 60u 0.2)
 xload vout 0 profile bench_load
 
 * STARTING VALUES
-.param range_at_start=0
+.param range_at_start=0 supply_at_start={vdd}
 .include start.spice
-.nodeset v(vout)=1.2 v(xldo.fb)=1.0 v(xldo.gate)={vdd-0.45}
+.nodeset v(vout)=1.2 v(xldo.fb)=1.0 v(xldo.gate)={vdd-1.0}
 
 .control
 * The record starts from the settled regulator.

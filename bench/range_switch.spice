@@ -15,9 +15,9 @@ vload load 0 {load_ma}
 xload vout 0 load bench_load
 
 * STARTING VALUES
-.param range_at_start=0
+.param range_at_start=0 supply_at_start={vdd}
 .include start.spice
-.nodeset v(vout)=1.2 v(xldo.fb)=1.0 v(xldo.gate)={vdd-0.45}
+.nodeset v(vout)=1.2 v(xldo.fb)=1.0 v(xldo.gate)={vdd-1.0}
 
 .control
 * The record starts from the settled regulator.

@@ -1,66 +1,335 @@
-* Starting values for the operating point, taken from the tt point of the schematic at no load.
-* A node that rests near the input rail is given relative to vdd. Each bench sets range_at_start
-* to 1 where it starts in the high range, and gives vout, fb and the pass gate itself.
-* The range level shifter holds either state inside its hysteresis window, so its state is among
-* the values. Newton and gmin stepping found no point at ss_cold from the rails' default of 0 V
-* on the damper's limit and hold-off nodes, nor without the amplifier's inner nodes.
+* Starting values for the operating point at no load, set between the tt and ss_cold points of
+* the schematic because ss_cold needs them closest. A node near the input rail follows
+* supply_at_start, which each bench sets beside range_at_start. The range level shifter holds
+* either state inside its hysteresis window, so its state is among the values. Each bench gives
+* vout, fb and the pass gate itself, the gate 1 V below the input. With a gate guess above its
+* level the pass device starves the output, and Newton, gmin and source stepping all fail at
+* ss_cold, while a pass device that starts well on converges at every corner and load.
 
 * BIAS
-.nodeset v(xldo.xregulator.nbias)=0.61 v(xldo.xregulator.pbias)={vdd-0.74}
-.nodeset v(xldo.xregulator.ready)={vdd} v(xldo.xregulator.xbias.above)={vdd-0.05}
-.nodeset v(xldo.xregulator.xbias.absent)=0 v(xldo.xregulator.xbias.below)=0
-.nodeset v(xldo.xregulator.xbias.copy)={vdd-0.78} v(xldo.xregulator.xbias.replica)=0.06
-.nodeset v(xldo.xregulator.xbias.source)=0.07
+.nodeset v(xldo.xregulator.nbias)=0.65
+.nodeset v(xldo.xregulator.pbias)={supply_at_start-0.78}
+.nodeset v(xldo.xregulator.ready)={supply_at_start}
+.nodeset v(xldo.xregulator.xbias.above)={supply_at_start-0.04}
+.nodeset v(xldo.xregulator.xbias.absent)=0
+.nodeset v(xldo.xregulator.xbias.below)=0
+.nodeset v(xldo.xregulator.xbias.copy)={supply_at_start-0.82}
+.nodeset v(xldo.xregulator.xbias.replica)=0.05
+.nodeset v(xldo.xregulator.xbias.source)=0.06
 
 * SOFT START AND GATE HOLD
-.nodeset v(xldo.xregulator.xcore.ref_soft)={vref} v(xldo.xregulator.xcore.soft_mid)={vref}
-.nodeset v(xldo.xregulator.xcore.ready_b)=0 v(xldo.xregulator.xcore.soft_low)=0
-.nodeset v(xldo.xregulator.xcore.release)={vdd} v(xldo.xregulator.xcore.precharge)={vdd}
+.nodeset v(xldo.xregulator.xcore.ref_soft)={vref}
+.nodeset v(xldo.xregulator.xcore.soft_mid)={vref}
+.nodeset v(xldo.xregulator.xcore.ready_b)=0
+.nodeset v(xldo.xregulator.xcore.soft_low)=0
+.nodeset v(xldo.xregulator.xcore.release)={supply_at_start}
+.nodeset v(xldo.xregulator.xcore.precharge)={supply_at_start}
 
 * RANGE LEVEL SHIFTER
-.nodeset v(xldo.xregulator.xcore.range_b)={range_at_start ? 0 : vdd}
-.nodeset v(xldo.xregulator.xcore.range_hv)={range_at_start ? vdd : 0}
-.nodeset v(xldo.xregulator.xcore.hyst)={vdd}
-.nodeset v(xldo.xregulator.xcore.xdamper.low_range)={range_at_start ? 0 : vdd}
-.nodeset v(xldo.xregulator.xcore.xdamper.range_delayed)={range_at_start ? vdd : 0}
+.nodeset v(xldo.xregulator.xcore.range_b)={range_at_start ? 0 : supply_at_start}
+.nodeset v(xldo.xregulator.xcore.range_hv)={range_at_start ? supply_at_start : 0}
+.nodeset v(xldo.xregulator.xcore.hyst)={supply_at_start}
 
 * BLEED
-.nodeset v(xldo.xregulator.xcore.bleed)={range_at_start ? 0.66 : vdd-0.68}
-.nodeset v(xldo.xregulator.xcore.bleed_leg)={range_at_start ? vdd-0.63 : vdd}
-.nodeset v(xldo.xregulator.xcore.bleed_feed)={range_at_start ? 0.61 : 0}
-.nodeset v(xldo.xregulator.xcore.bleed_bias)={range_at_start ? 0.61 : 0}
+.nodeset v(xldo.xregulator.xcore.bleed)={range_at_start ? supply_at_start-0.99 : supply_at_start-0.71}
+.nodeset v(xldo.xregulator.xcore.bleed_leg)={range_at_start ? 1.03 : supply_at_start}
+.nodeset v(xldo.xregulator.xcore.bleed_feed)={range_at_start ? 0.65 : 0}
+.nodeset v(xldo.xregulator.xcore.bleed_bias)={range_at_start ? 0.65 : 0}
 .nodeset v(xldo.xregulator.xcore.bleed_off)=0
 
-* AMPLIFIER
-.nodeset v(xldo.xregulator.xcore.xota.tail)={range_at_start ? 0.32 : 0.38}
-.nodeset v(xldo.xregulator.xcore.xota.rangeleg)={range_at_start ? 0.32 : 0}
-.nodeset v(xldo.xregulator.xcore.xota.d1)={range_at_start ? vdd-0.79 : vdd-0.66}
-.nodeset v(xldo.xregulator.xcore.xota.d2)={range_at_start ? vdd-0.79 : vdd-0.66}
-.nodeset v(xldo.xregulator.xcore.xota.turn)={range_at_start ? 0.68 : 0.57}
-.nodeset v(xldo.xregulator.xcore.xota.excess)={range_at_start ? 0.06 : 0.04}
-.nodeset v(xldo.xregulator.xcore.xota.lowgain)={range_at_start ? 0 : vdd}
-.nodeset v(xldo.xregulator.xcore.xota.limit)=0 v(xldo.xregulator.xcore.xota.pullgate)={vdd}
-.nodeset v(xldo.xregulator.xcore.xota.pullsource)={vdd}
+* The extracted core is one flat subcircuit, in which the schematic's xota.tail is xota_tail, so
+* every node inside the amplifier and the damper is named in both forms. ngspice skips a .nodeset
+* on a missing node only when its value is a plain number. A substituted expression there leaves
+* a token that ngspice reads as a syntax error, so these values are written out for each supply.
 
-* UNDERSHOOT PATH
-.nodeset v(xldo.xregulator.xcore.xdamper.under_in)={vdd-0.69}
-.nodeset v(xldo.xregulator.xcore.xdamper.under_out)={vdd-0.69}
-.nodeset v(xldo.xregulator.xcore.xdamper.under_src1)={vdd} v(xldo.xregulator.xcore.xdamper.under_snk1)=0
-.nodeset v(xldo.xregulator.xcore.xdamper.under_pull2)={range_at_start ? vdd-0.62 : vdd}
-.nodeset v(xldo.xregulator.xcore.xdamper.under_load2)={range_at_start ? vdd-0.82 : 0}
-.nodeset v(xldo.xregulator.xcore.xdamper.under_gate)=0.41 v(xldo.xregulator.xcore.xdamper.under_rest)=0.41
-.nodeset v(xldo.xregulator.xcore.xdamper.under_deg)=0 v(xldo.xregulator.xcore.xdamper.under_src)=0
-.nodeset v(xldo.xregulator.xcore.xdamper.under_lim)=0 v(xldo.xregulator.xcore.xdamper.under_lim2)=0
+* AMPLIFIER AND DAMPER AT FIXED LEVELS
+.nodeset v(xldo.xregulator.xcore.xota.limit)=0
+.nodeset v(xldo.xregulator.xcore.xota_limit)=0
+.nodeset v(xldo.xregulator.xcore.xdamper.under_snk1)=0
+.nodeset v(xldo.xregulator.xcore.xdamper_under_snk1)=0
+.nodeset v(xldo.xregulator.xcore.xdamper.under_gate)=0.46
+.nodeset v(xldo.xregulator.xcore.xdamper_under_gate)=0.46
+.nodeset v(xldo.xregulator.xcore.xdamper.under_rest)=0.46
+.nodeset v(xldo.xregulator.xcore.xdamper_under_rest)=0.46
+.nodeset v(xldo.xregulator.xcore.xdamper.under_deg)=0
+.nodeset v(xldo.xregulator.xcore.xdamper_under_deg)=0
+.nodeset v(xldo.xregulator.xcore.xdamper.under_src)=0
+.nodeset v(xldo.xregulator.xcore.xdamper_under_src)=0
+.nodeset v(xldo.xregulator.xcore.xdamper.under_lim)=0
+.nodeset v(xldo.xregulator.xcore.xdamper_under_lim)=0
+.nodeset v(xldo.xregulator.xcore.xdamper.under_lim2)=0
+.nodeset v(xldo.xregulator.xcore.xdamper_under_lim2)=0
 .nodeset v(xldo.xregulator.xcore.xdamper.under_lim3)=0
-.nodeset v(xldo.xregulator.xcore.xdamper.under_busy)={vdd} v(xldo.xregulator.xcore.xdamper.under_enable)={vdd}
+.nodeset v(xldo.xregulator.xcore.xdamper_under_lim3)=0
+.nodeset v(xldo.xregulator.xcore.xdamper.over_in)=0.68
+.nodeset v(xldo.xregulator.xcore.xdamper_over_in)=0.68
+.nodeset v(xldo.xregulator.xcore.xdamper.over_out)=0.68
+.nodeset v(xldo.xregulator.xcore.xdamper_over_out)=0.68
+.nodeset v(xldo.xregulator.xcore.xdamper.over_snk1)=0
+.nodeset v(xldo.xregulator.xcore.xdamper_over_snk1)=0
+.nodeset v(xldo.xregulator.xcore.xdamper.over_busy)=0
+.nodeset v(xldo.xregulator.xcore.xdamper_over_busy)=0
+.nodeset v(xldo.xregulator.xcore.xdamper.over_block)=0
+.nodeset v(xldo.xregulator.xcore.xdamper_over_block)=0
 
-* OVERSHOOT PATH
-.nodeset v(xldo.xregulator.xcore.xdamper.over_in)=0.64 v(xldo.xregulator.xcore.xdamper.over_out)=0.64
-.nodeset v(xldo.xregulator.xcore.xdamper.over_snk1)=0 v(xldo.xregulator.xcore.xdamper.over_src1)={vdd}
-.nodeset v(xldo.xregulator.xcore.xdamper.over_pull2)={range_at_start ? 0.63 : 0}
-.nodeset v(xldo.xregulator.xcore.xdamper.over_load2)={range_at_start ? vdd-0.66 : vdd}
-.nodeset v(xldo.xregulator.xcore.xdamper.over_gate)={vdd-0.36} v(xldo.xregulator.xcore.xdamper.over_rest)={vdd-0.36}
-.nodeset v(xldo.xregulator.xcore.xdamper.over_src)={vdd} v(xldo.xregulator.xcore.xdamper.over_lim)={vdd}
-.nodeset v(xldo.xregulator.xcore.xdamper.over_unit)={vdd} v(xldo.xregulator.xcore.xdamper.over_lim2)={vdd}
-.nodeset v(xldo.xregulator.xcore.xdamper.over_lim3)={vdd}
-.nodeset v(xldo.xregulator.xcore.xdamper.over_busy)=0 v(xldo.xregulator.xcore.xdamper.over_block)=0
+* AMPLIFIER AND DAMPER NEAR THE INPUT RAIL
+.if (supply_at_start < 1.575)
+.nodeset v(xldo.xregulator.xcore.xota.pullgate)=1.5
+.nodeset v(xldo.xregulator.xcore.xota_pullgate)=1.5
+.nodeset v(xldo.xregulator.xcore.xota.pullsource)=1.5
+.nodeset v(xldo.xregulator.xcore.xota_pullsource)=1.5
+.nodeset v(xldo.xregulator.xcore.xdamper.under_in)=0.76
+.nodeset v(xldo.xregulator.xcore.xdamper_under_in)=0.76
+.nodeset v(xldo.xregulator.xcore.xdamper.under_out)=0.76
+.nodeset v(xldo.xregulator.xcore.xdamper_under_out)=0.76
+.nodeset v(xldo.xregulator.xcore.xdamper.under_src1)=1.5
+.nodeset v(xldo.xregulator.xcore.xdamper_under_src1)=1.5
+.nodeset v(xldo.xregulator.xcore.xdamper.under_busy)=1.5
+.nodeset v(xldo.xregulator.xcore.xdamper_under_busy)=1.5
+.nodeset v(xldo.xregulator.xcore.xdamper.under_enable)=1.5
+.nodeset v(xldo.xregulator.xcore.xdamper_under_enable)=1.5
+.nodeset v(xldo.xregulator.xcore.xdamper.over_src1)=1.5
+.nodeset v(xldo.xregulator.xcore.xdamper_over_src1)=1.5
+.nodeset v(xldo.xregulator.xcore.xdamper.over_gate)=1.07
+.nodeset v(xldo.xregulator.xcore.xdamper_over_gate)=1.07
+.nodeset v(xldo.xregulator.xcore.xdamper.over_rest)=1.07
+.nodeset v(xldo.xregulator.xcore.xdamper_over_rest)=1.07
+.nodeset v(xldo.xregulator.xcore.xdamper.over_src)=1.5
+.nodeset v(xldo.xregulator.xcore.xdamper_over_src)=1.5
+.nodeset v(xldo.xregulator.xcore.xdamper.over_lim)=1.5
+.nodeset v(xldo.xregulator.xcore.xdamper_over_lim)=1.5
+.nodeset v(xldo.xregulator.xcore.xdamper.over_unit)=1.5
+.nodeset v(xldo.xregulator.xcore.xdamper_over_unit)=1.5
+.nodeset v(xldo.xregulator.xcore.xdamper.over_lim2)=1.5
+.nodeset v(xldo.xregulator.xcore.xdamper_over_lim2)=1.5
+.nodeset v(xldo.xregulator.xcore.xdamper.over_lim3)=1.5
+.nodeset v(xldo.xregulator.xcore.xdamper_over_lim3)=1.5
+.elseif (supply_at_start < 1.725)
+.nodeset v(xldo.xregulator.xcore.xota.pullgate)=1.65
+.nodeset v(xldo.xregulator.xcore.xota_pullgate)=1.65
+.nodeset v(xldo.xregulator.xcore.xota.pullsource)=1.65
+.nodeset v(xldo.xregulator.xcore.xota_pullsource)=1.65
+.nodeset v(xldo.xregulator.xcore.xdamper.under_in)=0.91
+.nodeset v(xldo.xregulator.xcore.xdamper_under_in)=0.91
+.nodeset v(xldo.xregulator.xcore.xdamper.under_out)=0.91
+.nodeset v(xldo.xregulator.xcore.xdamper_under_out)=0.91
+.nodeset v(xldo.xregulator.xcore.xdamper.under_src1)=1.65
+.nodeset v(xldo.xregulator.xcore.xdamper_under_src1)=1.65
+.nodeset v(xldo.xregulator.xcore.xdamper.under_busy)=1.65
+.nodeset v(xldo.xregulator.xcore.xdamper_under_busy)=1.65
+.nodeset v(xldo.xregulator.xcore.xdamper.under_enable)=1.65
+.nodeset v(xldo.xregulator.xcore.xdamper_under_enable)=1.65
+.nodeset v(xldo.xregulator.xcore.xdamper.over_src1)=1.65
+.nodeset v(xldo.xregulator.xcore.xdamper_over_src1)=1.65
+.nodeset v(xldo.xregulator.xcore.xdamper.over_gate)=1.22
+.nodeset v(xldo.xregulator.xcore.xdamper_over_gate)=1.22
+.nodeset v(xldo.xregulator.xcore.xdamper.over_rest)=1.22
+.nodeset v(xldo.xregulator.xcore.xdamper_over_rest)=1.22
+.nodeset v(xldo.xregulator.xcore.xdamper.over_src)=1.65
+.nodeset v(xldo.xregulator.xcore.xdamper_over_src)=1.65
+.nodeset v(xldo.xregulator.xcore.xdamper.over_lim)=1.65
+.nodeset v(xldo.xregulator.xcore.xdamper_over_lim)=1.65
+.nodeset v(xldo.xregulator.xcore.xdamper.over_unit)=1.65
+.nodeset v(xldo.xregulator.xcore.xdamper_over_unit)=1.65
+.nodeset v(xldo.xregulator.xcore.xdamper.over_lim2)=1.65
+.nodeset v(xldo.xregulator.xcore.xdamper_over_lim2)=1.65
+.nodeset v(xldo.xregulator.xcore.xdamper.over_lim3)=1.65
+.nodeset v(xldo.xregulator.xcore.xdamper_over_lim3)=1.65
+.else
+.nodeset v(xldo.xregulator.xcore.xota.pullgate)=1.8
+.nodeset v(xldo.xregulator.xcore.xota_pullgate)=1.8
+.nodeset v(xldo.xregulator.xcore.xota.pullsource)=1.8
+.nodeset v(xldo.xregulator.xcore.xota_pullsource)=1.8
+.nodeset v(xldo.xregulator.xcore.xdamper.under_in)=1.06
+.nodeset v(xldo.xregulator.xcore.xdamper_under_in)=1.06
+.nodeset v(xldo.xregulator.xcore.xdamper.under_out)=1.06
+.nodeset v(xldo.xregulator.xcore.xdamper_under_out)=1.06
+.nodeset v(xldo.xregulator.xcore.xdamper.under_src1)=1.8
+.nodeset v(xldo.xregulator.xcore.xdamper_under_src1)=1.8
+.nodeset v(xldo.xregulator.xcore.xdamper.under_busy)=1.8
+.nodeset v(xldo.xregulator.xcore.xdamper_under_busy)=1.8
+.nodeset v(xldo.xregulator.xcore.xdamper.under_enable)=1.8
+.nodeset v(xldo.xregulator.xcore.xdamper_under_enable)=1.8
+.nodeset v(xldo.xregulator.xcore.xdamper.over_src1)=1.8
+.nodeset v(xldo.xregulator.xcore.xdamper_over_src1)=1.8
+.nodeset v(xldo.xregulator.xcore.xdamper.over_gate)=1.37
+.nodeset v(xldo.xregulator.xcore.xdamper_over_gate)=1.37
+.nodeset v(xldo.xregulator.xcore.xdamper.over_rest)=1.37
+.nodeset v(xldo.xregulator.xcore.xdamper_over_rest)=1.37
+.nodeset v(xldo.xregulator.xcore.xdamper.over_src)=1.8
+.nodeset v(xldo.xregulator.xcore.xdamper_over_src)=1.8
+.nodeset v(xldo.xregulator.xcore.xdamper.over_lim)=1.8
+.nodeset v(xldo.xregulator.xcore.xdamper_over_lim)=1.8
+.nodeset v(xldo.xregulator.xcore.xdamper.over_unit)=1.8
+.nodeset v(xldo.xregulator.xcore.xdamper_over_unit)=1.8
+.nodeset v(xldo.xregulator.xcore.xdamper.over_lim2)=1.8
+.nodeset v(xldo.xregulator.xcore.xdamper_over_lim2)=1.8
+.nodeset v(xldo.xregulator.xcore.xdamper.over_lim3)=1.8
+.nodeset v(xldo.xregulator.xcore.xdamper_over_lim3)=1.8
+.endif
+
+* AMPLIFIER AND DAMPER IN EACH RANGE
+.if (range_at_start && supply_at_start < 1.575)
+.nodeset v(xldo.xregulator.xcore.xdamper.low_range)=0
+.nodeset v(xldo.xregulator.xcore.xdamper_low_range)=0
+.nodeset v(xldo.xregulator.xcore.xdamper.range_delayed)=1.5
+.nodeset v(xldo.xregulator.xcore.xdamper_range_delayed)=1.5
+.nodeset v(xldo.xregulator.xcore.xota.tail)=0.29
+.nodeset v(xldo.xregulator.xcore.xota_tail)=0.29
+.nodeset v(xldo.xregulator.xcore.xota.rangeleg)=0.29
+.nodeset v(xldo.xregulator.xcore.xota_rangeleg)=0.29
+.nodeset v(xldo.xregulator.xcore.xota.d1)=0.68
+.nodeset v(xldo.xregulator.xcore.xota_d1)=0.68
+.nodeset v(xldo.xregulator.xcore.xota.d2)=0.68
+.nodeset v(xldo.xregulator.xcore.xota_d2)=0.68
+.nodeset v(xldo.xregulator.xcore.xota.turn)=0.71
+.nodeset v(xldo.xregulator.xcore.xota_turn)=0.71
+.nodeset v(xldo.xregulator.xcore.xota.excess)=0.06
+.nodeset v(xldo.xregulator.xcore.xota_excess)=0.06
+.nodeset v(xldo.xregulator.xcore.xota.lowgain)=0
+.nodeset v(xldo.xregulator.xcore.xota_lowgain)=0
+.nodeset v(xldo.xregulator.xcore.xdamper.under_pull2)=0.95
+.nodeset v(xldo.xregulator.xcore.xdamper_under_pull2)=0.95
+.nodeset v(xldo.xregulator.xcore.xdamper.under_load2)=0.65
+.nodeset v(xldo.xregulator.xcore.xdamper_under_load2)=0.65
+.nodeset v(xldo.xregulator.xcore.xdamper.over_pull2)=0.62
+.nodeset v(xldo.xregulator.xcore.xdamper_over_pull2)=0.62
+.nodeset v(xldo.xregulator.xcore.xdamper.over_load2)=1
+.nodeset v(xldo.xregulator.xcore.xdamper_over_load2)=1
+.elseif (range_at_start && supply_at_start < 1.725)
+.nodeset v(xldo.xregulator.xcore.xdamper.low_range)=0
+.nodeset v(xldo.xregulator.xcore.xdamper_low_range)=0
+.nodeset v(xldo.xregulator.xcore.xdamper.range_delayed)=1.65
+.nodeset v(xldo.xregulator.xcore.xdamper_range_delayed)=1.65
+.nodeset v(xldo.xregulator.xcore.xota.tail)=0.29
+.nodeset v(xldo.xregulator.xcore.xota_tail)=0.29
+.nodeset v(xldo.xregulator.xcore.xota.rangeleg)=0.29
+.nodeset v(xldo.xregulator.xcore.xota_rangeleg)=0.29
+.nodeset v(xldo.xregulator.xcore.xota.d1)=0.83
+.nodeset v(xldo.xregulator.xcore.xota_d1)=0.83
+.nodeset v(xldo.xregulator.xcore.xota.d2)=0.83
+.nodeset v(xldo.xregulator.xcore.xota_d2)=0.83
+.nodeset v(xldo.xregulator.xcore.xota.turn)=0.71
+.nodeset v(xldo.xregulator.xcore.xota_turn)=0.71
+.nodeset v(xldo.xregulator.xcore.xota.excess)=0.06
+.nodeset v(xldo.xregulator.xcore.xota_excess)=0.06
+.nodeset v(xldo.xregulator.xcore.xota.lowgain)=0
+.nodeset v(xldo.xregulator.xcore.xota_lowgain)=0
+.nodeset v(xldo.xregulator.xcore.xdamper.under_pull2)=1.1
+.nodeset v(xldo.xregulator.xcore.xdamper_under_pull2)=1.1
+.nodeset v(xldo.xregulator.xcore.xdamper.under_load2)=0.8
+.nodeset v(xldo.xregulator.xcore.xdamper_under_load2)=0.8
+.nodeset v(xldo.xregulator.xcore.xdamper.over_pull2)=0.62
+.nodeset v(xldo.xregulator.xcore.xdamper_over_pull2)=0.62
+.nodeset v(xldo.xregulator.xcore.xdamper.over_load2)=1
+.nodeset v(xldo.xregulator.xcore.xdamper_over_load2)=1
+.elseif (range_at_start)
+.nodeset v(xldo.xregulator.xcore.xdamper.low_range)=0
+.nodeset v(xldo.xregulator.xcore.xdamper_low_range)=0
+.nodeset v(xldo.xregulator.xcore.xdamper.range_delayed)=1.8
+.nodeset v(xldo.xregulator.xcore.xdamper_range_delayed)=1.8
+.nodeset v(xldo.xregulator.xcore.xota.tail)=0.29
+.nodeset v(xldo.xregulator.xcore.xota_tail)=0.29
+.nodeset v(xldo.xregulator.xcore.xota.rangeleg)=0.29
+.nodeset v(xldo.xregulator.xcore.xota_rangeleg)=0.29
+.nodeset v(xldo.xregulator.xcore.xota.d1)=0.98
+.nodeset v(xldo.xregulator.xcore.xota_d1)=0.98
+.nodeset v(xldo.xregulator.xcore.xota.d2)=0.98
+.nodeset v(xldo.xregulator.xcore.xota_d2)=0.98
+.nodeset v(xldo.xregulator.xcore.xota.turn)=0.71
+.nodeset v(xldo.xregulator.xcore.xota_turn)=0.71
+.nodeset v(xldo.xregulator.xcore.xota.excess)=0.06
+.nodeset v(xldo.xregulator.xcore.xota_excess)=0.06
+.nodeset v(xldo.xregulator.xcore.xota.lowgain)=0
+.nodeset v(xldo.xregulator.xcore.xota_lowgain)=0
+.nodeset v(xldo.xregulator.xcore.xdamper.under_pull2)=1.25
+.nodeset v(xldo.xregulator.xcore.xdamper_under_pull2)=1.25
+.nodeset v(xldo.xregulator.xcore.xdamper.under_load2)=0.95
+.nodeset v(xldo.xregulator.xcore.xdamper_under_load2)=0.95
+.nodeset v(xldo.xregulator.xcore.xdamper.over_pull2)=0.62
+.nodeset v(xldo.xregulator.xcore.xdamper_over_pull2)=0.62
+.nodeset v(xldo.xregulator.xcore.xdamper.over_load2)=1
+.nodeset v(xldo.xregulator.xcore.xdamper_over_load2)=1
+.elseif (!range_at_start && supply_at_start < 1.575)
+.nodeset v(xldo.xregulator.xcore.xdamper.low_range)=1.5
+.nodeset v(xldo.xregulator.xcore.xdamper_low_range)=1.5
+.nodeset v(xldo.xregulator.xcore.xdamper.range_delayed)=0
+.nodeset v(xldo.xregulator.xcore.xdamper_range_delayed)=0
+.nodeset v(xldo.xregulator.xcore.xota.tail)=0.34
+.nodeset v(xldo.xregulator.xcore.xota_tail)=0.34
+.nodeset v(xldo.xregulator.xcore.xota.rangeleg)=0
+.nodeset v(xldo.xregulator.xcore.xota_rangeleg)=0
+.nodeset v(xldo.xregulator.xcore.xota.d1)=0.79
+.nodeset v(xldo.xregulator.xcore.xota_d1)=0.79
+.nodeset v(xldo.xregulator.xcore.xota.d2)=0.79
+.nodeset v(xldo.xregulator.xcore.xota_d2)=0.79
+.nodeset v(xldo.xregulator.xcore.xota.turn)=0.61
+.nodeset v(xldo.xregulator.xcore.xota_turn)=0.61
+.nodeset v(xldo.xregulator.xcore.xota.excess)=0.03
+.nodeset v(xldo.xregulator.xcore.xota_excess)=0.03
+.nodeset v(xldo.xregulator.xcore.xota.lowgain)=1.5
+.nodeset v(xldo.xregulator.xcore.xota_lowgain)=1.5
+.nodeset v(xldo.xregulator.xcore.xdamper.under_pull2)=1.5
+.nodeset v(xldo.xregulator.xcore.xdamper_under_pull2)=1.5
+.nodeset v(xldo.xregulator.xcore.xdamper.under_load2)=0
+.nodeset v(xldo.xregulator.xcore.xdamper_under_load2)=0
+.nodeset v(xldo.xregulator.xcore.xdamper.over_pull2)=0
+.nodeset v(xldo.xregulator.xcore.xdamper_over_pull2)=0
+.nodeset v(xldo.xregulator.xcore.xdamper.over_load2)=1.5
+.nodeset v(xldo.xregulator.xcore.xdamper_over_load2)=1.5
+.elseif (!range_at_start && supply_at_start < 1.725)
+.nodeset v(xldo.xregulator.xcore.xdamper.low_range)=1.65
+.nodeset v(xldo.xregulator.xcore.xdamper_low_range)=1.65
+.nodeset v(xldo.xregulator.xcore.xdamper.range_delayed)=0
+.nodeset v(xldo.xregulator.xcore.xdamper_range_delayed)=0
+.nodeset v(xldo.xregulator.xcore.xota.tail)=0.34
+.nodeset v(xldo.xregulator.xcore.xota_tail)=0.34
+.nodeset v(xldo.xregulator.xcore.xota.rangeleg)=0
+.nodeset v(xldo.xregulator.xcore.xota_rangeleg)=0
+.nodeset v(xldo.xregulator.xcore.xota.d1)=0.94
+.nodeset v(xldo.xregulator.xcore.xota_d1)=0.94
+.nodeset v(xldo.xregulator.xcore.xota.d2)=0.94
+.nodeset v(xldo.xregulator.xcore.xota_d2)=0.94
+.nodeset v(xldo.xregulator.xcore.xota.turn)=0.61
+.nodeset v(xldo.xregulator.xcore.xota_turn)=0.61
+.nodeset v(xldo.xregulator.xcore.xota.excess)=0.03
+.nodeset v(xldo.xregulator.xcore.xota_excess)=0.03
+.nodeset v(xldo.xregulator.xcore.xota.lowgain)=1.65
+.nodeset v(xldo.xregulator.xcore.xota_lowgain)=1.65
+.nodeset v(xldo.xregulator.xcore.xdamper.under_pull2)=1.65
+.nodeset v(xldo.xregulator.xcore.xdamper_under_pull2)=1.65
+.nodeset v(xldo.xregulator.xcore.xdamper.under_load2)=0
+.nodeset v(xldo.xregulator.xcore.xdamper_under_load2)=0
+.nodeset v(xldo.xregulator.xcore.xdamper.over_pull2)=0
+.nodeset v(xldo.xregulator.xcore.xdamper_over_pull2)=0
+.nodeset v(xldo.xregulator.xcore.xdamper.over_load2)=1.65
+.nodeset v(xldo.xregulator.xcore.xdamper_over_load2)=1.65
+.else
+.nodeset v(xldo.xregulator.xcore.xdamper.low_range)=1.8
+.nodeset v(xldo.xregulator.xcore.xdamper_low_range)=1.8
+.nodeset v(xldo.xregulator.xcore.xdamper.range_delayed)=0
+.nodeset v(xldo.xregulator.xcore.xdamper_range_delayed)=0
+.nodeset v(xldo.xregulator.xcore.xota.tail)=0.34
+.nodeset v(xldo.xregulator.xcore.xota_tail)=0.34
+.nodeset v(xldo.xregulator.xcore.xota.rangeleg)=0
+.nodeset v(xldo.xregulator.xcore.xota_rangeleg)=0
+.nodeset v(xldo.xregulator.xcore.xota.d1)=1.09
+.nodeset v(xldo.xregulator.xcore.xota_d1)=1.09
+.nodeset v(xldo.xregulator.xcore.xota.d2)=1.09
+.nodeset v(xldo.xregulator.xcore.xota_d2)=1.09
+.nodeset v(xldo.xregulator.xcore.xota.turn)=0.61
+.nodeset v(xldo.xregulator.xcore.xota_turn)=0.61
+.nodeset v(xldo.xregulator.xcore.xota.excess)=0.03
+.nodeset v(xldo.xregulator.xcore.xota_excess)=0.03
+.nodeset v(xldo.xregulator.xcore.xota.lowgain)=1.8
+.nodeset v(xldo.xregulator.xcore.xota_lowgain)=1.8
+.nodeset v(xldo.xregulator.xcore.xdamper.under_pull2)=1.8
+.nodeset v(xldo.xregulator.xcore.xdamper_under_pull2)=1.8
+.nodeset v(xldo.xregulator.xcore.xdamper.under_load2)=0
+.nodeset v(xldo.xregulator.xcore.xdamper_under_load2)=0
+.nodeset v(xldo.xregulator.xcore.xdamper.over_pull2)=0
+.nodeset v(xldo.xregulator.xcore.xdamper_over_pull2)=0
+.nodeset v(xldo.xregulator.xcore.xdamper.over_load2)=1.8
+.nodeset v(xldo.xregulator.xcore.xdamper_over_load2)=1.8
+.endif
+
