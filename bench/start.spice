@@ -19,7 +19,8 @@
 
 * SOFT START AND GATE HOLD
 .nodeset v(xldo.xregulator.xcore.ref_soft)={vref}
-.nodeset v(xldo.xregulator.xcore.soft_mid)={vref}
+* soft_mid loses its name in the extraction, so it takes a plain number
+.nodeset v(xldo.xregulator.xcore.soft_mid)=1.0
 .nodeset v(xldo.xregulator.xcore.ready_b)=0
 .nodeset v(xldo.xregulator.xcore.soft_low)=0
 .nodeset v(xldo.xregulator.xcore.release)={supply_at_start}
