@@ -187,16 +187,18 @@ design and the plan for the drawn core, and 25 to 40 from the drawn core and the
      - Both pulse devices can conduct at once, because each busy node moves only once its
        pulse carries several uA.
      - risk
-     - A hold-off that acts from about 1 uA of pulse current, or a non-overlap driven by the
-       pulse gates.
-     - both pulse currents recorded through every step edge at the sign-off corners; the swing
-       rows
+     - Each busy node is pulled by its copy of the pulse device against 50 nA, so it moves
+       from about 1 uA of pulse current, and a 14 fF capacitor keeps the hold-off time.
+     - the pulse-current record (make pulses) through every step edge at the sign-off
+       corners; the swing rows
    * - 28
      - High-range release at ss_cold. The overshoot pulse holds the pass device off after
        vout has come back, and vout falls to 1.035 V.
      - risk
-     - The overshoot pulse ends once vout returns through its level.
-     - rebound_high, to be tightened to 100 mV once met
+     - The larger high-range overshoot unit feeds the pulse through the pass-device replica,
+       so the pulse fades as the pass device turns off and ends near the gate's new level. A
+       20 kohm lead on the sense feedback capacitor damps the first swing of the ramp.
+     - rebound_high, tightened from 250 to 100 mV
    * - 29
      - A fast supply step of 0.3 V at 20 mA in the high range. vout dips about 100 mV at
        ss_cold on the falling edge, and the overshoot path fires several times on the rising

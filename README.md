@@ -103,23 +103,33 @@ and ff_hot on the extracted core is doc/records/mismatch.md.
 
 ![ldo_core layout](doc/ldo_core_layout.png)
 
-The core is 495 um by 161 um (79,695 um2). The amplifier sits on the west side with its input
+The core is 530 um by 161 um (85,330 um2). The amplifier sits on the west side with its input
 pair as a common-centroid quad (ABBA over BAAB, a dummy at each row end) and interdigitated
 mirrors. The Miller capacitor, soft-start capacitor and bleed are in the middle, and the damper
-on the east side faces the pass device, with gate and vout leaving on that side. The extracted
-core holds 179 MOS devices, one per finger. The wiring capacitance of the nets that the damper
-depends on, from `signoff extract signoff/ldo_core.toml ldo_core`:
+on the east side faces the pass device, with gate and vout leaving on that side. Each pulse
+device is drawn as equal fingers interleaved with its rest replica in one row and one well, with
+a dummy at each end. Substrate-tie and well-tie columns run between the device groups, so that
+every portion of N+ diffusion lies within 20 um of a substrate tie and every portion of P+
+diffusion in a well within 20 um of a well tie (kit rules LU.b and LU.a). `make latchup` checks
+that on the built GDS, because the kit's deck passes a diffusion shape that has any part within
+reach of a tie (signoff/pending).
+
+The extracted core holds 202 MOS devices (104 NMOS and 98 PMOS), one per finger. The wiring
+capacitance of the nets that the damper depends on, from `signoff extract signoff/ldo_core.toml
+ldo_core` on the layout of this commit (the sum of the extracted capacitors on each net):
 
 | Net | Wiring capacitance |
 |---|---|
 | under_in (1 pF sense) | 18.8 fF |
-| under_out | 31.4 fF |
-| under_gate (1 pF coupling) | 13.3 fF |
+| under_out | 27.1 fF |
+| under_gate (1 pF coupling) | 14.9 fF |
 | over_in (2 pF sense) | 24.8 fF |
-| over_out | 47.4 fF |
-| over_gate (2 pF coupling) | 23.6 fF |
-| gate | 140.6 fF |
-| vout | 144.2 fF |
+| over_out | 36.3 fF |
+| over_gate (2 pF coupling) | 25.6 fF |
+| under_busy (14 fF hold-off) | 6.5 fF |
+| over_busy (14 fF hold-off) | 5.0 fF |
+| gate | 149.0 fF |
+| vout | 148.2 fF |
 
 ## Pins
 
@@ -155,8 +165,8 @@ The regulator at the typical corner, printing its figures:
 
     make typical
 
-The tests, as CI runs them (the layout build, pytest on the extractors, then `signoff run` on
-every configuration):
+The tests, as CI runs them (the layout build, the latch-up check on the built GDS, pytest, then
+`signoff run` on every configuration):
 
     make test
 
@@ -166,10 +176,9 @@ write doc/records/ (and the plots doc/plots/), failures included:
 
 | Target | Record |
 |---|---|
-| `make extracted` | every testbench row on the extracted core at the sign-off corners |
-| `make model-extracted` | the model bench on the extracted core |
 | `make crossings` | the block testbenches at the crossings of the specification's ranges |
 | `make mismatch` | the mismatch rows at ss_cold and ff_hot |
+| `make pulses` | both damper pulse currents through the high-range load step |
 | `make model-records` | range switching, PSRR and regulation on the model |
 | `make datasheet` | the datasheet's plots on the extracted core |
 | `make layout-png` | the layout picture |
