@@ -17,7 +17,7 @@ xload vout 0 load_ma bench_load
 * STARTING VALUES
 .param range_at_start={high_range} supply_at_start={vdd}
 .include start.spice
-.nodeset v(vout)=1.2 v(xldo.fb)=1.0 v(xldo.gate)={vdd-1.0}
+.nodeset v(vout)=1.2 v(xldo.gate)={vdd-1.1}
 
 .control
 * A staircase of loads from the settled regulator, each level averaged over the end of its

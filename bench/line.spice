@@ -18,7 +18,7 @@ xload vout 0 load_ma bench_load
 * The input starts at 1.5 V at every corner.
 .param range_at_start=1 supply_at_start=1.5
 .include start.spice
-.nodeset v(vout)=1.2 v(xldo.fb)=1.0 v(xldo.gate)=0.5
+.nodeset v(vout)=1.2 v(xldo.gate)=0.4
 
 .control
 * The record starts from the settled regulator at 1.5 V. The transient fallback is cut to 10 ns,

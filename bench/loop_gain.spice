@@ -39,8 +39,8 @@ bseenvin seen_vin 0 v = v(vin)*v(tick)
 * STARTING VALUES
 .param range_at_start={high_range} supply_at_start={vdd}
 .include start.spice
-.nodeset v(vout)=1.2 v(driver_fb)=1.0 v(load_fb)=1.0
-.nodeset v(driver_gate)={vdd-1.0} v(load_gate)={vdd-1.0}
+.nodeset v(vout)=1.2
+.nodeset v(driver_gate)={vdd-1.1} v(load_gate)={vdd-1.1}
 
 .control
 * Every ac run solves its own operating point, which its sense outputs carry to the guard.

@@ -25,7 +25,7 @@ bseenvin seen_vin 0 v = v(vin)*v(tick)
 * STARTING VALUES
 .param range_at_start=1 supply_at_start={vdd}
 .include start.spice
-.nodeset v(vout)=1.2 v(xldo.fb)=1.0 v(xldo.gate)={vdd-1.0}
+.nodeset v(vout)=1.2 v(xldo.gate)={vdd-1.1}
 
 .control
 * The operating point comes from Newton, gmin or source stepping. The transient fallback is cut

@@ -15,7 +15,7 @@ xload vout 0 load_ma bench_load
 * STARTING VALUES
 .param range_at_start={high_range} supply_at_start={vdd}
 .include start.spice
-.nodeset v(vout)=1.2 v(xldo.fb)=1.0 v(xldo.gate)={vdd-1.0}
+.nodeset v(vout)=1.2 v(xldo.gate)={vdd-1.1}
 
 .control
 * The supply current is averaged over 10 us of the settled regulator.

@@ -17,7 +17,7 @@ xload vout 0 load bench_load
 * STARTING VALUES
 .param range_at_start=0 supply_at_start={vdd}
 .include start.spice
-.nodeset v(vout)=1.2 v(xldo.fb)=1.0 v(xldo.gate)={vdd-1.0}
+.nodeset v(vout)=1.2 v(xldo.gate)={vdd-1.1}
 
 .control
 * The record starts from the settled regulator.

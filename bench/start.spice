@@ -1,10 +1,12 @@
 * Starting values for the operating point at no load, set between the tt and ss_cold points of
 * the schematic because ss_cold needs them closest. A node near the input rail follows
 * supply_at_start, which each bench sets beside range_at_start. The range level shifter holds
-* either state inside its hysteresis window, so its state is among the values. Each bench gives
-* vout, fb and the pass gate itself, the gate 1 V below the input. With a gate guess above its
-* level the pass device starves the output, and Newton, gmin and source stepping all fail at
-* ss_cold, while a pass device that starts well on converges at every corner and load.
+* either state inside its hysteresis window, so its state is among the values.
+
+* Each bench also starts vout at 1.2 V and the pass gate 1.1 V below the input, with the pass
+* device well on at every corner and load. A gate started above its level starves the output,
+* and at ss_cold Newton, gmin and source stepping then all failed. fb is left to the divider,
+* since with fb started as well three of the operating points needed gmin stepping.
 
 * BIAS
 .nodeset v(xldo.xregulator.nbias)=0.65
@@ -19,7 +21,6 @@
 
 * SOFT START AND GATE HOLD
 .nodeset v(xldo.xregulator.xcore.ref_soft)={vref}
-.nodeset v(xldo.xregulator.xcore.soft_mid)={vref}
 .nodeset v(xldo.xregulator.xcore.ready_b)=0
 .nodeset v(xldo.xregulator.xcore.soft_low)=0
 .nodeset v(xldo.xregulator.xcore.release)={supply_at_start}
@@ -41,6 +42,8 @@
 * every node inside the amplifier and the damper is named in both forms. ngspice skips a .nodeset
 * on a missing node only when its value is a plain number. A substituted expression there leaves
 * a token that ngspice reads as a syntax error, so these values are written out for each supply.
+* The core's own nets above carry expressions and must keep their labels in the layout, which is
+* why soft_mid, a joint inside the drawn soft-start resistor, has no starting value.
 
 * AMPLIFIER AND DAMPER AT FIXED LEVELS
 .nodeset v(xldo.xregulator.xcore.xota.limit)=0

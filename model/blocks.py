@@ -4,9 +4,17 @@ import numpy as np
 
 from . import spice
 
-# Starting values near the regulated point for the operating-point solver
-STEP_NODESET = (".nodeset v(vout)=1.2 v(xldo.gate)=1.25 v(xldo.fb)=1.0 v(xldo.xregulator.nbias)=0.61 "
-                "v(xldo.xregulator.pbias)=0.91")
+# The operating point comes from Newton, gmin or source stepping. The transient fallback is cut
+# to 10 ns, which leaves the bias in its zero state, so each deck's bias guard catches a point
+# that needs it.
+FALLBACK = "optran 1 1 1 1n 10n 0"
+
+
+def starting_values(range_at_start):
+    """The testbenches' own starting values for the whole regulator, instance xldo."""
+    return [f".param range_at_start={range_at_start} supply_at_start={{vdd}}",
+            f".include {spice.ROOT / 'bench' / 'start.spice'}",
+            ".nodeset v(vout)=1.2 v(xldo.gate)={vdd-1.1}"]
 
 
 def core_copy(name, range_level, fb, vout, gate):
@@ -83,26 +91,9 @@ def pass_capacitance(runner, vdd, gates, vout=1.2, frequency=1e6):
     return found
 
 
-# The damper and Miller decks solve their point by Newton from the full node set of a powered-up
-# rest deck, and fall back to a power-up inside optran.
-OPTRAN = "optran 1 1 1 20n 120u 20u"
-OPTRAN_SLOW = "optran 1 1 1 10n 150u 40u"
-
-
-def power_up_variants(lines):
-    """The deck as it is, then with each power-up inside optran, fastest first."""
-    variants = [list(lines)]
-    for way in (OPTRAN, OPTRAN_SLOW):
-        variant = list(lines)
-        variant.insert(variant.index(".control") + 1, way)
-        variants.append(variant)
-    return variants
-
-
 # POWER-UP
-# With the gate held, Newton and stepping find no point for the core, and the power-up inside
-# optran stops on "timestep too small" at nbias on the extracted core (high range at ss_cold).
-# These decks power up in their own transient instead, in the chip's order: supply, reference
+# With the gate held, Newton and stepping find no point for the core from the few starting
+# values of core_copy. These decks power up in their own transient instead, in the chip's order: supply, reference
 # and range over one ramp, then vout and fb, and the held gate last, from vin down to its value
 # once the bias is ready. Each entry is (ramp, length, largest step); the slower one is tried
 # second.
@@ -281,10 +272,10 @@ def miller(runner, vdd, vcore, gate, fb, seeds, frequency=1e4):
     lines += supplies(vdd)
     lines += [f"vfb fb 0 {fb:.6f}", "vout vout 0 1.2 ac 1", f"vgatehold gatehold 0 {gate:.6f}"]
     lines += seeded_copy("high", vcore, "fb", "vout", seeds)
-    lines += [".control", "op", *bias_guard(["high"]), "echo rest_a = $&i(vhigh)",
+    lines += [".control", FALLBACK, "op", *bias_guard(["high"]), "echo rest_a = $&i(vhigh)",
               f"ac lin 1 {frequency} {frequency}", "write miller.raw i(vhigh)", ".endc"]
-    result, _ = runner.run_with_fallbacks("miller", power_up_variants(lines), raws=["miller.raw"],
-                                          check=at_rest("miller", "high", vdd))
+    result, text = runner.run("miller", lines, raws=["miller.raw"])
+    at_rest("miller", "high", vdd)(text)
     return result["miller.raw"]["i(vhigh)"][0], frequency
 
 
@@ -321,9 +312,8 @@ def damper(runner, vdd, vcore, gate, fb, seeds):
     gate and fb map each path ("under", "over") to its held gate and its balance, so each path
     is run at the load of the edge it answers.
 
-    Newton starts from the rest point, and these decks power up inside optran only when that
-    fails. Every point is caught by the bias guard and by the gate current at rest, which must be
-    the small balance current with fb at the balance.
+    Newton starts from the rest point. Every point is caught by the bias guard and by the gate
+    current at rest, which must be the small balance current with fb at the balance.
     """
     time = None
     currents = {}
@@ -337,19 +327,10 @@ def damper(runner, vdd, vcore, gate, fb, seeds):
         lines += seeded_copy(name, vcore, "fb", "out", seeds)
         tran = f"tran 0.05n {DAMPER_STOP:.4e} 0 0.05n"
         write = f"write damper_{name}.raw i(v{name})"
-        plain = lines + [".control", "op", *bias_guard([name]), f"echo rest_a = $&i(v{name})", f"save i(v{name})",
-                         tran, write, ".endc"]
-        # After an op inside optran, ngspice starts the next tran from zero instead of from that
-        # point, so the power-up variants leave the op out and read the rest from the first sample.
-        first = [f"let start_{label} = {vector}[0]" for label, vector in
-                 (("ready", f"v(ready_{name})"), ("nbias", f"v(nbias_{name})"), ("rest", f"i(v{name})"))]
-        shown = [f"echo ready_{name}_v = $&start_ready", f"echo nbias_{name}_v = $&start_nbias",
-                 "echo rest_a = $&start_rest"]
-        variants = [plain] + [lines + [".control", way, f"save i(v{name}) v(ready_{name}) v(nbias_{name})", tran,
-                                       *first, *shown, write, ".endc"] for way in (OPTRAN, OPTRAN_SLOW)]
-
-        result, _ = runner.run_with_fallbacks(f"damper_{name}", variants, raws=[f"damper_{name}.raw"],
-                                              check=at_rest(f"damper_{name}", name, vdd))
+        lines += [".control", FALLBACK, "op", *bias_guard([name]), f"echo rest_a = $&i(v{name})", f"save i(v{name})",
+                  tran, write, ".endc"]
+        result, text = runner.run(f"damper_{name}", lines, raws=[f"damper_{name}.raw"])
+        at_rest(f"damper_{name}", name, vdd)(text)
         raw = result[f"damper_{name}.raw"]
         step_time = raw["time"].real
         grid = np.arange(0, DAMPER_STOP, 0.05e-9) if time is None else time
@@ -384,15 +365,17 @@ def step_lines(device_lines, title):
 
 def transistor_step(runner):
     lines = step_lines(runner.preamble("")[1:] + spice.top_level(), "high-range step on the transistors")
-    lines += ["xldo vin 0 vref range vout bilevel_ldo", STEP_NODESET + " v(xldo.xregulator.xcore.ref_soft)=1.0",
-              ".control", OPTRAN, "save v(vout) v(profile) v(xldo.fb) v(vref)",
+    lines += ["xldo vin 0 vref range vout bilevel_ldo", *starting_values(1),
+              ".control", FALLBACK, "save v(vout) v(profile) v(xldo.fb) v(vref) v(xldo.xregulator.ready) v(vin)",
               STEP_TRAN,
               "meas tran fb_start find v(xldo.fb) at=9.9u", "meas tran vref_start find v(vref) at=9.9u",
+              "meas tran ready_start find v(xldo.xregulator.ready) at=9.9u", "meas tran vin_start find v(vin) at=9.9u",
               "let fb_error = abs(fb_start - vref_start)", "echo fb_error_v = $&fb_error",
+              "let ready_margin = ready_start - vin_start + 0.2", "echo ready_margin_v = $&ready_margin",
               "write transistor_step.raw v(vout) v(profile)", ".endc"]
     result, text = runner.run("transistor_step", lines, raws=["transistor_step.raw"])
-    if spice.printed(text, "fb_error_v") > 5e-3:
-        raise spice.SimulationError("transistor step: fb is off the reference before the edge")
+    if spice.printed(text, "fb_error_v") > 5e-3 or spice.printed(text, "ready_margin_v") < 0:
+        raise spice.SimulationError("transistor step: fb is off the reference or the bias is not ready before the edge")
     return result["transistor_step.raw"]
 
 

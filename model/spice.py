@@ -9,11 +9,13 @@ from pathlib import Path
 from measure import rawfile
 
 ROOT = Path(__file__).resolve().parent.parent
-# Failed gmin and source stepping, and the singular matrices met on the way, end in the transient
-# operating point, which each deck checks by its bias guard. They are not failures here.
+# Failed gmin and source stepping, and the singular matrices met on the way, are not failures
+# here. A point that needs the transient fallback is, since the fallback is cut to 10 ns and
+# leaves the bias in its zero state.
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation interrupted|"
                      r"timestep too small|no simulations run|doanalyses:|unable to find|"
-                     r"could not find|unknown subckt|cannot open|transient op failed", re.IGNORECASE | re.MULTILINE)
+                     r"could not find|unknown subckt|cannot open|transient op started|transient op failed",
+                     re.IGNORECASE | re.MULTILINE)
 
 
 class SimulationError(RuntimeError):

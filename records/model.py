@@ -113,8 +113,7 @@ def model_device(runner, parameters):
 def transistor_device(runner):
     return [f".include {runner.header}", f".include {runner.netlist}", *spice.top_level(),
             f".include {ROOT / 'bench' / 'fixture.spice'}",
-            "xldo vin 0 vref range vout bilevel_ldo",
-            blocks.STEP_NODESET + " v(xldo.xregulator.xcore.ref_soft)=1.0"]
+            "xldo vin 0 vref range vout bilevel_ldo", *blocks.starting_values(0)]
 
 
 def pwl(points):
@@ -143,7 +142,7 @@ def case_lines(device, times, title, raw, transistor=False):
              "rrange range_drive range 1k",
              f"vprofile profile 0 {load}", "xload vout 0 profile bench_load", ".control"]
     if transistor:
-        lines += [blocks.OPTRAN]
+        lines += [blocks.FALLBACK]
     lines += ["save v(vout) v(profile) v(range_logic)", f"tran 1n {times['stop']:.6e} 0 20n",
               f"write {raw} v(vout) v(profile) v(range_logic)", ".endc"]
     return lines

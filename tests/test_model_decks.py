@@ -28,3 +28,16 @@ def test_power_up_ends_before_the_schedule():
         assert f"{4 * ramp:.4e} 1.300000" in gate
         assert 4 * ramp < length - 2e-6
         assert not any(line.startswith(".nodeset") for line in lines)
+
+
+def test_regulator_decks_start_from_the_testbench_values():
+    lines = blocks.starting_values(1)
+    assert ".param range_at_start=1 supply_at_start={vdd}" in lines
+    assert f".include {spice.ROOT / 'bench' / 'start.spice'}" in lines
+    assert (spice.ROOT / "bench" / "start.spice").is_file()
+
+
+def test_a_point_from_the_transient_fallback_fails():
+    assert blocks.FALLBACK == "optran 1 1 1 1n 10n 0"
+    assert spice.FAILURE.search("Note: Starting dynamic gmin stepping\nNote: Transient op started\n")
+    assert not spice.FAILURE.search("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
