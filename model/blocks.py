@@ -92,11 +92,10 @@ def pass_capacitance(runner, vdd, gates, vout=1.2, frequency=1e6):
 
 
 # POWER-UP
-# With the gate held, Newton and stepping find no point for the core from the few starting
-# values of core_copy. These decks power up in their own transient instead, in the chip's order: supply, reference
-# and range over one ramp, then vout and fb, and the held gate last, from vin down to its value
-# once the bias is ready. Each entry is (ramp, length, largest step); the slower one is tried
-# second.
+# With the gate held, Newton and stepping find no point for the core, so these decks power up in
+# their own transient, in the chip's order: supply, reference and range over one ramp, then vout
+# and fb, and the held gate last, from vin down to its value once the bias is ready. Each entry
+# is (ramp, length, largest step), and the slower one is tried second.
 POWER_UPS = ((20e-6, 120e-6, 50e-9), (40e-6, 200e-6, 20e-9))
 
 
