@@ -14,9 +14,9 @@ vprofile profile 0 pwl(0 0.2 10u 0.2 10.1u 20 30u 20 30.1u 0.2 50u 0.2)
 xload vout 0 profile bench_load
 
 * STARTING VALUES
-.param range_at_start=1
+.param range_at_start=1 supply_at_start={vdd}
 .include start.spice
-.nodeset v(vout)=1.2 v(xldo.fb)=1.0 v(xldo.gate)={vdd-0.55}
+.nodeset v(vout)=1.2 v(xldo.gate)={vdd-1.1}
 
 .control
 optran 1 1 1 1n 10n 0
