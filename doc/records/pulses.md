@@ -2,26 +2,27 @@
 
 Written by `make pulses` (records/pulses.py), which runs `signoff sim` below; do not edit by hand. Every figure comes from the schematic of every block.
 
-Made at 59879f0, started 2026-12-23 13:48 UTC. The runs took 1 s. Some parts failed, listed at the end.
+Made at 705d985, started 2026-12-23 13:51 UTC. The runs took 67 s. Every corner gave its figures.
 
 The pulses testbench is step_high (0.2 to 20 mA and back in 100 ns) with the channel currents of both pulse devices saved. For each edge and pulse the table gives the peak, when it occurs, the span in which the pulse carries more than 1 uA (where the hold-off blocks the other path), and the other pulse's largest current within that span. Times count from the start of the edge, and each edge is read for 2 us.
 
     signoff sim --out build/records/pulses --schematic --samples 0 --corner tt,ss_cold,ff_hot records/pulses.toml pulses
 
-signoff sim exited with status 1.
+signoff sim exited with status 0.
 
 | Corner | Edge | Pulse | Peak (uA) | Peak at (ns) | Above 1 uA (ns) | Other pulse meanwhile (uA) |
 |---|---|---|---|---|---|---|
+| tt | load rise | undershoot | 103.16 | 12 | 8 to 118 | 0.01 |
+| tt | load rise | overshoot | 0.72 | 563 | never | none |
+| tt | load fall | undershoot | 7.57 | 157 | 153 to 164 | 11.90 |
+| tt | load fall | overshoot | 94.07 | 99 | 9 to 162 | 7.57 |
+| ss_cold | load rise | undershoot | 123.83 | 12 | 7 to 132 | 0.00 |
+| ss_cold | load rise | overshoot | 0.53 | 627 | never | none |
+| ss_cold | load fall | undershoot | 7.46 | 174 | 170 to 185 | 2.65 |
+| ss_cold | load fall | overshoot | 91.97 | 98 | 9 to 173 | 6.15 |
+| ff_hot | load rise | undershoot | 62.39 | 17 | 8 to 119 | 0.01 |
+| ff_hot | load rise | overshoot | 1.34 | 492 | 487 to 506 | 0.02 |
+| ff_hot | load fall | undershoot | 7.90 | 153 | 150 to 159 | 25.63 |
+| ff_hot | load fall | overshoot | 71.25 | 98 | 10 to 166 | 7.90 |
 
-## Failures
-
-- tt: no pulses.raw: the testbench's guard withheld the run.
-- ss_cold: no pulses.raw: the testbench's guard withheld the run.
-- ff_hot: no pulses.raw: the testbench's guard withheld the run.
-
-The end of signoff's output:
-
-    pulses tt: ngspice: ERROR: fatal error in ngspice, exit(1); see build/records/pulses/spec/pulses/tt/run.log
-    pulses ss_cold: ngspice: ERROR: fatal error in ngspice, exit(1); see build/records/pulses/spec/pulses/ss_cold/run.log
-    pulses ff_hot: ngspice: ERROR: fatal error in ngspice, exit(1); see build/records/pulses/spec/pulses/ff_hot/run.log
-    Not a sign-off. Schematic of ldo_bias, ldo_core, ldo_pass, ldo_divider; runs in build/records/pulses/spec
+![Pulse currents](../plots/pulses.png)
