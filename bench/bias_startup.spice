@@ -17,9 +17,11 @@ xsense sense xldo.xregulator.nbias 0 0 sg13_hv_nmos w=10u l=2u
 vsense sense_supply sense 0
 vsensesupply sense_supply 0 1.2
 
+* Steps of at most 50 ns. With 200 ns, ngspice stopped on "timestep too small" near 110 us of the
+* ramp at ff_cold_high and tt_wcs on the extracted core.
 .control
 save i(vsense)
-tran 20n 400u 0 200n
+tran 20n 400u 0 50n
 write bias.raw i(vsense)
 .endc
 .end

@@ -23,11 +23,12 @@ rrangeslow range_drive_slow range_slow 1k
 xslow vin_slow 0 vref_slow range_slow vout_slow bilevel_ldo
 xloadslow vout_slow 0 load_ma bench_load
 
-* Steps of at most 20 ns: with 100 ns, ngspice stopped on a time-step error at ss_cold when the
-* range level shifter switched during the ramp.
+* Steps of at most 10 ns. ngspice stopped on "timestep too small" when the range level shifter
+* switched during the ramp, with 100 ns steps at ss_cold and, on the extracted core, with 20 ns
+* steps at ss_cold in the high range.
 .control
 save v(vout_fast) v(vout_slow)
-tran 10n 150u 0 20n
+tran 10n 150u 0 10n
 write startup.raw v(vout_fast) v(vout_slow)
 .endc
 .end
