@@ -78,7 +78,7 @@ design and the plan for the drawn core, and 25 to 40 from the drawn core and the
      - risk
      - Each model damper path has the switching device's exponential onset, the pulse
        device's threshold and its limit.
-     - model_agreement at every corner, the model_extracted record
+     - model_agreement at every corner, on the extracted core in CI
    * - 11
      - With range driven from logic on vout, a 250 mV dip leaves the NMOS range switches
        0.07 V of overdrive at ss_cold.

@@ -1,8 +1,8 @@
 # Model bench on the extracted core
 
 The model bench fits every block at the ports of the sign-off cells, so the same decks run on
-the schematic and on the extracted core (records/extracted.toml). Two things stopped it on the
-extracted core. The held-gate decks found no operating point, or found it too slowly, and the
+the schematic and on the extracted core, which then came from records/extracted.toml (the models
+configuration with ldo_core's layout key). Two things stopped it on the extracted core. The held-gate decks found no operating point, or found it too slowly, and the
 damper fit at ss_cold fired too late on the regulator's own step.
 
 ## Operating point of the held-gate decks
@@ -47,3 +47,15 @@ it the model_extracted record meets model_agreement (at most 25 mV) at every cor
 
 The same record shows the undershoot onset at its 120 mV bound at ss_cold and ff_hot, so those
 two fits rest on the bound. A moderate-inversion form for the switching device is the open fix.
+
+## Since then
+
+The models configuration now gives ldo_core its layout, so CI fits the model on the extracted
+core at every corner, and records/extracted.toml and the model_extracted record are gone. With
+the regulator's operating point well posed, the held-gate Miller and damper decks solve their
+point by Newton from the shared starting values with the 10 ns fallback of every testbench, and
+their power-up variants are gone. The amplifier decks still power up in their own transient. At
+ff_hot, the corner with least margin on the schematic, the model bench on the extracted core gave
+model_agreement 14.0 mV (`signoff sim signoff/bilevel_ldo.toml model --corner ff_hot
+--samples 0` at 705d985), where the schematic core at 75bfac8 gave 33.4 mV.
+
