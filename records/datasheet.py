@@ -1,6 +1,7 @@
 """Run the datasheet's testbenches on the extracted core, draw doc/plots/ and write doc/records/datasheet.md."""
 
 import argparse
+import datetime
 import subprocess
 import sys
 import time
@@ -91,13 +92,13 @@ def draw(revision):
 
 # RECORD
 
-def record(revision, results, drawn, wall):
+def record(revision, started, results, drawn, wall):
     lines = ["# Datasheet runs", "",
              "Written by `make datasheet` (records/datasheet.py, plots drawn by records/plots.py); do not edit "
              "by hand. Every run simulates ldo_core extracted by signoff from build/gds/ldo_core.gds, beside "
              "the schematic pass device, bias and divider, as signoff/bilevel_ldo.toml gives it. The status column of "
              "signoff's tables reads 'on the schematic' because those three blocks are schematics.", "",
-             f"Made at {revision}. The runs took {wall:.0f} s.", "",
+             f"Made at {revision}, started {started:%Y-%m-%d %H:%M} UTC. The runs took {wall:.0f} s.", "",
              "## Plots", "", "| Plot | Runs | Status |", "|---|---|---|"]
     for name, runs, error in drawn:
         status = "drawn" if error is None else f"not drawn: {error}"
@@ -135,11 +136,12 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     revision = plots.revision()
     BUILD.mkdir(parents=True, exist_ok=True)
+    started = datetime.datetime.now(datetime.timezone.utc)
     start = time.monotonic()
     results = simulate(arguments.jobs)
     wall = time.monotonic() - start
     drawn = draw(revision)
-    failed = record(revision, results, drawn, wall)
+    failed = record(revision, started, results, drawn, wall)
     for name in failed:
         print(f"failed: {name}", file=sys.stderr)
     return 1 if failed else 0

@@ -1,6 +1,7 @@
 """Run the Verilog-A model's long records at tt, write doc/records/model.md and draw its plots."""
 
 import argparse
+import datetime
 import json
 import math
 import os
@@ -324,7 +325,7 @@ def record(state):
              "edit by hand. Every figure below comes from the Verilog-A model (model/bilevel_ldo.va) fitted at "
              "tt by the model bench, simulated alone in ngspice with the testbench fixture's 100 pF load, "
              "unless a row says it comes from the transistors.", "",
-             f"Made at {state['revision']}. The make target took {state['wall']:.0f} s up to the writing of this "
+             f"Made at {state['revision']}, started {state['started']:%Y-%m-%d %H:%M} UTC. The make target took {state['wall']:.0f} s up to the writing of this "
              "record.", "",
              "The model's damper is fitted in the high range only, so the low-range parts of these records "
              "(steps in the low range and the moments after range falls) are not held to the transistors.", ""]
@@ -584,7 +585,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     jobs = max(1, min(arguments.jobs, 2))
     started = time.monotonic()
-    state = {"revision": plots.revision(), "failures": [], "fit_error": None}
+    state = {"revision": plots.revision(), "failures": [], "fit_error": None,
+             "started": datetime.datetime.now(datetime.timezone.utc)}
     BUILD.mkdir(parents=True, exist_ok=True)
 
     # Fit beside the two testbenches on the transistors, one ngspice each
