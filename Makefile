@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 VENV := build/venv
 
-.PHONY: all gds model latchup layout-png pytest signoff test typical crossings mismatch extracted model-extracted datasheet model-records clean
+.PHONY: all gds model latchup layout-png pytest signoff test typical crossings mismatch datasheet model-records pulses clean
 
 all: gds model
 
@@ -57,13 +57,6 @@ crossings: all
 mismatch: all
 	$(PYTHON) records/write.py -j $(JOBS) mismatch
 
-extracted: all
-	$(PYTHON) records/write.py -j $(JOBS) extracted
-
-# The model bench is one command at each corner, so it runs on one core.
-model-extracted: all
-	$(PYTHON) records/write.py -j 1 model_extracted
-
 # DATASHEET
 # Load steps, loop gain and start-up on the extracted core, drawn into doc/plots/. It runs on two
 # cores whatever JOBS says, to leave the machine to other work during its ten minutes or so.
@@ -79,6 +72,11 @@ datasheet: all $(VENV)/.plots
 # the range_burst testbench on the transistors take most of the time; the model runs take seconds.
 model-records: all $(VENV)/.plots
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(VENV)/bin/python records/model.py -j 2
+
+# Both damper pulse currents through the high-range load step at the sign-off corners, on the
+# schematic, with their plot in doc/plots/.
+pulses: all $(VENV)/.plots
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(VENV)/bin/python records/pulses.py -j $(JOBS)
 
 clean:
 	rm -rf build

@@ -17,13 +17,15 @@ xuld1 under_out nbias under_snk1 vss sg13_hv_nmos w=40u l=2u ng=2 ; 4 units
 xuenn1 under_snk1 vin vss vss sg13_hv_nmos w=10u l=0.45u
 
 * UNDERSHOOT INVERTER, HIGH RANGE CELL
-xuenp2 under_src2 low_range vin vin sg13_hv_pmos w=10u l=0.4u
-xusw2 under_out under_in under_src2 under_src2 sg13_hv_pmos w=27.5u l=0.5u ng=5 ; 2.75 times the low-range cell
-xuld2 under_out nbias under_snk2 vss sg13_hv_nmos w=110u l=2u ng=5 ; 11 units
-xuenn2 under_snk2 range vss vss sg13_hv_nmos w=10u l=0.45u
+* The enable switches sit between under_out and the cell's drains, so an idle cell rests on its
+* own rails and its drains leave the low-range inverter output unloaded.
+xusw2 under_pull2 under_in vin vin sg13_hv_pmos w=27.5u l=0.5u ng=5 ; 2.75 times the low-range cell
+xuenp2 under_out low_range under_pull2 vin sg13_hv_pmos w=10u l=0.4u
+xuld2 under_load2 nbias vss vss sg13_hv_nmos w=110u l=2u ng=5 ; 11 units
+xuenn2 under_out range under_load2 vss sg13_hv_nmos w=10u l=0.45u
 * On a range fall the load copy must stay until low_range has cut the pull-up copy, or under_out
 * jumps and fires the undershoot pulse. A second switch on the delayed range holds it that long.
-xuhold2 under_snk2 range_delayed vss vss sg13_hv_nmos w=10u l=0.45u
+xuhold2 under_out range_delayed under_load2 vss sg13_hv_nmos w=10u l=0.45u
 
 * UNDERSHOOT PULSE
 xcund2 under_gate under_out cap_cmim w=26u l=26u ; 1 pF
@@ -44,11 +46,11 @@ xulsw3 under_lim range under_lim3 vss sg13_hv_nmos w=10u l=0.45u
 xulim3 under_lim3 nbias vss vss sg13_hv_nmos w=150u l=2u ng=5 ; 15 uA
 
 * UNDERSHOOT HOLD-OFF
-* under_busy falls while the pulse device conducts and recovers over about 300 to 400 ns, so the
-* overshoot pulse stays off through the recovery that this path has caused.
+* under_busy falls once the pulse device carries about 1 uA and recovers over about 0.5 us, so
+* the overshoot pulse stays off through the recovery that this path has caused.
 xubusy under_busy under_gate under_deg vss sg13_hv_nmos w=1u l=0.5u ; pulse W/40, its gate load on under_gate cost undershoot_low at ff_hot
-xubusyload under_busy pbias vin vin sg13_hv_pmos w=2.5u l=2u ; 0.25 uA
-xubusycap under_busy vss cap_cmim w=7u l=7u ; 70 fF, sets the hold-off
+xubusyload under_busy pbias vin vin sg13_hv_pmos w=2u l=8u ; 50 nA, trips at about 1 uA of pulse current
+xubusycap under_busy vss cap_cmim w=3.1u l=3.1u ; 14 fF, sets the hold-off
 xoblock over_block under_busy vin vin sg13_hv_pmos w=1u l=0.5u
 xoblockload over_block nbias vss vss sg13_hv_nmos w=10u l=2u ; 1 uA
 
@@ -58,7 +60,10 @@ xrovr over_out over_in vss rhigh w=0.5u l=300u ; 1 Mohm self-bias, input corner 
 * Above about 1 MHz the inverter alone would integrate vout, and the fast loop through the pass
 * gate then rings at about 55 MHz while the pulse conducts. The feedback capacitor makes the
 * inverter a charge amplifier with a gain of about 13 there, so the loop keeps its phase.
-xovrfb over_out over_in cap_cmim w=10u l=10u ; 0.15 pF
+* The resistor in series puts a zero near that frequency. Without it the first swing of a
+* release ramp took a second cycle above 10 mV at tt.
+xovrfb over_lead over_in cap_cmim w=10u l=10u ; 0.15 pF
+xovrlead over_out over_lead vss rhigh w=0.5u l=6u ; 20 kohm
 
 * OVERSHOOT INVERTER, LOW RANGE CELL
 xoenn1 over_snk1 vin vss vss sg13_hv_nmos w=10u l=0.45u
@@ -67,10 +72,10 @@ xold1 over_out pbias over_src1 vin sg13_hv_pmos w=40u l=2u ng=2 ; 4 units
 xoenp1 over_src1 vss vin vin sg13_hv_pmos w=10u l=0.4u
 
 * OVERSHOOT INVERTER, HIGH RANGE CELL
-xoenn2 over_snk2 range vss vss sg13_hv_nmos w=10u l=0.45u
-xosw2 over_out over_in over_snk2 vss sg13_hv_nmos w=27.5u l=0.5u ng=5 ; 2.75 times the low-range cell
-xold2 over_out pbias over_src2 vin sg13_hv_pmos w=110u l=2u ng=5 ; 11 units
-xoenp2 over_src2 low_range vin vin sg13_hv_pmos w=10u l=0.4u
+xosw2 over_pull2 over_in vss vss sg13_hv_nmos w=27.5u l=0.5u ng=5 ; 2.75 times the low-range cell
+xoenn2 over_out range over_pull2 vss sg13_hv_nmos w=10u l=0.45u
+xold2 over_load2 pbias vin vin sg13_hv_pmos w=110u l=2u ng=5 ; 11 units
+xoenp2 over_out low_range over_load2 vin sg13_hv_pmos w=10u l=0.4u
 
 * OVERSHOOT PULSE
 xcovr2 over_gate over_out cap_cmim w=36u l=36u ; 2 pF
@@ -83,15 +88,19 @@ xolim1 over_unit pbias vin vin sg13_hv_pmos w=500u l=2u ng=5 ; 50 uA
 * The low-range unit feeds the gate through a tenth-size copy of the pass device, so this pulse
 * fades as the pass current falls and can't switch the pass device off at light load.
 xoreplica over_lim gate over_unit vin sg13_hv_pmos w=300u l=0.4u ng=4 ; pass W/10 at the pass L
+* In the high range one unit drives the gate directly and a larger one through the replica.
+* The pulse then fades as the pass device turns off and ends near the gate's new level. With
+* the whole high-range limit direct, it held the pass device off after vout had come back, and
+* the load pulled vout up to 146 mV below its level.
 xolsw2 over_lim low_range over_lim2 vin sg13_hv_pmos w=20u l=0.4u
-xolim2 over_lim2 pbias vin vin sg13_hv_pmos w=500u l=2u ng=5
-xolsw3 over_lim low_range over_lim3 vin sg13_hv_pmos w=20u l=0.4u
-xolim3 over_lim3 pbias vin vin sg13_hv_pmos w=500u l=2u ng=5
+xolim2 over_lim2 pbias vin vin sg13_hv_pmos w=500u l=2u ng=5 ; 50 uA
+xolsw3 over_unit low_range over_lim3 vin sg13_hv_pmos w=20u l=0.4u
+xolim3 over_lim3 pbias vin vin sg13_hv_pmos w=1500u l=2u ng=15 ; 150 uA, through the replica
 
 * OVERSHOOT HOLD-OFF
 xobusy over_busy over_gate over_src vin sg13_hv_pmos w=8u l=0.4u ; pulse W/15
-xobusyload over_busy nbias vss vss sg13_hv_nmos w=2.5u l=2u ; 0.25 uA
-xobusycap over_busy vss cap_cmim w=7u l=7u ; 70 fF, sets the hold-off
+xobusyload over_busy nbias vss vss sg13_hv_nmos w=2u l=8u ; 50 nA, trips at about 1 uA of pulse current
+xobusycap over_busy vss cap_cmim w=3.1u l=3.1u ; 14 fF, sets the hold-off
 xublock under_enable over_busy vss vss sg13_hv_nmos w=1u l=0.45u
 xuenload under_enable pbias vin vin sg13_hv_pmos w=10u l=2u ; 1 uA
 .ends ldo_damper

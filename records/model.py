@@ -1,6 +1,7 @@
 """Run the Verilog-A model's long records at tt, write doc/records/model.md and draw its plots."""
 
 import argparse
+import datetime
 import json
 import math
 import os
@@ -113,8 +114,7 @@ def model_device(runner, parameters):
 def transistor_device(runner):
     return [f".include {runner.header}", f".include {runner.netlist}", *spice.top_level(),
             f".include {ROOT / 'bench' / 'fixture.spice'}",
-            "xldo vin 0 vref range vout bilevel_ldo",
-            blocks.STEP_NODESET + " v(xldo.xregulator.xcore.ref_soft)=1.0"]
+            "xldo vin 0 vref range vout bilevel_ldo", *blocks.starting_values(0)]
 
 
 def pwl(points):
@@ -143,7 +143,7 @@ def case_lines(device, times, title, raw, transistor=False):
              "rrange range_drive range 1k",
              f"vprofile profile 0 {load}", "xload vout 0 profile bench_load", ".control"]
     if transistor:
-        lines += [blocks.OPTRAN]
+        lines += [blocks.FALLBACK]
     lines += ["save v(vout) v(profile) v(range_logic)", f"tran 1n {times['stop']:.6e} 0 20n",
               f"write {raw} v(vout) v(profile) v(range_logic)", ".endc"]
     return lines
@@ -325,7 +325,7 @@ def record(state):
              "edit by hand. Every figure below comes from the Verilog-A model (model/bilevel_ldo.va) fitted at "
              "tt by the model bench, simulated alone in ngspice with the testbench fixture's 100 pF load, "
              "unless a row says it comes from the transistors.", "",
-             f"Made at {state['revision']}. The make target took {state['wall']:.0f} s up to the writing of this "
+             f"Made at {state['revision']}, started {state['started']:%Y-%m-%d %H:%M} UTC. The make target took {state['wall']:.0f} s up to the writing of this "
              "record.", "",
              "The model's damper is fitted in the high range only, so the low-range parts of these records "
              "(steps in the low range and the moments after range falls) are not held to the transistors.", ""]
@@ -585,7 +585,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     jobs = max(1, min(arguments.jobs, 2))
     started = time.monotonic()
-    state = {"revision": plots.revision(), "failures": [], "fit_error": None}
+    state = {"revision": plots.revision(), "failures": [], "fit_error": None,
+             "started": datetime.datetime.now(datetime.timezone.utc)}
     BUILD.mkdir(parents=True, exist_ok=True)
 
     # Fit beside the two testbenches on the transistors, one ngspice each
