@@ -2,7 +2,7 @@
 
 Written by `make datasheet` (records/datasheet.py, plots drawn by records/plots.py); do not edit by hand. Every run simulates ldo_core extracted by signoff from build/gds/ldo_core.gds, beside the schematic pass device, bias and divider, as signoff/bilevel_ldo.toml gives it. The status column of signoff's tables reads 'on the schematic' because those three blocks are schematics.
 
-Made at 2489356. The runs took 307 s.
+Made at 17722e9, started 2026-12-23 15:08 UTC. The runs took 302 s.
 
 ## Plots
 
@@ -17,7 +17,7 @@ Made at 2489356. The runs took 307 s.
 
     signoff sim -j 2 --corner tt --samples 0 --out build/datasheet/step_tt signoff/bilevel_ldo.toml step_high step_low
 
-signoff sim exited with status 0 after 21 s.
+signoff sim exited with status 0 after 22 s.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -57,7 +57,7 @@ signoff sim exited with status 0 after 21 s.
 
     signoff sim -j 2 --corner ff_hot --samples 0 --out build/datasheet/step_ff_hot signoff/bilevel_ldo.toml step_high step_low
 
-signoff sim exited with status 0 after 23 s.
+signoff sim exited with status 0 after 21 s.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -77,7 +77,7 @@ signoff sim exited with status 0 after 23 s.
 
     signoff sim -j 2 --corner tt --at load_fraction=0,1 --samples 0 --out build/datasheet/loop_gain_tt signoff/bilevel_ldo.toml loop_gain
 
-signoff sim exited with status 0 after 12 s.
+signoff sim exited with status 0 after 11 s.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -87,7 +87,7 @@ signoff sim exited with status 0 after 12 s.
 
     signoff sim -j 2 --corner tt --samples 0 --out build/datasheet/startup_tt signoff/bilevel_ldo.toml startup
 
-signoff sim exited with status 0 after 230 s.
+signoff sim exited with status 0 after 227 s.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
