@@ -114,24 +114,24 @@ extracted view (ff_hot) and Iq the quiescent current at tt, both from `make extr
 
 ## Plots
 
-The plots come from `make datasheet` at commit 27e016c, which simulates the extracted core
+The plots come from `make datasheet` at commit 17722e9, which simulates the extracted core
 beside the schematic pass device, bias and divider. Their runs and every figure that those runs
 printed are in doc/records/datasheet.md. The grey band is 1.2 V +-36 mV.
 
-Load step in the high range at tt, ss_cold and ff_hot. The undershoot is 151.1, 139.1 and
-206.1 mV and the overshoot 110.0, 101.1 and 161.5 mV, with the output back in the band within
-1.16 us of either edge:
+Load step in the high range at tt, ss_cold and ff_hot. The undershoot is 143.8, 124.2 and
+207.8 mV and the overshoot 114.5, 102.9 and 166.5 mV, with the output back in the band within
+0.49 us of either edge:
 
 ![High-range load step](plots/step_high.png)
 
-Load step in the low range at tt, ss_cold and ff_hot. The undershoot is 116.2, 105.8 and
-142.6 mV and the overshoot 146.6, 138.5 and 170.4 mV, with the output back in the band within
-2.56 us:
+Load step in the low range at tt, ss_cold and ff_hot. The undershoot is 104.0, 96.2 and
+124.8 mV and the overshoot 138.4, 124.4 and 162.8 mV, with the output back in the band within
+1.39 us:
 
 ![Low-range load step](plots/step_low.png)
 
 Loop gain at tt, broken at fb, at no load and at each range's full load. The legend gives the
-phase margin at both breaks, the least being 62.4 deg at the pass gate with 20 mA:
+phase margin at both breaks, the least being 62.2 deg at the pass gate with 20 mA:
 
 ![Loop gain](plots/loop_gain.png)
 
@@ -163,6 +163,6 @@ transistor run has been made (signoff/pending, model_range_records):
 
 ## Layout
 
-The drawn core is 495 um by 161 um (79,695 um2), from layout/ldo_core.py:
+The drawn core is 530 um by 161 um (85,330 um2), from layout/ldo_core.py:
 
 ![ldo_core layout](ldo_core_layout.png)
