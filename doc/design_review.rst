@@ -190,7 +190,8 @@ design and the plan for the drawn core, and 25 to 40 from the drawn core and the
      - Each busy node is pulled by its copy of the pulse device against 50 nA, so it moves
        from about 1 uA of pulse current, and a 14 fF capacitor keeps the hold-off time.
      - the pulse-current record (make pulses) through every step edge at the sign-off
-       corners; the swing rows
+       corners, which still shows the undershoot pulse at up to 7.9 uA for about 10 ns while
+       the overshoot pulse conducts on the load fall; the swing rows
    * - 28
      - High-range release at ss_cold. The overshoot pulse holds the pass device off after
        vout has come back, and vout falls to 1.035 V.
