@@ -33,71 +33,71 @@ The datasheet, with the pins, operating conditions, results, figure of merit and
 
 ## Results
 
-Each figure is the worst over the sign-off corners tt (1.65 V, 27 C), ss_cold (1.5 V, -20 C,
-passives wcs) and ff_hot (1.8 V, 85 C, passives bcs). Two views are given side by side:
+Every figure comes from `signoff run signoff/bilevel_ldo.toml` inside `.ci/run` on a fresh
+clone of commit f3b79d3, with ldo_core drawn (layout/ldo_core.py) and extracted by signoff beside
+the schematic pass device, bias and divider. Each is the worst over the sign-off corners tt
+(1.65 V, 27 C), ss_cold (1.5 V, -20 C, passives wcs) and ff_hot (1.8 V, 85 C, passives bcs),
+with the rows' own mismatch samples. signoff/ldo_core.toml signs off the drawn core on its own
+in the same run: drc, lvs, pex and undershoot_high at every corner. The margin is the distance
+to the limit as a share of it.
 
-- Schematic: every block as transistors, from `signoff run signoff/bilevel_ldo.toml` inside
-  `.ci/run` on a fresh clone of commit 445cd02.
-- Extracted: ldo_core drawn (layout/ldo_core.py) and extracted by signoff, beside the schematic
-  pass device, bias and divider. The testbench rows come from `make extracted` at commit 16a475c
-  (doc/records/extracted.md), which runs every one of them with its own corners and samples, and
-  the model's agreement from `make model-extracted` at 27e016c (doc/records/model_extracted.md).
-  Those runs take about 35 minutes on 8 cores, so CI keeps ldo_core on its schematic in the
-  models configuration (signoff/pending, bilevel_extracted). signoff/ldo_core.toml signs off the
-  extracted core in CI on its own: drc, lvs, pex and undershoot_high at every corner.
-
-| Row | Limit | Schematic | Extracted |
+| Row | Limit | Extracted core | Margin |
 |---|---|---|---|
-| Output, both ranges, typical corner | 1.164 to 1.236 V | 1.1973 V, tt | 1.1972 V, tt |
-| Output, both ranges, every corner | 1.164 to 1.236 V | 1.1970 V, ss_cold | 1.1969 V, ss_cold |
-| Output accuracy, mean + 3 sigma, 30 samples | at most 1.236 V | 1.2059 V, ff_hot | 1.2064 V, ff_hot |
-| Output accuracy, mean - 3 sigma, 30 samples | at least 1.164 V | 1.1919 V, ff_hot | 1.1915 V, ff_hot |
-| High-range undershoot, 0.2 to 20 mA in 100 ns | at most 250 mV | 213.5 mV, ff_hot | 206.1 mV, ff_hot |
-| High-range overshoot, 20 to 0.2 mA in 100 ns | at most 200 mV | 171.9 mV, ff_hot | 161.5 mV, ff_hot |
-| Low-range undershoot, 20 uA to 2 mA in 100 ns | at most 150 mV | 148.7 mV, ff_hot | 142.6 mV, ff_hot |
-| Phase margin, loop broken at fb and at the pass gate | at least 45 deg | 59.9 deg, ff_hot | 59.2 deg, ff_hot |
-| Quiescent current, low range | at most 40 uA | 22.8 uA, tt | 22.8 uA, tt |
-| Quiescent current, high range | at most 170 uA | 108.8 uA, tt | 108.8 uA, tt |
-| Start-up time, 1 us and 20 us ramps | at most 100 us | 71.5 us, ss_cold | 71.3 us, ss_cold |
-| Start-up peak | at most 1.32 V | 1.2008 V, ff_hot | 1.2008 V, ff_hot |
-| Bias start-up on a 200 us ramp | at most 250 us | 150.4 us, ss_cold | 150.6 us, ss_cold |
-| Model against transistors, high-range undershoot | at most 25 mV | 19.8 mV, ss_cold | 17.1 mV, ss_cold |
-| High-range undershoot (stretch) | at most 150 mV | 213.5 mV, ff_hot, missed | 206.1 mV, ff_hot, missed |
-| PSRR at 10 kHz, 10 mA (stretch) | at least 30 dB | 36.3 dB, ss_cold | 36.4 dB, ss_cold |
+| Output, both ranges, typical corner | 1.164 to 1.236 V | 1.1970 to 1.2002 V, tt | 33.0 mV |
+| Output, both ranges, every corner | 1.164 to 1.236 V | 1.1969 V, ss_cold, to 1.2008 V, ff_hot | 32.9 mV |
+| Output accuracy, mean + 3 sigma, 30 samples | at most 1.236 V | 1.2081 V, ff_hot | 27.9 mV |
+| Output accuracy, mean - 3 sigma, 30 samples | at least 1.164 V | 1.1888 V, ff_hot | 24.8 mV |
+| High-range undershoot, 0.2 to 20 mA in 100 ns | at most 250 mV | 207.8 mV, ff_hot | 16.9 % |
+| High-range overshoot, 20 to 0.2 mA in 100 ns | at most 200 mV | 166.5 mV, ff_hot | 16.7 % |
+| Low-range undershoot, 20 uA to 2 mA in 100 ns | at most 150 mV | 124.8 mV, ff_hot | 16.8 % |
+| Phase margin, loop broken at fb and at the pass gate | at least 45 deg | 59.1 deg, ff_hot | 31.3 % |
+| Quiescent current, low range | at most 40 uA | 22.9 uA, tt | 42.8 % |
+| Quiescent current, high range | at most 170 uA | 111.4 uA, tt | 34.4 % |
+| Start-up time, 1 us and 20 us ramps | at most 100 us | 71.0 us, ss_cold | 29.0 % |
+| Start-up peak | at most 1.32 V | 1.2008 V, ff_hot | 9.0 % |
+| Bias start-up on a 200 us ramp | at most 250 us | 151.8 us, ss_cold | 39.3 % |
+| Model against transistors, high-range undershoot | at most 25 mV | 15.4 mV, ss_cold | 38.5 % |
+| High-range undershoot (stretch) | at most 150 mV | 207.8 mV, ff_hot, missed | |
+| PSRR at 10 kHz, 10 mA (stretch) | at least 30 dB | 36.5 dB, ss_cold | 21.7 % |
 
 The project's own rows:
 
-| Row | Limit | Schematic | Extracted |
+| Row | Limit | Extracted core | Margin |
 |---|---|---|---|
-| Settling after a high-range load edge | at most 10 us | 1.16 us, ss_cold | 1.16 us, ss_cold |
-| Settling after a low-range load edge | at most 10 us | 2.35 us, ss_cold | 2.56 us, ss_cold |
-| Rebound after a high-range load edge | at most 250 mV | 164.6 mV, ss_cold | 160.3 mV, ss_cold |
-| Rebound after a low-range load edge | at most 150 mV | 24.4 mV, ff_hot | 23.6 mV, ff_hot |
-| Low-range overshoot | at most 200 mV | 173.6 mV, ff_hot | 170.4 mV, ff_hot |
-| Range switched at 0 and 2 mA, deviation | at most 150 mV | 52.7 mV, ff_hot | 50.8 mV, ff_hot |
-| Range switched, settling | at most 10 us | 1.66 us, tt | 1.62 us, ff_hot |
-| Burst 5 us after range rises, undershoot | at most 250 mV | 233.1 mV, ff_hot | 227.1 mV, ff_hot |
-| Burst ending 5 us before range falls, overshoot | at most 200 mV | 171.9 mV, ff_hot | 161.5 mV, ff_hot |
-| Settled output of the model, both ranges, no load and full load | 1.164 to 1.236 V | 1.1970 V, ss_cold | model only |
-| Swings after a high-range load edge | at most 4 swings | 4 swings, tt | 4 swings, tt |
-| Swings after a low-range load edge | at most 4 swings | 3 swings, tt | 3 swings, tt |
-| Swings after a range change | at most 4 swings | 1 swing, tt | 1 swing, ff_hot |
-| Swings after a burst edge | at most 4 swings | 4 swings, tt | 4 swings, tt |
-| High-range undershoot, 10 mismatch samples at tt | at most 250 mV | 164.5 mV, tt | 157.3 mV, tt |
-| Low-range undershoot, 10 mismatch samples at tt | at most 150 mV | 123.5 mV, tt | 120.5 mV, tt |
-| High-range quiescent current, 10 mismatch samples at tt | at most 170 uA | 118.4 uA, tt | 119.4 uA, tt |
+| Settling after a high-range load edge | at most 10 us | 0.49 us, ff_hot | 95 % |
+| Settling after a low-range load edge | at most 10 us | 1.39 us, ss_cold | 86 % |
+| Rebound after a high-range load edge | at most 100 mV | 76.9 mV, ff_hot | 23.1 % |
+| Rebound after a low-range load edge | at most 150 mV | 25.1 mV, ff_hot | 83.3 % |
+| Low-range overshoot | at most 200 mV | 162.8 mV, ff_hot | 18.6 % |
+| Range switched at 0 and 2 mA, deviation | at most 150 mV | 50.9 mV, ff_hot | 66.1 % |
+| Range switched, settling | at most 10 us | 1.67 us, tt | 83.3 % |
+| Burst 5 us after range rises, undershoot | at most 250 mV | 215.8 mV, ff_hot | 13.7 % |
+| Burst ending 5 us before range falls, overshoot | at most 200 mV | 166.5 mV, ff_hot | 16.7 % |
+| Settled output of the model, both ranges, no load and full load | 1.164 to 1.236 V | 1.1968 V, ss_cold | 32.8 mV |
+| Swings after a high-range load edge | at most 4 swings | 4 swings, tt | none |
+| Swings after a low-range load edge | at most 4 swings | 3 swings, tt | 1 swing |
+| Swings after a range change | at most 4 swings | 1 swing, tt | 3 swings |
+| Swings after a burst edge | at most 4 swings | 4 swings, tt | none |
+| Line transient, 1.5 to 1.8 V and back in 10 us at 20 mA | within 100 mV | 12.5 mV, ss_cold | 87.5 % |
+| Swings after a line edge | at most 4 swings | 0 swings | 4 swings |
+| High-range undershoot, 10 mismatch samples at tt | at most 250 mV | 149.7 mV, tt | 40.1 % |
+| Low-range undershoot, 10 mismatch samples at tt | at most 150 mV | 108.0 mV, tt | 28.0 % |
+| High-range quiescent current, 10 mismatch samples at tt | at most 170 uA | 118.0 uA, tt | 30.6 % |
 
-The model's settled-output row is simulated on the model alone, so it has no extracted figure.
-The model's error on the extracted core is 13.3 mV at tt, 17.1 mV at ss_cold and 13.0 mV at
-ff_hot, and on the schematic core in CI 16.0, 19.8 and 17.1 mV.
+The model's settled-output row is simulated on the model alone, fitted from block runs on the
+extracted core. The model's error is 13.8 mV at tt, 15.4 mV at ss_cold and 14.0 mV at ff_hot.
 The Verilog-A model, its fit and its records are described in doc/model.md, and the datasheet
 (doc/datasheet.md) gives the pins, the operating conditions, the figure of merit and the plots.
 
-Before the damper's hold-off and its damped overshoot sense, the high-range step reversed vout
-26 times at tt and 47 times at ss_cold within 2 us of an edge (doc/failures/damper-ringing.md).
+Every testbench finds its operating point by Newton from the shared starting values
+(bench/start.spice), and ngspice's transient fallback is limited to 10 ns, so a point that
+needed it would leave the bias unsettled and give no figure. None of the CI run's reports
+carries signoff's fallback note. The run took 1085 s on 8 cores.
+
 Outside the sign-off corners (doc/records/crossings.md, extracted core) every row is met except
-the high-range swing count at ff_cold_high (5) and tt_wcs (6). The mismatch record at ss_cold
-and ff_hot on the extracted core is doc/records/mismatch.md.
+the high-range swing count at ff_cold_high (7 swings, signoff/pending). The damper's pulse
+currents through the high-range step are recorded in doc/records/pulses.md, and the mismatch
+rows at ss_cold and ff_hot in doc/records/mismatch.md.
 
 ## Drawn core
 

@@ -110,20 +110,18 @@ without a transistor step.
 
 ## Results
 
-On the extracted core, from `make model-extracted` (doc/records/model_extracted.md). The model
-code was that of 27e016c, and the record was committed in 843048d, before records carried their
-commit.
+On the extracted core, from the model bench in CI (`signoff run signoff/bilevel_ldo.toml` inside
+`.ci/run` on a fresh clone of f3b79d3), each corner fitting its own model:
 
 | Corner | Dip at 10 ns, model / transistors | Undershoot, model / transistors | Error |
 |---|---|---|---|
-| tt | 86.7 / 86.5 mV | 137.7 / 151.1 mV | 13.3 mV |
-| ss_cold | 76.6 / 80.0 mV | 122.0 / 139.1 mV | 17.1 mV |
-| ff_hot | 98.1 / 94.8 mV | 193.1 / 206.1 mV | 13.0 mV |
+| tt | 86.5 / 86.3 mV | 130.1 / 143.8 mV | 13.8 mV |
+| ss_cold | 76.2 / 79.5 mV | 108.8 / 124.2 mV | 15.4 mV |
+| ff_hot | 97.8 / 94.8 mV | 193.8 / 207.8 mV | 14.0 mV |
 
 The model's undershoot is the smaller at every corner while the dips at 10 ns agree within
-3.4 mV, so the difference arises once the damper has tripped. The undershoot path's onset sits
-at its 120 mV bound at ss_cold and ff_hot in the same record, so those two fits are held by the
-bound rather than by the runs.
+3.4 mV, so the difference arises once the damper has tripped. The undershoot path's onset form
+(design review, case 34) is not built yet.
 
 On the schematic core, the fit at tt that `make model-records` ran at 5cbdf41 gave an error of
 16.0 mV (doc/records/model.md). Those runs used the block decks before the rest-point seeding,
