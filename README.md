@@ -97,7 +97,8 @@ carries signoff's fallback note. The run took 1085 s on 8 cores.
 Outside the sign-off corners (doc/records/crossings.md, extracted core) every row is met except
 the high-range swing count at ff_cold_high (7 swings, signoff/pending). The damper's pulse
 currents through the high-range step are recorded in doc/records/pulses.md, and the mismatch
-rows at ss_cold and ff_hot in doc/records/mismatch.md.
+rows at ss_cold and ff_hot in doc/records/mismatch.md (made at e9a3cb5, extracted core), whose
+worst of 10 samples is 213.5 mV of high-range and 128.7 mV of low-range undershoot at ff_hot.
 
 ## Drawn core
 
