@@ -201,7 +201,7 @@ def range_case(runner, parameters, level, delay):
 
 
 def transistor_case(runner, level, delay):
-    """One case on the transistors, with the schematic core as the models configuration simulates it."""
+    """One case on the transistors, with the extracted core as the models configuration simulates it."""
     name = f"transistors_{level:g}ma_{delay:g}us".replace(".", "p")
     times = schedule(level, delay)
     lines = case_lines(transistor_device(runner), times,
@@ -384,7 +384,7 @@ def record(state):
 
     # Transistors
     lines += ["### Beside the transistors", "",
-              "Two cases were run once on the transistors, with the schematic core as the models configuration "
+              "Two cases were run once on the transistors, with the extracted core as the models configuration "
               "simulates it, through the project's own testbenches at tt. The 20 mA level at the 5 us minimum is "
               "the range_burst testbench, and level 0 is the range_switch testbench at 0 mA (range up at 10 us "
               "and down at 30 us, where the model's level-0 case holds range high for 30.2 us at a 5 us delay).", ""]
@@ -424,7 +424,7 @@ def transistor_rows(state):
     burst, switch = cases.get((20.0, MINIMUM_DELAY)), cases.get((0.0, MINIMUM_DELAY))
     if state.get("transistor_error") or any(case is None or case["error"] for case in (burst, switch)):
         return ["The comparison could not be made: " + (state.get("transistor_error") or "a model case failed"), ""]
-    lines = ["| Case and figure | Model | Transistors (schematic core) |", "|---|---|---|"]
+    lines = ["| Case and figure | Model | Transistors (extracted core) |", "|---|---|---|"]
     bench = state["transistor_bench"]
     for name, unit in (("undershoot_mv", "mV"), ("overshoot_mv", "mV"), ("rebound_mv", "mV"),
                        ("settle_us", "us"), ("swing_count", "")):
@@ -474,7 +474,7 @@ def psrr_rows(state):
             lines.append(f"| {label} | {load:g} mA | {psrr_at(curve, 1e4):.1f} dB |")
     lines += ["", "The specification's stretch row psrr_stretch (at least 30 dB at 10 kHz and 10 mA in the high "
               "range) is judged on the transistors by the psrr testbench. That testbench was run once at tt on "
-              "the schematic core beside the model's 10 mA point:", ""]
+              "the extracted core beside the model's 10 mA point:", ""]
     lines += run_lines(state["psrr_bench"], PSRR_BENCH)
     return lines
 

@@ -181,7 +181,7 @@ def range_delays(data, minimum, target, title, source):
                           label=f"{level:g} mA")
         if marker is not None:
             axis.plot(*marker[direction], marker="x", ms=8, color="k", ls="none",
-                      label="20 mA, transistors (schematic core)")
+                      label="20 mA, transistors (extracted core)")
         axis.axvspan(min(delay for points in series.values() for delay, _ in points) * 0.8, minimum,
                      color="0.92", zorder=0)
         axis.axhline(BAND * 1e3, color="0.5", lw=0.8, ls=":")
