@@ -33,11 +33,11 @@ nanoseconds of an output edge, long before the loop can. Every device is sg13_hv
 
 The 5 us delays between range and a burst are held on the transistors at that delay alone (the
 range_burst testbench). The model's range-switch record at tt (doc/records/model.md, from
-`make model-records` at 5cbdf41) sweeps the delay from 0.5 to 20 us. On the model a 20 mA burst
-undershoots 138 to 147 mV for every delay from 0.5 to 20 us, and after the burst ends the output
-settles within 0.63 us. A delay below 5 us is nevertheless not offered, because the model's
-undershoot is about 30 mV short of the transistors' at 5 us and no shorter delay has been run on
-the transistors.
+`make model-records` at e4056d3) sweeps the delay from 0.5 to 20 us. On the model a 20 mA burst
+undershoots 127.5 to 137.7 mV for every delay from 0.5 to 20 us. A delay below 5 us is
+nevertheless not offered, because the model's undershoot is 15.9 mV short of the transistors' at
+5 us (135.4 against 151.3 mV), its damper has no range input, and no shorter delay has been run
+on the transistors.
 
 Every figure below is the worst over the sign-off corners tt (1.65 V, 27 C), ss_cold (1.5 V,
 -20 C, passives wcs) and ff_hot (1.8 V, 85 C, passives bcs) unless a row names fewer.
@@ -138,22 +138,24 @@ the band 55.2 us after the start of the ramp at the latest and peaks at 1.2002 V
 
 ### Model records
 
-These two plots come from the Verilog-A model fitted at tt, simulated alone by
-`make model-records` at commit 5cbdf41. Their runs, tables and the transistor runs set beside
+These two plots come from the Verilog-A model fitted at tt on the extracted core, simulated alone
+by `make model-records` at commit e4056d3. Their runs, tables and the transistor runs set beside
 them are in doc/records/model.md.
 
 PSRR of the model from 10 Hz to 100 MHz in both ranges at no load, 10 % and full load. At 10 kHz
-it is 24.1 dB in the low range and 37.1 dB in the high range at every load. The psrr testbench on
-the transistors (schematic core, tt, 10 mA) gives 37.9 dB there:
+it is 24.6 dB in the low range and 37.1 dB in the high range at every load. The psrr testbench on
+the transistors (extracted core, tt, 10 mA) gives 38.0 dB there:
 
 ![PSRR, model](plots/psrr_model.png)
 
 Largest distance of the output from 1.2 V against the delay between range and a burst, for each
-burst level (model, tt). The crosses are the range_burst testbench on the transistors (schematic
-core) at 20 mA and 5 us. As range rises the model's undershoot is 144 mV against the transistors'
-175 mV, and after the burst ends 182 mV against 141 mV, with 4 swings on both. At no load both
-views stay within 40 mV of 1.2 V. The model rings 5 to 7 times at 5 and 10 mA bursts, where no
-transistor run has been made (signoff/pending, model_range_records):
+burst level (model, tt). The crosses are the range_burst testbench on the transistors (extracted
+core) at 20 mA and 5 us. As range rises the model's undershoot is 135.4 mV against the
+transistors' 151.3 mV, and after the burst ends the model rebounds 180.8 mV against 55.5 mV, with
+5 swings against 4. At no load the model stays within 5.0 mV of 1.2 V and the range_switch
+testbench within 9.3 mV. The model rings 5 to 7 times on every burst of 2 to 20 mA after range
+rises, where the transistors give 3 swings on that phase at 20 mA and 5 us (signoff/pending,
+model_range_records):
 
 ![Range switch, model](plots/range_switch_model.png)
 

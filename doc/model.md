@@ -123,10 +123,10 @@ The model's undershoot is the smaller at every corner while the dips at 10 ns ag
 3.4 mV, so the difference arises once the damper has tripped. The undershoot path's onset form
 (design review, case 34) is not built yet.
 
-On the schematic core, the fit at tt that `make model-records` ran at 5cbdf41 gave an error of
-16.0 mV (doc/records/model.md). Those runs used the block decks before the rest-point seeding,
-with the fit and the model as they are now. The same record compares the model with the
-transistors at tt on the 20 mA burst 5 us after range rises: 145.8 against 175.8 mV of
-undershoot, 91.8 against 115.4 mV of overshoot and 182.2 against 141.3 mV of rebound. The
-model's range-switch phases at other burst levels are listed there, and no transistor run covers
-them.
+The range-switch record (`make model-records` at e4056d3, doc/records/model.md) fits the model
+at tt on the extracted core, with an error of 13.8 mV, and compares it with the transistors on
+the 20 mA burst 5 us after range rises: 135.4 against 151.3 mV of undershoot, 81.0 against
+114.6 mV of overshoot and 180.8 against 55.5 mV of rebound. The model's overshoot path has no
+counterpart of the circuit's release fix, so it still holds the pass device off after a release.
+The model's range-switch phases at other burst levels are listed there, and no transistor run
+covers them.

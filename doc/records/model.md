@@ -2,7 +2,7 @@
 
 Written by `make model-records` (records/model.py, plots drawn by records/plots.py); do not edit by hand. Every figure below comes from the Verilog-A model (model/bilevel_ldo.va) fitted at tt by the model bench, simulated alone in ngspice with the testbench fixture's 100 pF load, unless a row says it comes from the transistors.
 
-Made at e9a3cb5, started 2026-12-23 15:32 UTC. The make target took 349 s up to the writing of this record.
+Made at e4056d3, started 2026-12-23 15:44 UTC. The make target took 337 s up to the writing of this record.
 
 The model's damper is fitted in the high range only, so the low-range parts of these records (steps in the low range and the moments after range falls) are not held to the transistors.
 
@@ -10,7 +10,7 @@ The model's damper is fitted in the high range only, so the low-range parts of t
 
     signoff sim -j 1 --corner tt --samples 0 --out build/records/model_fit signoff/bilevel_ldo.toml model
 
-signoff sim exited with status 0 after 254 s.
+signoff sim exited with status 0 after 246 s.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -121,11 +121,11 @@ The case with the least margin at each level, inside the operating conditions (d
 
 ### Beside the transistors
 
-Two cases were run once on the transistors, with the schematic core as the models configuration simulates it, through the project's own testbenches at tt. The 20 mA level at the 5 us minimum is the range_burst testbench, and level 0 is the range_switch testbench at 0 mA (range up at 10 us and down at 30 us, where the model's level-0 case holds range high for 30.2 us at a 5 us delay).
+Two cases were run once on the transistors, with the extracted core as the models configuration simulates it, through the project's own testbenches at tt. The 20 mA level at the 5 us minimum is the range_burst testbench, and level 0 is the range_switch testbench at 0 mA (range up at 10 us and down at 30 us, where the model's level-0 case holds range high for 30.2 us at a 5 us delay).
 
     signoff sim -j 1 --corner tt --samples 0 --out build/records/model_transistors signoff/bilevel_ldo.toml range_burst
 
-signoff sim exited with status 0 after 35 s.
+signoff sim exited with status 0 after 29 s.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -135,7 +135,7 @@ signoff sim exited with status 0 after 35 s.
 
     signoff sim -j 1 --corner tt --samples 0 --at load_ma=0,2 --out build/records/model_switch signoff/bilevel_ldo.toml range_switch
 
-signoff sim exited with status 0 after 42 s.
+signoff sim exited with status 0 after 45 s.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -143,7 +143,7 @@ signoff sim exited with status 0 after 42 s.
 | after each range change, until the output stays within 1.2 V +-36 mV | at most 10 | 1.673 | us | tt load_ma=0.0 | 0 | 1.673 | met on the schematic |
 | reversals of the output above 10 mV within 2 us of each range change | at most 4 | 1 | swings | tt load_ma=0.0 | 0 | 1 | met on the schematic |
 
-| Case and figure | Model | Transistors (schematic core) |
+| Case and figure | Model | Transistors (extracted core) |
 |---|---|---|
 | 20 mA at 5 us, range_burst undershoot_mv | 135.4 mV | 151.3 mV |
 | 20 mA at 5 us, range_burst overshoot_mv | 80.95 mV | 114.6 mV |
@@ -195,11 +195,11 @@ AC of 1 V on vin, vout/vin, at vin 1.65 V and 27 C with a constant load current 
 | high | 10 mA | 37.1 dB |
 | high | 20 mA | 37.1 dB |
 
-The specification's stretch row psrr_stretch (at least 30 dB at 10 kHz and 10 mA in the high range) is judged on the transistors by the psrr testbench. That testbench was run once at tt on the schematic core beside the model's 10 mA point:
+The specification's stretch row psrr_stretch (at least 30 dB at 10 kHz and 10 mA in the high range) is judged on the transistors by the psrr testbench. That testbench was run once at tt on the extracted core beside the model's 10 mA point:
 
     signoff sim -j 1 --corner tt --samples 0 --out build/records/model_psrr signoff/bilevel_ldo.toml psrr
 
-signoff sim exited with status 0 after 11 s.
+signoff sim exited with status 0 after 10 s.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
