@@ -150,7 +150,7 @@ design and the plan for the drawn core, and 25 to 40 from the drawn core and the
      - Magic extracts one device per finger, and the schematic core had 620 fingers.
      - risk
      - Limit, replica, reference and bleed arrays drawn as a few wide fingers, with ng to match.
-     - CI wall time; the models configuration keeps the schematic core until case 25 is closed
+     - CI wall time, with the extracted core in the models configuration (1085 s at f3b79d3)
    * - 22
      - A loop-gain run with a pulse device held on has no operating point.
      - risk
