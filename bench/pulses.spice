@@ -3,20 +3,8 @@ bilevel-ldo damper pulse currents through the high-range load step, 0.2 to 20 mA
 .include fixture.spice
 .param vdd=1.65 vref=1.0 vcore=1.2
 
-vsupply vin 0 {vdd}
-vreference reference 0 {vref}
-rreference reference vref 10k
-* Range follows vout as in the step_high testbench, from the settled output at the operating point.
-brange range_drive 0 v = (time > 0 ? v(vout) : 1.2)*vcore/1.2
-rrange range_drive range 1k
-xldo vin 0 vref range vout bilevel_ldo
-vprofile profile 0 pwl(0 0.2 10u 0.2 10.1u 20 30u 20 30.1u 0.2 50u 0.2)
-xload vout 0 profile bench_load
-
-* STARTING VALUES
-.param range_at_start=1 supply_at_start={vdd}
-.include start.spice
-.nodeset v(vout)=1.2 v(xldo.gate)={vdd-1.1}
+* The circuit and starting values of the step_high testbench
+.include high_step.spice
 
 .control
 optran 1 1 1 1n 10n 0

@@ -68,8 +68,8 @@
 .nodeset v(xldo.xregulator.xcore.xdamper_over_in)=0.68
 .nodeset v(xldo.xregulator.xcore.xdamper.over_out)=0.68
 .nodeset v(xldo.xregulator.xcore.xdamper_over_out)=0.68
-.nodeset v(xldo.xregulator.xcore.xdamper.over_lead)=0.68
-.nodeset v(xldo.xregulator.xcore.xdamper_over_lead)=0.68
+.nodeset v(xldo.xregulator.xcore.xdamper.over_zero)=0.68
+.nodeset v(xldo.xregulator.xcore.xdamper_over_zero)=0.68
 .nodeset v(xldo.xregulator.xcore.xdamper.over_snk1)=0
 .nodeset v(xldo.xregulator.xcore.xdamper_over_snk1)=0
 .nodeset v(xldo.xregulator.xcore.xdamper.over_busy)=0

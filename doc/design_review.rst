@@ -198,7 +198,7 @@ design and the plan for the drawn core, and 25 to 40 from the drawn core and the
      - risk
      - The larger high-range overshoot unit feeds the pulse through the pass-device replica,
        so the pulse fades as the pass device turns off and ends near the gate's new level. A
-       20 kohm lead on the sense feedback capacitor damps the first swing of the ramp.
+       20 kohm resistor in series with the sense feedback capacitor damps the first swing of the ramp.
      - rebound_high, tightened from 250 to 100 mV
    * - 29
      - A fast supply step of 0.3 V at 20 mA in the high range. vout dips about 100 mV at

@@ -62,8 +62,8 @@ xrovr over_out over_in vss rhigh w=0.5u l=300u ; 1 Mohm self-bias, input corner 
 * inverter a charge amplifier with a gain of about 13 there, so the loop keeps its phase.
 * The resistor in series puts a zero near that frequency. Without it the first swing of a
 * release ramp took a second cycle above 10 mV at tt.
-xovrfb over_lead over_in cap_cmim w=10u l=10u ; 0.15 pF
-xovrlead over_out over_lead vss rhigh w=0.5u l=6u ; 20 kohm
+xovrfb over_zero over_in cap_cmim w=10u l=10u ; 0.15 pF
+xovrzero over_out over_zero vss rhigh w=0.5u l=6u ; 20 kohm
 
 * OVERSHOOT INVERTER, LOW RANGE CELL
 xoenn1 over_snk1 vin vss vss sg13_hv_nmos w=10u l=0.45u

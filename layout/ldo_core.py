@@ -873,14 +873,14 @@ def draw_damper(cell):
     top_via(cell, column - 4.6, 31.5)
     rect(cell, "TopMetal1", column - 14.0, 37.0, column - 12.0, 41.5)       # over_out
     damper_stack(cell, column - 13.0, 40.5, "Metal3")
-    # xovrlead, from the top plate up to the over_out riser
-    lead_x = column - 10.2
-    place(cell, pcell("rhigh", w="0.5u", l="6u"), lead_x, 42.0)
-    wire(cell, "Metal3", column - 13.0, 40.5, lead_x + 0.25, 40.5)          # over_lead
-    wire(cell, "Metal3", lead_x + 0.25, 40.5, lead_x + 0.25, 41.72)
-    via(cell, lead_x + 0.25, 41.72, "Metal1", "Metal3")
-    via(cell, lead_x + 0.25, 48.28, "Metal1", "Metal3")
-    wire(cell, "Metal3", lead_x + 0.25, 48.28, column - 6.15, 48.28)        # over_out
+    # xovrzero, from the top plate up to the over_out riser
+    zero_x = column - 10.2
+    place(cell, pcell("rhigh", w="0.5u", l="6u"), zero_x, 42.0)
+    wire(cell, "Metal3", column - 13.0, 40.5, zero_x + 0.25, 40.5)          # over_zero
+    wire(cell, "Metal3", zero_x + 0.25, 40.5, zero_x + 0.25, 41.72)
+    via(cell, zero_x + 0.25, 41.72, "Metal1", "Metal3")
+    via(cell, zero_x + 0.25, 48.28, "Metal1", "Metal3")
+    wire(cell, "Metal3", zero_x + 0.25, 48.28, column - 6.15, 48.28)        # over_out
 
     # OVERSHOOT INVERTER
     n_top, p_top = 54.5, 80.3

@@ -3,7 +3,6 @@
 import argparse
 import datetime
 import os
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -15,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import rawfile, transient  # noqa: E402
 from records import plots  # noqa: E402
+from records.write import simulate  # noqa: E402
 
 CONFIGURATION = "records/pulses.toml"
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -110,11 +110,7 @@ def main(argv=None):
     wall_start = time.monotonic()
     command = ["signoff", "sim", "-j", str(arguments.jobs), "--out", str(OUT.relative_to(ROOT)), "--schematic", "--samples", "0",
                "--corner", ",".join(CORNERS), CONFIGURATION, "pulses"]
-    try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        status, output = result.returncode, result.stdout + result.stderr
-    except OSError as error:
-        status, output = 127, f"{command[0]}: {error}"
+    status, output, _ = simulate(command)
 
     table = ["| Corner | Edge | Pulse | Peak (uA) | Peak at (ns) | Above 1 uA (ns) | Other pulse meanwhile (uA) |",
              "|---|---|---|---|---|---|---|"]

@@ -1,6 +1,6 @@
 # Redraw of the damper's release and hold-off devices
 
-The 150 uA overshoot unit (15 fingers), the sense lead resistor and the 50 nA busy loads (2/8 um)
+The 150 uA overshoot unit (15 fingers), the sense series resistor and the 50 nA busy loads (2/8 um)
 did not fit the damper as it was drawn, so the overshoot arrays were reordered and the damper
 region grew east by 35 um (core 495 to 530 um wide). Two slips were found on the way, each by the
 check that covers it:
