@@ -46,13 +46,14 @@ xulsw3 under_lim range under_lim3 vss sg13_hv_nmos w=10u l=0.45u
 xulim3 under_lim3 nbias vss vss sg13_hv_nmos w=150u l=2u ng=5 ; 15 uA
 
 * UNDERSHOOT HOLD-OFF
-* under_busy falls once the pulse device carries about 1 uA and recovers over about 0.5 us, so
-* the overshoot pulse stays off through the recovery that this path has caused.
-xubusy under_busy under_gate under_deg vss sg13_hv_nmos w=1u l=0.5u ; pulse W/40, its gate load on under_gate cost undershoot_low at ff_hot
-xubusyload under_busy pbias vin vin sg13_hv_pmos w=2u l=8u ; 50 nA, trips at about 1 uA of pulse current
-xubusycap under_busy vss cap_cmim w=3.1u l=3.1u ; 14 fF, sets the hold-off
+* The overshoot pulse is held off only while the undershoot pulse conducts. under_busy has no
+* capacitor of its own and comes back within about 40 ns of the pulse ending, so a release that
+* follows a load rise is answered at once. Unlike the recovery after a release, the recovery after
+* a rise does not fire the overshoot path, so no longer hold-off is needed on this side.
+xubusy under_busy under_gate under_deg vss sg13_hv_nmos w=1u l=0.5u ; pulse W/40, a larger copy loads the pulse gate and costs undershoot_low at ff_hot
+xubusyload under_busy pbias vin vin sg13_hv_pmos w=2u l=4u ; 0.1 uA, trips at about 4 uA of pulse current
 xoblock over_block under_busy vin vin sg13_hv_pmos w=1u l=0.5u
-xoblockload over_block nbias vss vss sg13_hv_nmos w=10u l=2u ; 1 uA
+xoblockn over_block under_busy vss vss sg13_hv_nmos w=1u l=0.45u
 
 * OVERSHOOT SENSE
 xcovr1 over_in vout cap_cmim w=36u l=36u ; 2 pF

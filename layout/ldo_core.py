@@ -969,28 +969,28 @@ def draw_damper(cell):
 
     # UNDERSHOOT HOLD-OFF
     enable_y, block_y = 125.3, 126.5                                        # Metal4 lines across the cell
-    # Busy load, its capacitor and the overshoot block sit west of the pulse device, clear of the
+    # Busy load and the overshoot block inverter sit west of the pulse device, clear of the
     # coupling capacitor's plates. vss rises on Metal5 to keep it off the under_out end of xrund.
     via(cell, 41.7, 0.8, "Metal3", "Metal5")
-    wire(cell, "Metal5", 41.7, 0.8, 41.7, 92.4)                              # vss
-    oblockload = Mos(cell, "nmosHV", 10, 2, 37.5, 80.5)
-    oblockload.gate()
-    nbias_west = sum(oblockload.gates[0]) / 2
-    via(cell, nbias_west, oblockload.gate_y, "Metal2", "Metal3")
-    m3(cell, nbias_west, oblockload.gate_y, nbias, ends=False)
-    via(cell, nbias_west, nbias, "Metal3", "Metal4")
+    wire(cell, "Metal5", 41.7, 0.8, 41.7, 73.0)                              # vss
+    oblockn = Mos(cell, "nmosHV", 1, 0.45, 37.5, 80.5)
+    oblockn.gate()
+    busy_east = sum(oblockn.gates[0]) / 2
+    m2(cell, busy_east, ubusy.strips[0], oblockn.gate_y)                      # under_busy
+    wire(cell, "Metal3", ubusy.strips[0], oblockn.gate_y, ubusy.strips[0], 81.5)
+    via(cell, ubusy.strips[0], oblockn.gate_y, "Metal2", "Metal3")
     ptap(cell, 37.5, 40.2, 68.5)
-    oblockload.drop(0, 69.0)
-    oblockload.tap(0, 73.0)
-    m2(cell, oblockload.strips[0], 41.7, 73.0)                              # vss
+    oblockn.drop(0, 69.0)
+    oblockn.tap(0, 73.0)
+    m2(cell, oblockn.strips[0], 41.7, 73.0)                                 # vss
     via(cell, 41.7, 73.0, "Metal2", "Metal5")
-    block_x = oblockload.strips[1]
+    block_x = oblockn.strips[1]
+    oblockn.drop(1, 76.0)
     via(cell, block_x, 76.0, "Metal1", "Metal4")
     wire(cell, "Metal4", block_x, 76.0, block_x, block_y)                   # over_block
     rect(cell, "TGO", 36.9, 68.2, 42.6, 83.2)
 
-    # The 8 um load reaches west over the coupling capacitor's edge, clear of the Metal3 line at 30.9.
-    ubusyload = Mos(cell, "pmosHV", 2, 8, 25.0, 103.0)
+    ubusyload = Mos(cell, "pmosHV", 2, 4, 25.0, 103.0)
     oblock = Mos(cell, "pmosHV", 1, 0.5, 35.4, 103.0)
     ntap(cell, 25.0, oblock.strips[-1] + 0.15, 98.3)
     rect(cell, "NWell", 24.3, 97.6, 37.3, 103.62)
@@ -1012,12 +1012,6 @@ def draw_damper(cell):
     wire(cell, "Metal2", busy_x, 101.0, busy_x, oblock.gate_y)
     rect(cell, "Metal1", oblock.strips[1] - 0.08, 102.25, block_x + 0.2, 102.55)  # over_block
     via(cell, block_x, 102.4, "Metal1", "Metal4")
-
-    # Hold-off capacitor, top plate up to the busy riser
-    place(cell, pcell("cmim", w="3.1u", l="3.1u"), 37.0, 91.0)
-    rect(cell, "TopMetal1", 36.0, 92.0, ubusy.strips[0] + 1.0, 98.0)        # under_busy
-    damper_stack(cell, ubusy.strips[0], 97.0, "Metal3")
-    rect(cell, "Metal5", 38.5, 91.6, 41.9, 92.4)                            # vss
 
     # Enable load, next to the lock gate
     uenload = Mos(cell, "pmosHV", 10, 2, 36.0, 132.0)

@@ -35,6 +35,29 @@ def figures(vectors, node, profile, window, target, band, swing_span=2e-6, swing
     return result
 
 
+def pattern_figures(vectors, node, profile, window, gap):
+    """Worst fall and rise through each pattern of two or more close edges, from the level
+    settled before its first edge. A lone edge is a plain step and is left out."""
+    time = vectors["time"].real
+    if node not in vectors or profile not in vectors:
+        raise transient.MeasureError(f"the raw file lacks {node} or {profile}")
+    value, load = vectors[node].real, vectors[profile].real
+    groups = transient.patterns(transient.ramps(time, load), gap)
+    starts = [group[0][0] for group in groups] + [float(time[-1])]
+    result = {"undershoot_mv": 0.0, "overshoot_mv": 0.0}
+    judged = 0
+    for number, group in enumerate(groups):
+        if len(group) < 2:
+            continue
+        judged += 1
+        start, stop = group[0][0], starts[number + 1]
+        result["undershoot_mv"] = max(result["undershoot_mv"], transient.undershoot(time, value, start, stop, window) * 1e3)
+        result["overshoot_mv"] = max(result["overshoot_mv"], transient.overshoot(time, value, start, stop, window) * 1e3)
+    if not judged:
+        raise transient.MeasureError(f"the profile has no two edges within {gap:g} s")
+    return result
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("raw")
@@ -47,12 +70,17 @@ def main(argv=None):
     parser.add_argument("--swing-threshold", type=float, default=0.010, help="least move that counts as a swing, V")
     parser.add_argument("--swing-after-ramp", action="store_true",
                         help="count swings until swing-span after each edge's ramp ends, not after it starts")
+    parser.add_argument("--pattern-gap", type=float,
+                        help="judge edges that follow each other within this time, s, as one pattern from the level before its first edge")
     parser.add_argument("--prefix", default="")
     arguments = parser.parse_args(argv)
     try:
-        result = figures(rawfile.read(arguments.raw, "Transient"), arguments.node, arguments.profile,
-                         arguments.window, arguments.target, arguments.band,
-                         arguments.swing_span, arguments.swing_threshold, arguments.swing_after_ramp)
+        vectors = rawfile.read(arguments.raw, "Transient")
+        if arguments.pattern_gap is not None:
+            result = pattern_figures(vectors, arguments.node, arguments.profile, arguments.window, arguments.pattern_gap)
+        else:
+            result = figures(vectors, arguments.node, arguments.profile, arguments.window, arguments.target,
+                             arguments.band, arguments.swing_span, arguments.swing_threshold, arguments.swing_after_ramp)
     except (OSError, rawfile.RawFileError, transient.MeasureError) as error:
         print(f"measure.step: {error}", file=sys.stderr)
         return 1

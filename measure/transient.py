@@ -117,6 +117,18 @@ def ramps(time, profile, fraction=0.01):
     return found
 
 
+def patterns(steps, gap):
+    """Steps from ramps() grouped into load patterns: a step that starts within gap of the last
+    one's end joins its pattern."""
+    found = []
+    for step in steps:
+        if found and step[0] - found[-1][-1][1] <= gap:
+            found[-1].append(step)
+        else:
+            found.append([step])
+    return found
+
+
 def edges(time, profile, fraction=0.01):
     """Start times of the load profile's steps, with +1 for a rise and -1 for a fall."""
     return [(start, direction) for start, _, direction in ramps(time, profile, fraction)]

@@ -210,6 +210,58 @@ def test_line_garbled_raw_fails(tmp_path, capsys):
     assert line_command(path, capsys)[0] == 1
 
 
+# LOAD PATTERNS
+
+def pattern_figures(case, tmp_path):
+    path = write_raw(tmp_path / "edges.raw", record(CASES[case]))
+    return step.pattern_figures(rawfile.read(path), "v(vout)", "v(profile)", 1e-6, 2e-6)
+
+
+def test_pattern_from_level_before_first_edge(tmp_path):
+    result = pattern_figures("pattern_drop", tmp_path)
+    assert result["undershoot_mv"] == pytest.approx(CASES["pattern_drop"]["undershoot_mv"], abs=1.0)
+    assert result["overshoot_mv"] == pytest.approx(CASES["pattern_drop"]["overshoot_mv"], abs=1.0)
+
+
+def test_pattern_swapped_polarity(tmp_path):
+    result = pattern_figures("pattern_burst", tmp_path)
+    assert result["undershoot_mv"] == pytest.approx(CASES["pattern_burst"]["undershoot_mv"], abs=1.0)
+    assert result["overshoot_mv"] == pytest.approx(CASES["pattern_burst"]["overshoot_mv"], abs=1.0)
+
+
+@pytest.mark.parametrize("case", ["patterns_worse_first", "patterns_worse_second"])
+def test_pattern_worse_of_two_and_lone_edge_left_out(case, tmp_path):
+    assert pattern_figures(case, tmp_path)["undershoot_mv"] == pytest.approx(CASES[case]["undershoot_mv"], abs=1.0)
+
+
+def test_pattern_edges_grouped():
+    data = record(CASES["patterns_worse_first"])
+    groups = transient.patterns(transient.ramps(data["time"], data["v(profile)"]), 2e-6)
+    assert [len(group) for group in groups] == [2, 2, 1]
+
+
+def test_pattern_without_close_edges_fails(tmp_path, capsys):
+    path = write_raw(tmp_path / "edges.raw", record(CASES["known_dip"]))
+    with pytest.raises(transient.MeasureError):
+        step.pattern_figures(rawfile.read(path), "v(vout)", "v(profile)", 1e-6, 2e-6)
+    assert step.main([str(path), "--pattern-gap", "2e-6"]) == 1
+
+
+def test_pattern_truncated_raw_fails(tmp_path):
+    whole = write_raw(tmp_path / "whole.raw", record(CASES["pattern_drop"])).read_bytes()
+    path = tmp_path / "cut.raw"
+    path.write_bytes(whole[: len(whole) - 800])
+    assert step.main([str(path), "--pattern-gap", "2e-6"]) == 1
+
+
+def test_pattern_printed(tmp_path, capsys):
+    path = write_raw(tmp_path / "edges.raw", record(CASES["pattern_drop"]))
+    assert step.main([str(path), "--pattern-gap", "2e-6"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    assert set(printed) == {"undershoot_mv", "overshoot_mv"}
+    assert float(printed["undershoot_mv"]) == pytest.approx(150.0, abs=1.0)
+
+
 # RAW FILES
 
 def test_empty_raw_fails(tmp_path):

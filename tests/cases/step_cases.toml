@@ -104,3 +104,34 @@ rising = [[0.0, 0.0], [4e-6, 20.0], [9e-6, 0.0]]
 falling = [[0.0, 0.0], [3e-6, -65.0], [3.2e-6, -30.0], [3.4e-6, -50.0], [3.6e-6, -20.0], [9e-6, 0.0]]
 deviation_mv = 65.0
 swing_count = 3
+
+# Load patterns: edges 200 ns apart are one pattern, judged from the level before its first edge.
+# In the drop, vout rises 60 mV after the release and has fallen some 13 mV below its level when
+# the load returns, on a 40 mV trough that carries the 110 mV dip: 150 mV from the level.
+[pattern_drop]
+level = 1.2
+load = [[0.0, 20.0], [10e-6, 20.0], [10.1e-6, 0.2], [10.3e-6, 0.2], [10.4e-6, 20.0], [20e-6, 20.0]]
+dips = [[10.15e-6, 0.060, 0.1e-6], [10.45e-6, -0.040, 0.4e-6], [10.45e-6, -0.110, 0.04e-6]]
+undershoot_mv = 150.0
+overshoot_mv = 60.0
+
+[pattern_burst]
+level = 1.2
+load = [[0.0, 0.2], [10e-6, 0.2], [10.1e-6, 20.0], [10.3e-6, 20.0], [10.4e-6, 0.2], [20e-6, 0.2]]
+dips = [[10.1e-6, -0.080, 0.1e-6], [10.5e-6, 0.120, 0.1e-6]]
+undershoot_mv = 80.0
+overshoot_mv = 120.0
+
+# Two bursts, the worse dip in the first or the second, and a lone rise with a deep dip that is
+# a plain step and must not count.
+[patterns_worse_first]
+level = 1.2
+load = [[0.0, 0.2], [10e-6, 0.2], [10.1e-6, 20.0], [10.3e-6, 20.0], [10.4e-6, 0.2], [20e-6, 0.2], [20.1e-6, 20.0], [20.3e-6, 20.0], [20.4e-6, 0.2], [30e-6, 0.2], [30.1e-6, 20.0], [40e-6, 20.0]]
+dips = [[10.15e-6, -0.200, 0.1e-6], [20.15e-6, -0.100, 0.1e-6], [30.15e-6, -0.300, 0.1e-6]]
+undershoot_mv = 200.0
+
+[patterns_worse_second]
+level = 1.2
+load = [[0.0, 0.2], [10e-6, 0.2], [10.1e-6, 20.0], [10.3e-6, 20.0], [10.4e-6, 0.2], [20e-6, 0.2], [20.1e-6, 20.0], [20.3e-6, 20.0], [20.4e-6, 0.2], [30e-6, 0.2], [30.1e-6, 20.0], [40e-6, 20.0]]
+dips = [[10.15e-6, -0.100, 0.1e-6], [20.15e-6, -0.200, 0.1e-6], [30.15e-6, -0.300, 0.1e-6]]
+undershoot_mv = 200.0
