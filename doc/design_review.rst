@@ -4,8 +4,8 @@ Design review
 Each row is a case that failed the plan or the design when it was read against the
 specification, with the fix that was taken and what now covers it. Cases 1 to 10 came from the
 first reading of the plan, 11 to 14 from the second, 15 to 24 from the first transistor-level
-design and the plan for the drawn core, and 25 to 40 from the drawn core and the model at
-4ee7c2b. No limit was eased for any of them.
+design and the plan for the drawn core, 25 to 40 from the drawn core and the model at
+4ee7c2b, and 41 from close load edges. No limit was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -280,6 +280,13 @@ design and the plan for the drawn core, and 25 to 40 from the drawn core and the
      - Not built yet. Whole-finger ratios with both fade points derived again, and the replica
        bulks on the well in ldo_pass.
      - LVS of ldo_pass; the pull-up and overshoot fade rows
+   * - 41
+     - A load edge 0.2 to 0.5 us after an opposite edge met a held-off path: 0.58 V and
+       1.64 V at tt.
+     - blocks
+     - Overshoot hold-off now ends with the undershoot pulse. Undershoot side open
+       (signoff/pending).
+     - close_edges rows, every corner
 
 The guard of case 8 was exercised on a copy with the bias start-up device (xkick in ldo_bias)
 removed, on the regulation testbench at tt (signoff sim). In the low range fb stayed 0.996 V below

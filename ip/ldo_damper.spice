@@ -47,11 +47,11 @@ xulim3 under_lim3 nbias vss vss sg13_hv_nmos w=150u l=2u ng=5 ; 15 uA
 
 * UNDERSHOOT HOLD-OFF
 * The overshoot pulse is held off only while the undershoot pulse conducts. under_busy has no
-* capacitor of its own and comes back within about 40 ns of the pulse ending, so a release that
-* follows a load rise is answered at once. Unlike the recovery after a release, the recovery after
-* a rise does not fire the overshoot path, so no longer hold-off is needed on this side.
+* capacitor of its own and lets go 50 to 80 ns after the pulse falls below 4 uA, so a release
+* that follows a load rise is answered. The recovery after a rise does not fire the overshoot
+* path, unlike the recovery after a release, so this side needs no longer hold-off.
 xubusy under_busy under_gate under_deg vss sg13_hv_nmos w=1u l=0.5u ; pulse W/40, a larger copy loads the pulse gate and costs undershoot_low at ff_hot
-xubusyload under_busy pbias vin vin sg13_hv_pmos w=2u l=4u ; 0.1 uA, trips at about 4 uA of pulse current
+xubusyload under_busy pbias vin vin sg13_hv_pmos w=2u l=4u ; 0.1 uA, trips at 1.5 to 3.3 uA of pulse current
 xoblock over_block under_busy vin vin sg13_hv_pmos w=1u l=0.5u
 xoblockn over_block under_busy vss vss sg13_hv_nmos w=1u l=0.45u
 

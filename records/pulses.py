@@ -21,7 +21,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 OUT = ROOT / "build" / "records" / "pulses"
 TARGET = ROOT / "doc" / "records" / "pulses.md"
 PICTURE = ROOT / "doc" / "plots" / "pulses.png"
-TRIP = 1e-6  # the current from which each hold-off blocks the other path
+TRIP = 1e-6  # about where the overshoot hold-off blocks the undershoot path
 SPAN = 2e-6  # time after each edge that the tables cover, as for the swing rows
 PULSES = (("undershoot", "undershoot_pulse"), ("overshoot", "overshoot_pulse"))
 
@@ -143,7 +143,8 @@ def main(argv=None):
         f"Made at {revision}, started {started:%Y-%m-%d %H:%M} UTC. The runs took {wall:.0f} s. {verdict}", "",
         "The pulses testbench is step_high (0.2 to 20 mA and back in 100 ns) with the channel currents of "
         "both pulse devices saved. For each edge and pulse the table gives the peak, when it occurs, the "
-        "span in which the pulse carries more than 1 uA (where the hold-off blocks the other path), and "
+        "span in which the pulse carries more than 1 uA (about where the overshoot pulse blocks the undershoot "
+        "path; the undershoot pulse blocks the overshoot path from 1.5 to 3.3 uA), and "
         f"the other pulse's largest current within that span. Times count from the start of the edge, "
         f"and each edge is read for {SPAN * 1e6:g} us.", "",
         "    " + " ".join(command[:2] + command[4:]), "",

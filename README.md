@@ -123,11 +123,11 @@ ldo_core` on the layout of this commit (the sum of the extracted capacitors on e
 |---|---|
 | under_in (1 pF sense) | 18.8 fF |
 | under_out | 27.1 fF |
-| under_gate (1 pF coupling) | 14.9 fF |
+| under_gate (1 pF coupling) | 14.8 fF |
 | over_in (2 pF sense) | 24.8 fF |
 | over_out | 36.3 fF |
 | over_gate (2 pF coupling) | 25.6 fF |
-| under_busy (14 fF hold-off) | 6.5 fF |
+| under_busy | 4.6 fF |
 | over_busy (14 fF hold-off) | 5.0 fF |
 | gate | 149.0 fF |
 | vout | 148.2 fF |

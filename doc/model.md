@@ -27,7 +27,9 @@ loads it through its [spice] osdi list. It uses no events.
   limited by a tanh. The overshoot inverter feeds 0.07 of its output back onto its sense node,
   as its 0.15 pF feedback capacitor does against the 2 pF sense capacitor.
 - A conducting path charges a hold state within a few ns, which releases over 350 ns and holds
-  the other path off, as the damper's busy nodes do.
+  the other path off. On the transistors only the overshoot pulse holds for that long; the
+  undershoot pulse holds the overshoot path off until 50 to 80 ns after it ends, which the
+  model does not follow.
 
 The damper has one set of parameters, fitted in the high range. It has no range input.
 
@@ -88,7 +90,7 @@ is used, and the Miller and damper decks also check the gate current at rest.
 | tau_out, tau_couple | 200 ns, 1 us | default, as in the fit's copy of the path |
 | under_floor, over_floor | 0.8 V | default; unbounded, the inverter ran volts below rest and its recovery fired the pulse |
 | over_feedback, under_feedback | 0.07, 0 | 0.15 pF against 2 pF on the overshoot inverter; the undershoot inverter has none |
-| hold_attack, hold_release | 5 ns, 350 ns | the busy nodes recover over about 300 to 400 ns |
+| hold_attack, hold_release | 5 ns, 350 ns | the overshoot busy node recovers over about 300 to 400 ns |
 | rail and onset softness, rail conductance | 20 to 30 mV, 1 mS | numerical corners only |
 
 ## Benches

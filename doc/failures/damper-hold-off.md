@@ -17,10 +17,10 @@ netlist at a8d5f54 and after the fix.
 
 ## Fix
 
-Both loads are now 50 nA (a 2/8 um device on the bias rail) and both capacitors 14 fF, so the
+Both loads became 50 nA (a 2/8 um device on the bias rail) and both capacitors 14 fF, so the
 recovery slope is the same as with 0.25 uA into 70 fF. The busy copies keep their sizes, since a
 larger undershoot copy loads the pulse gate and costs undershoot_low at ff_hot. In step_high at tt
-the undershoot hold-off now lasts 572 ns from the load rise (422 ns before) and the overshoot
+the undershoot hold-off then lasted 572 ns from the load rise (422 ns before) and the overshoot
 hold-off 580 ns from the release (523 ns before), because the busy node now follows the pulse's
 tail down to about 1 uA.
 
@@ -28,3 +28,8 @@ The swing count moved as well. At ss_cold the rising load edge of step_high gave
 last two reversals of 10 and 17 mV at the end of the ramp. With both hold-offs changed it gives 1
 swing, and with the overshoot hold-off changed alone still 5, so the undershoot hold-off's change
 removes them. We have not traced which part of its timing does it.
+
+The undershoot hold-off has since lost its capacitor and runs on 0.1 uA. By the same DC sweep it
+trips at 2.2 / 1.5 / 3.3 uA (tt / ss_cold / ff_hot), and in step_high it lets go 50 to 80 ns after
+its pulse has fallen below 4 uA. A release shortly after a load rise was not answered
+while it lasted 0.5 us (damper-close-edges.md). The overshoot hold-off is as described above.
