@@ -2,7 +2,7 @@
 
 Written by `make crossings` (records/write.py), which runs `signoff sim` below; do not edit by hand. Every figure comes from ldo_core extracted from its layout, beside the schematic pass device, bias and divider, as signoff/bilevel_ldo.toml gives it. signoff's tables say 'schematic' for every row because those three blocks are schematics.
 
-Made at 4ecbb84-dirty, started 2026-12-24 03:00 UTC. The runs took 1146 s. 1 of 5 runs failed.
+Made at 5ef2ae5-dirty, started 2026-12-24 03:33 UTC. The runs took 1197 s. 1 of 5 runs failed.
 
 Each block's shortest testbenches (bias start-up, regulation, quiescent current, start-up, loop gain, both load steps) at the corners that the specification's ranges allow besides tt, ss_cold and ff_hot. Every row of the project's configuration that these testbenches print is judged at each corner, including rows that CI holds at tt alone.
 
@@ -32,7 +32,7 @@ Each block's shortest testbenches (bias start-up, regulation, quiescent current,
 | high range, reversals of the output above 10 mV within 2 us of each load edge | at most 4 | 2 | swings | ss_hot_low | 2 | 2 | met on the schematic |
 | low range, reversals of the output above 10 mV within 2 us of each load edge | at most 4 | 3 | swings | ss_hot_low | 3 | 3 | met on the schematic |
 
-signoff sim exited with status 0 after 231 s.
+signoff sim exited with status 0 after 251 s.
 
 ## ff_hot_low: ff, 1.5 V, 85 C, bcs passives
 
@@ -60,7 +60,7 @@ signoff sim exited with status 0 after 231 s.
 | high range, reversals of the output above 10 mV within 2 us of each load edge | at most 4 | 2 | swings | ff_hot_low | 2 | 2 | met on the schematic |
 | low range, reversals of the output above 10 mV within 2 us of each load edge | at most 4 | 3 | swings | ff_hot_low | 3 | 3 | met on the schematic |
 
-signoff sim exited with status 0 after 223 s.
+signoff sim exited with status 0 after 251 s.
 
 ## ff_cold_high: ff, 1.8 V, -20 C, bcs passives
 
@@ -88,7 +88,7 @@ signoff sim exited with status 0 after 223 s.
 | high range, reversals of the output above 10 mV within 2 us of each load edge | at most 4 | 7 | swings | ff_cold_high | 7 | 7 | missed on the schematic |
 | low range, reversals of the output above 10 mV within 2 us of each load edge | at most 4 | 3 | swings | ff_cold_high | 3 | 3 | met on the schematic |
 
-signoff sim exited with status 1 after 257 s.
+signoff sim exited with status 1 after 260 s.
 
 ## tt_wcs: tt, 1.65 V, 27 C, wcs passives
 
@@ -116,7 +116,7 @@ signoff sim exited with status 1 after 257 s.
 | high range, reversals of the output above 10 mV within 2 us of each load edge | at most 4 | 4 | swings | tt_wcs | 4 | 4 | met on the schematic |
 | low range, reversals of the output above 10 mV within 2 us of each load edge | at most 4 | 3 | swings | tt_wcs | 3 | 3 | met on the schematic |
 
-signoff sim exited with status 0 after 220 s.
+signoff sim exited with status 0 after 216 s.
 
 ## tt_bcs: tt, 1.65 V, 27 C, bcs passives
 
@@ -144,4 +144,4 @@ signoff sim exited with status 0 after 220 s.
 | high range, reversals of the output above 10 mV within 2 us of each load edge | at most 4 | 3 | swings | tt_bcs | 3 | 3 | met on the schematic |
 | low range, reversals of the output above 10 mV within 2 us of each load edge | at most 4 | 3 | swings | tt_bcs | 3 | 3 | met on the schematic |
 
-signoff sim exited with status 0 after 215 s.
+signoff sim exited with status 0 after 218 s.

@@ -2,7 +2,7 @@
 
 Written by `make datasheet` (records/datasheet.py, plots drawn by records/plots.py); do not edit by hand. Every run simulates ldo_core extracted by signoff from build/gds/ldo_core.gds, beside the schematic pass device, bias and divider, as signoff/bilevel_ldo.toml gives it. The status column of signoff's tables reads 'on the schematic' because those three blocks are schematics.
 
-Made at 4ecbb84-dirty, started 2026-12-24 03:19 UTC. The runs took 329 s.
+Made at 5ef2ae5-dirty, started 2026-12-24 03:53 UTC. The runs took 317 s.
 
 ## Plots
 
@@ -37,7 +37,7 @@ signoff sim exited with status 0 after 23 s.
 
     signoff sim -j 2 --corner ss_cold --samples 0 --out build/datasheet/step_ss_cold signoff/bilevel_ldo.toml step_high step_low
 
-signoff sim exited with status 0 after 23 s.
+signoff sim exited with status 0 after 27 s.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -57,7 +57,7 @@ signoff sim exited with status 0 after 23 s.
 
     signoff sim -j 2 --corner ff_hot --samples 0 --out build/datasheet/step_ff_hot signoff/bilevel_ldo.toml step_high step_low
 
-signoff sim exited with status 0 after 25 s.
+signoff sim exited with status 0 after 24 s.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -77,7 +77,7 @@ signoff sim exited with status 0 after 25 s.
 
     signoff sim -j 2 --corner tt --at load_fraction=0,1 --samples 0 --out build/datasheet/loop_gain_tt signoff/bilevel_ldo.toml loop_gain
 
-signoff sim exited with status 0 after 14 s.
+signoff sim exited with status 0 after 11 s.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -87,7 +87,7 @@ signoff sim exited with status 0 after 14 s.
 
     signoff sim -j 2 --corner tt --samples 0 --out build/datasheet/startup_tt signoff/bilevel_ldo.toml startup
 
-signoff sim exited with status 0 after 244 s.
+signoff sim exited with status 0 after 231 s.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -2,7 +2,7 @@
 
 Written by `make mismatch` (records/write.py), which runs `signoff sim` below; do not edit by hand. Every figure comes from ldo_core extracted from its layout, beside the schematic pass device, bias and divider, as signoff/bilevel_ldo.toml gives it. signoff's tables say 'schematic' for every row because those three blocks are schematics.
 
-Made at 4ecbb84-dirty, started 2026-12-24 02:58 UTC. The runs took 130 s. 1 of 2 runs failed.
+Made at 5ef2ae5-dirty, started 2026-12-24 03:31 UTC. The runs took 123 s. 1 of 2 runs failed.
 
 The mismatch rows of the project's configuration (high- and low-range undershoot and high-range quiescent current) with 10 fixed-seed samples at ss_cold and ff_hot, where CI runs them at tt. The tables also judge the rows without samples that the same testbenches print, each on the nominal run.
 
@@ -29,7 +29,7 @@ The mismatch rows of the project's configuration (high- and low-range undershoot
 | low range, 20 uA to 2 mA in 100 ns, every one of ten mismatch samples | at most 150 |  | mV |  |  |  | not measured |
 | input current with no load, high range, every one of ten mismatch samples | at most 170 | 88.939 | uA | ss_cold high_range=1 sample 1 | 74.21 | 88.939 | met on the schematic |
 
-signoff sim exited with status 1 after 64 s.
+signoff sim exited with status 1 after 56 s.
 
 ## ff_hot, 10 samples
 
@@ -54,4 +54,4 @@ signoff sim exited with status 1 after 64 s.
 | low range, 20 uA to 2 mA in 100 ns, every one of ten mismatch samples | at most 150 | 128.07 | mV | ff_hot sample 9 | 121.01 | 128.07 | met on the schematic |
 | input current with no load, high range, every one of ten mismatch samples | at most 170 | 160.41 | uA | ff_hot high_range=1 sample 1 | 142.26 | 160.41 | met on the schematic |
 
-signoff sim exited with status 0 after 66 s.
+signoff sim exited with status 0 after 67 s.

@@ -2,7 +2,7 @@
 
 Written by `make model-records` (records/model.py, plots drawn by records/plots.py); do not edit by hand. Every figure below comes from the Verilog-A model (model/bilevel_ldo.va) fitted at tt by the model bench, simulated alone in ngspice with the testbench fixture's 100 pF load, unless a row says it comes from the transistors.
 
-Made at e4056d3, started 2026-12-23 15:44 UTC. The make target took 337 s up to the writing of this record.
+Made at 5ef2ae5-dirty, started 2026-12-24 04:17 UTC. The make target took 383 s up to the writing of this record.
 
 The model's damper is fitted in the high range only, so the low-range parts of these records (steps in the low range and the moments after range falls) are not held to the transistors.
 
@@ -10,11 +10,11 @@ The model's damper is fitted in the high range only, so the low-range parts of t
 
     signoff sim -j 1 --corner tt --samples 0 --out build/records/model_fit signoff/bilevel_ldo.toml model
 
-signoff sim exited with status 0 after 246 s.
+signoff sim exited with status 0 after 283 s.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| high-range undershoot of the Verilog-A model against the transistors with the extracted core | at most 25 | 13.767 | mV | tt | 13.767 | 13.767 | met on the schematic |
+| high-range undershoot of the Verilog-A model against the transistors with the extracted core | at most 25 | 13.459 | mV | tt | 13.459 | 13.459 | met on the schematic |
 
 ## Range switch and bursts
 
@@ -33,74 +33,74 @@ Each phase is judged from the settled output before its first edge up to the nex
 | 0 | 5 | 5.0 | 3.1 (246.9) | 3.5 (196.5, 146.5 to 150 mV) | 0.00 (10.00) | 0 | met |
 | 0 | 10 | 5.0 | 3.1 (246.9) | 3.5 (196.5, 146.5 to 150 mV) | 0.00 (10.00) | 0 | met |
 | 0 | 20 | 5.0 | 3.1 (246.9) | 3.5 (196.5, 146.5 to 150 mV) | 0.00 (10.00) | 0 | met |
-| 2 | 0.5 (outside) | 45.0 | 42.4 (207.6) | 47.5 (152.5) | 0.05 (9.95) | 4 | met |
-| 2 | 1 (outside) | 45.2 | 40.8 (209.2) | 47.7 (152.3) | 0.05 (9.95) | 4 | met |
-| 2 | 2 (outside) | 43.8 | 40.9 (209.1) | 46.3 (153.7) | 0.05 (9.95) | 4 | met |
-| 2 | 3 (outside) | 43.6 | 41.2 (208.8) | 45.8 (154.2) | 0.05 (9.95) | 4 | met |
-| 2 | 5 | 43.5 | 41.1 (208.9) | 45.2 (154.8) | 0.05 (9.95) | 4 | met |
-| 2 | 10 | 43.7 | 39.3 (210.7) | 46.2 (153.8) | 0.05 (9.95) | 4 | met |
-| 2 | 20 | 43.7 | 38.9 (211.1) | 46.2 (153.8) | 0.05 (9.95) | 4 | met |
-| 5 | 0.5 (outside) | 67.8 | 65.4 (184.6) | 28.5 (171.5) | 0.06 (9.94) | 7 | missed: swings |
-| 5 | 1 (outside) | 65.9 | 63.4 (186.6) | 29.4 (170.6) | 0.06 (9.94) | 7 | missed: swings |
-| 5 | 2 (outside) | 66.1 | 63.6 (186.4) | 28.1 (171.9) | 0.06 (9.94) | 7 | missed: swings |
-| 5 | 3 (outside) | 66.3 | 63.8 (186.2) | 27.2 (172.8) | 0.06 (9.94) | 7 | missed: swings |
-| 5 | 5 | 65.9 | 63.4 (186.6) | 27.4 (172.6) | 0.06 (9.94) | 7 | missed: swings |
-| 5 | 10 | 63.6 | 61.1 (188.9) | 29.7 (170.3) | 0.05 (9.95) | 7 | missed: swings |
-| 5 | 20 | 63.1 | 60.6 (189.4) | 29.8 (170.2) | 0.05 (9.95) | 7 | missed: swings |
-| 10 | 0.5 (outside) | 94.9 | 92.4 (157.6) | 3.7 (196.3) | 0.09 (9.91) | 7 | missed: swings |
-| 10 | 1 (outside) | 92.7 | 90.3 (159.7) | 4.5 (195.5) | 0.09 (9.91) | 7 | missed: swings |
-| 10 | 2 (outside) | 93.0 | 90.5 (159.5) | 3.0 (197.0) | 0.09 (9.91) | 7 | missed: swings |
-| 10 | 3 (outside) | 93.1 | 90.7 (159.3) | 2.8 (197.2) | 0.09 (9.91) | 7 | missed: swings |
-| 10 | 5 | 92.0 | 89.5 (160.5) | 2.8 (197.2) | 0.09 (9.91) | 7 | missed: swings |
-| 10 | 10 | 88.8 | 86.3 (163.7) | 5.4 (194.6) | 0.09 (9.91) | 7 | missed: swings |
-| 10 | 20 | 88.2 | 85.7 (164.3) | 5.8 (194.2) | 0.07 (9.93) | 7 | missed: swings |
-| 20 | 0.5 (outside) | 140.2 | 137.7 (112.3) | 2.6 (197.4) | 0.19 (9.81) | 5 | missed: swings |
-| 20 | 1 (outside) | 138.1 | 135.6 (114.4) | 2.8 (197.2) | 0.19 (9.81) | 5 | missed: swings |
+| 2 | 0.5 (outside) | 45.2 | 42.4 (207.6) | 47.7 (152.3) | 0.05 (9.95) | 4 | met |
+| 2 | 1 (outside) | 45.5 | 40.9 (209.1) | 47.9 (152.1) | 0.05 (9.95) | 4 | met |
+| 2 | 2 (outside) | 44.1 | 41.0 (209.0) | 46.6 (153.4) | 0.05 (9.95) | 4 | met |
+| 2 | 3 (outside) | 43.7 | 41.3 (208.7) | 45.9 (154.1) | 0.05 (9.95) | 4 | met |
+| 2 | 5 | 43.6 | 41.2 (208.8) | 45.4 (154.6) | 0.05 (9.95) | 4 | met |
+| 2 | 10 | 43.5 | 39.3 (210.7) | 46.0 (154.0) | 0.05 (9.95) | 4 | met |
+| 2 | 20 | 43.8 | 39.0 (211.0) | 46.3 (153.7) | 0.05 (9.95) | 4 | met |
+| 5 | 0.5 (outside) | 68.0 | 65.5 (184.5) | 28.6 (171.4) | 0.06 (9.94) | 7 | missed: swings |
+| 5 | 1 (outside) | 66.1 | 63.6 (186.4) | 29.6 (170.4) | 0.06 (9.94) | 7 | missed: swings |
+| 5 | 2 (outside) | 66.3 | 63.8 (186.2) | 28.2 (171.8) | 0.06 (9.94) | 7 | missed: swings |
+| 5 | 3 (outside) | 66.5 | 64.0 (186.0) | 27.4 (172.6) | 0.06 (9.94) | 7 | missed: swings |
+| 5 | 5 | 66.0 | 63.6 (186.4) | 27.6 (172.4) | 0.06 (9.94) | 7 | missed: swings |
+| 5 | 10 | 63.7 | 61.2 (188.8) | 29.9 (170.1) | 0.05 (9.95) | 7 | missed: swings |
+| 5 | 20 | 63.2 | 60.7 (189.3) | 30.2 (169.8) | 0.06 (9.94) | 7 | missed: swings |
+| 10 | 0.5 (outside) | 95.0 | 92.5 (157.5) | 3.7 (196.3) | 0.09 (9.91) | 7 | missed: swings |
+| 10 | 1 (outside) | 92.9 | 90.4 (159.6) | 4.5 (195.5) | 0.09 (9.91) | 7 | missed: swings |
+| 10 | 2 (outside) | 93.1 | 90.7 (159.3) | 3.2 (196.8) | 0.09 (9.91) | 7 | missed: swings |
+| 10 | 3 (outside) | 93.2 | 90.8 (159.2) | 2.8 (197.2) | 0.09 (9.91) | 7 | missed: swings |
+| 10 | 5 | 92.2 | 89.7 (160.3) | 2.8 (197.2) | 0.09 (9.91) | 7 | missed: swings |
+| 10 | 10 | 88.9 | 86.5 (163.5) | 5.5 (194.5) | 0.07 (9.93) | 7 | missed: swings |
+| 10 | 20 | 88.4 | 85.9 (164.1) | 5.9 (194.1) | 0.07 (9.93) | 7 | missed: swings |
+| 20 | 0.5 (outside) | 140.2 | 137.8 (112.2) | 2.6 (197.4) | 0.19 (9.81) | 5 | missed: swings |
+| 20 | 1 (outside) | 138.2 | 135.7 (114.3) | 2.8 (197.2) | 0.18 (9.82) | 5 | missed: swings |
 | 20 | 2 (outside) | 138.4 | 135.9 (114.1) | 2.8 (197.2) | 0.19 (9.81) | 5 | missed: swings |
-| 20 | 3 (outside) | 138.3 | 135.9 (114.1) | 2.8 (197.2) | 0.19 (9.81) | 5 | missed: swings |
-| 20 | 5 | 135.7 | 133.2 (116.8) | 2.8 (197.2) | 0.18 (9.82) | 5 | missed: swings |
-| 20 | 10 | 130.7 | 128.2 (121.8) | 2.8 (197.2) | 0.17 (9.83) | 5 | missed: swings |
-| 20 | 20 | 130.0 | 127.5 (122.5) | 2.8 (197.2) | 0.16 (9.84) | 5 | missed: swings |
+| 20 | 3 (outside) | 138.3 | 135.8 (114.2) | 2.8 (197.2) | 0.19 (9.81) | 5 | missed: swings |
+| 20 | 5 | 135.6 | 133.1 (116.9) | 2.8 (197.2) | 0.18 (9.82) | 5 | missed: swings |
+| 20 | 10 | 130.7 | 128.2 (121.8) | 2.8 (197.2) | 0.16 (9.84) | 5 | missed: swings |
+| 20 | 20 | 130.0 | 127.6 (122.4) | 2.8 (197.2) | 0.16 (9.84) | 5 | missed: swings |
 
 ### The burst ends, then range falls
 
 | Level (mA) | Delay (us) | From 1.2 V (mV) | Undershoot (mV) | Overshoot (mV) | Settling (us) | Swings | Rows |
 |---|---|---|---|---|---|---|---|
-| 0 | 0.5 (outside) | 37.6 | 4.0 (246.0) | 37.1 (162.9, 112.9 to 150 mV) | 1.22 (8.78) | 1 | met |
-| 0 | 1 (outside) | 37.6 | 4.0 (246.0) | 37.1 (162.9, 112.9 to 150 mV) | 1.22 (8.78) | 1 | met |
+| 0 | 0.5 (outside) | 37.6 | 4.0 (246.0) | 37.2 (162.8, 112.8 to 150 mV) | 1.22 (8.78) | 1 | met |
+| 0 | 1 (outside) | 37.6 | 4.0 (246.0) | 37.2 (162.8, 112.8 to 150 mV) | 1.22 (8.78) | 1 | met |
 | 0 | 2 (outside) | 37.6 | 4.0 (246.0) | 37.2 (162.8, 112.8 to 150 mV) | 1.22 (8.78) | 1 | met |
 | 0 | 3 (outside) | 37.6 | 4.0 (246.0) | 37.2 (162.8, 112.8 to 150 mV) | 1.22 (8.78) | 1 | met |
 | 0 | 5 | 37.6 | 4.0 (246.0) | 37.2 (162.8, 112.8 to 150 mV) | 1.22 (8.78) | 1 | met |
 | 0 | 10 | 37.6 | 4.0 (246.0) | 37.2 (162.8, 112.8 to 150 mV) | 1.22 (8.78) | 1 | met |
 | 0 | 20 | 37.6 | 4.0 (246.0) | 37.2 (162.8, 112.8 to 150 mV) | 1.22 (8.78) | 1 | met |
 | 2 | 0.5 (outside) | 41.7 | 2.5 (247.5) | 41.7 (158.3) | 0.22 (9.78) | 5 | missed: swings |
-| 2 | 1 (outside) | 41.6 | 2.5 (247.5) | 41.6 (158.4) | 0.22 (9.78) | 5 | missed: swings |
-| 2 | 2 (outside) | 41.7 | 2.5 (247.5) | 41.7 (158.3) | 0.22 (9.78) | 5 | missed: swings |
-| 2 | 3 (outside) | 41.7 | 2.5 (247.5) | 41.7 (158.3) | 0.22 (9.78) | 5 | missed: swings |
-| 2 | 5 | 41.7 | 2.5 (247.5) | 41.7 (158.3) | 0.22 (9.78) | 5 | missed: swings |
+| 2 | 1 (outside) | 41.6 | 2.5 (247.5) | 41.7 (158.3) | 0.22 (9.78) | 5 | missed: swings |
+| 2 | 2 (outside) | 41.6 | 2.5 (247.5) | 41.7 (158.3) | 0.22 (9.78) | 5 | missed: swings |
+| 2 | 3 (outside) | 41.6 | 2.5 (247.5) | 41.6 (158.4) | 0.22 (9.78) | 5 | missed: swings |
+| 2 | 5 | 41.6 | 2.5 (247.5) | 41.6 (158.4) | 0.22 (9.78) | 5 | missed: swings |
 | 2 | 10 | 41.6 | 2.5 (247.5) | 41.6 (158.4) | 0.22 (9.78) | 5 | missed: swings |
-| 2 | 20 | 41.7 | 2.5 (247.5) | 41.7 (158.3) | 0.22 (9.78) | 5 | missed: swings |
-| 5 | 0.5 (outside) | 52.6 | 17.7 (232.3) | 52.8 (147.2) | 0.12 (9.88) | 3 | met |
-| 5 | 1 (outside) | 52.6 | 17.8 (232.2) | 52.8 (147.2) | 0.12 (9.88) | 3 | met |
-| 5 | 2 (outside) | 52.6 | 17.8 (232.2) | 52.8 (147.2) | 0.12 (9.88) | 3 | met |
-| 5 | 3 (outside) | 52.4 | 17.2 (232.8) | 52.6 (147.4) | 0.12 (9.88) | 3 | met |
-| 5 | 5 | 52.2 | 16.8 (233.2) | 52.5 (147.5) | 0.12 (9.88) | 3 | met |
-| 5 | 10 | 52.3 | 17.1 (232.9) | 52.6 (147.4) | 0.12 (9.88) | 3 | met |
-| 5 | 20 | 52.2 | 16.8 (233.2) | 52.5 (147.5) | 0.12 (9.88) | 3 | met |
-| 10 | 0.5 (outside) | 63.4 | 62.9 (187.1) | 63.9 (136.1) | 0.21 (9.79) | 2 | met |
-| 10 | 1 (outside) | 63.4 | 62.6 (187.4) | 63.9 (136.1) | 0.21 (9.79) | 2 | met |
-| 10 | 2 (outside) | 63.4 | 62.3 (187.7) | 63.9 (136.1) | 0.21 (9.79) | 2 | met |
-| 10 | 3 (outside) | 63.4 | 62.4 (187.6) | 63.9 (136.1) | 0.21 (9.79) | 2 | met |
-| 10 | 5 | 64.2 | 63.7 (186.3) | 64.2 (135.8) | 0.21 (9.79) | 2 | met |
-| 10 | 10 | 63.4 | 62.2 (187.8) | 63.9 (136.1) | 0.21 (9.79) | 2 | met |
+| 2 | 20 | 41.6 | 2.5 (247.5) | 41.6 (158.4) | 0.22 (9.78) | 5 | missed: swings |
+| 5 | 0.5 (outside) | 52.3 | 17.1 (232.9) | 52.6 (147.4) | 0.12 (9.88) | 3 | met |
+| 5 | 1 (outside) | 52.4 | 17.4 (232.6) | 52.7 (147.3) | 0.12 (9.88) | 3 | met |
+| 5 | 2 (outside) | 52.4 | 17.1 (232.9) | 52.6 (147.4) | 0.12 (9.88) | 3 | met |
+| 5 | 3 (outside) | 52.6 | 17.8 (232.2) | 52.8 (147.2) | 0.12 (9.88) | 3 | met |
+| 5 | 5 | 52.5 | 17.7 (232.3) | 52.8 (147.2) | 0.12 (9.88) | 3 | met |
+| 5 | 10 | 52.5 | 17.7 (232.3) | 52.8 (147.2) | 0.12 (9.88) | 3 | met |
+| 5 | 20 | 52.6 | 17.7 (232.3) | 52.8 (147.2) | 0.12 (9.88) | 3 | met |
+| 10 | 0.5 (outside) | 63.4 | 62.4 (187.6) | 63.9 (136.1) | 0.21 (9.79) | 2 | met |
+| 10 | 1 (outside) | 63.4 | 62.4 (187.6) | 63.9 (136.1) | 0.21 (9.79) | 2 | met |
+| 10 | 2 (outside) | 63.4 | 62.4 (187.6) | 63.9 (136.1) | 0.21 (9.79) | 2 | met |
+| 10 | 3 (outside) | 65.0 | 64.5 (185.5) | 64.2 (135.8) | 0.21 (9.79) | 2 | met |
+| 10 | 5 | 64.5 | 64.0 (186.0) | 64.2 (135.8) | 0.21 (9.79) | 2 | met |
+| 10 | 10 | 67.9 | 67.4 (182.6) | 64.6 (135.4) | 0.22 (9.78) | 2 | met |
 | 10 | 20 | 63.4 | 62.2 (187.8) | 63.9 (136.1) | 0.21 (9.79) | 2 | met |
-| 20 | 0.5 (outside) | 178.8 | 177.9 (72.1) | 80.8 (119.2) | > 0.60 (9.40) | 4 | missed: settling |
-| 20 | 1 (outside) | 181.7 | 180.9 (69.1) | 80.9 (119.1) | 0.69 (9.31) | 4 | met |
-| 20 | 2 (outside) | 178.3 | 177.5 (72.5) | 80.7 (119.3) | 0.67 (9.33) | 4 | met |
-| 20 | 3 (outside) | 179.2 | 178.4 (71.6) | 80.8 (119.2) | 0.67 (9.33) | 4 | met |
-| 20 | 5 | 181.6 | 180.8 (69.2) | 81.0 (119.0) | 0.69 (9.31) | 4 | met |
-| 20 | 10 | 178.8 | 178.0 (72.0) | 80.7 (119.3) | 0.66 (9.34) | 4 | met |
-| 20 | 20 | 180.5 | 179.6 (70.4) | 80.7 (119.3) | 0.67 (9.33) | 4 | met |
+| 20 | 0.5 (outside) | 180.1 | 179.3 (70.7) | 80.9 (119.1) | > 0.60 (9.40) | 4 | missed: settling |
+| 20 | 1 (outside) | 181.3 | 180.5 (69.5) | 80.8 (119.2) | 0.68 (9.32) | 4 | met |
+| 20 | 2 (outside) | 181.5 | 180.6 (69.4) | 80.8 (119.2) | 0.68 (9.32) | 4 | met |
+| 20 | 3 (outside) | 177.7 | 176.9 (73.1) | 80.5 (119.5) | 0.62 (9.38) | 4 | met |
+| 20 | 5 | 181.3 | 180.5 (69.5) | 80.8 (119.2) | 0.68 (9.32) | 4 | met |
+| 20 | 10 | 180.7 | 179.9 (70.1) | 80.8 (119.2) | 0.67 (9.33) | 4 | met |
+| 20 | 20 | 181.4 | 180.6 (69.4) | 80.9 (119.1) | 0.68 (9.32) | 4 | met |
 
 ### Worst cases
 
@@ -110,14 +110,14 @@ The case with the least margin at each level, inside the operating conditions (d
 |---|---|---|---|
 | 0 | range rises, then burst | 5 us, 146.5 mV (range_switch), met | 2 us, 146.5 mV (range_switch), met |
 | 0 | burst ends, then range falls | 20 us, 112.8 mV (range_switch), met | 3 us, 112.8 mV (range_switch), met |
-| 2 | range rises, then burst | 10 us, 153.8 mV (overshoot), met | 1 us, 152.3 mV (overshoot), met |
-| 2 | burst ends, then range falls | 5 us, 158.3 mV (overshoot), missed: swings | 3 us, 158.3 mV (overshoot), missed: swings |
-| 5 | range rises, then burst | 20 us, 170.2 mV (overshoot), missed: swings | 1 us, 170.6 mV (overshoot), missed: swings |
-| 5 | burst ends, then range falls | 10 us, 147.4 mV (overshoot), met | 0.5 us, 147.2 mV (overshoot), met |
-| 10 | range rises, then burst | 5 us, 160.5 mV (undershoot), missed: swings | 0.5 us, 157.6 mV (undershoot), missed: swings |
-| 10 | burst ends, then range falls | 5 us, 135.8 mV (overshoot), met | 0.5 us, 136.1 mV (overshoot), met |
-| 20 | range rises, then burst | 5 us, 116.8 mV (undershoot), missed: swings | 0.5 us, 112.3 mV (undershoot), missed: swings |
-| 20 | burst ends, then range falls | 5 us, 69.2 mV (undershoot), met | 1 us, 69.1 mV (undershoot), met |
+| 2 | range rises, then burst | 20 us, 153.7 mV (overshoot), met | 1 us, 152.1 mV (overshoot), met |
+| 2 | burst ends, then range falls | 20 us, 158.4 mV (overshoot), missed: swings | 0.5 us, 158.3 mV (overshoot), missed: swings |
+| 5 | range rises, then burst | 20 us, 169.8 mV (overshoot), missed: swings | 1 us, 170.4 mV (overshoot), missed: swings |
+| 5 | burst ends, then range falls | 20 us, 147.2 mV (overshoot), met | 3 us, 147.2 mV (overshoot), met |
+| 10 | range rises, then burst | 5 us, 160.3 mV (undershoot), missed: swings | 0.5 us, 157.5 mV (undershoot), missed: swings |
+| 10 | burst ends, then range falls | 10 us, 135.4 mV (overshoot), met | 3 us, 135.8 mV (overshoot), met |
+| 20 | range rises, then burst | 5 us, 116.9 mV (undershoot), missed: swings | 0.5 us, 112.2 mV (undershoot), missed: swings |
+| 20 | burst ends, then range falls | 20 us, 69.4 mV (undershoot), met | 2 us, 69.4 mV (undershoot), met |
 
 ### Beside the transistors
 
@@ -125,49 +125,49 @@ Two cases were run once on the transistors, with the extracted core as the model
 
     signoff sim -j 1 --corner tt --samples 0 --out build/records/model_transistors signoff/bilevel_ldo.toml range_burst
 
-signoff sim exited with status 0 after 29 s.
+signoff sim exited with status 0 after 32 s.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 0.2 to 20 mA burst 5 us after range rises, the minimum delay the datasheet allows | at most 250 | 151.26 | mV | tt | 151.26 | 151.26 | met on the schematic |
-| burst ends 5 us before range falls, the minimum delay the datasheet allows | at most 200 | 114.57 | mV | tt | 114.57 | 114.57 | met on the schematic |
+| 0.2 to 20 mA burst 5 us after range rises, the minimum delay the datasheet allows | at most 250 | 150.64 | mV | tt | 150.64 | 150.64 | met on the schematic |
+| burst ends 5 us before range falls, the minimum delay the datasheet allows | at most 200 | 114.67 | mV | tt | 114.67 | 114.67 | met on the schematic |
 | reversals of the output above 10 mV within 2 us of each burst edge | at most 4 | 4 | swings | tt | 4 | 4 | met on the schematic |
 
     signoff sim -j 1 --corner tt --samples 0 --at load_ma=0,2 --out build/records/model_switch signoff/bilevel_ldo.toml range_switch
 
-signoff sim exited with status 0 after 45 s.
+signoff sim exited with status 0 after 51 s.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| range switched up and down with 1 ns edges at a fixed load, from the settled output | at most 150 | 40.664 | mV | tt load_ma=0.0 | 7.5387 | 40.664 | met on the schematic |
-| after each range change, until the output stays within 1.2 V +-36 mV | at most 10 | 1.673 | us | tt load_ma=0.0 | 0 | 1.673 | met on the schematic |
+| range switched up and down with 1 ns edges at a fixed load, from the settled output | at most 150 | 40.68 | mV | tt load_ma=0.0 | 7.4364 | 40.68 | met on the schematic |
+| after each range change, until the output stays within 1.2 V +-36 mV | at most 10 | 1.6742 | us | tt load_ma=0.0 | 0 | 1.6742 | met on the schematic |
 | reversals of the output above 10 mV within 2 us of each range change | at most 4 | 1 | swings | tt load_ma=0.0 | 0 | 1 | met on the schematic |
 
 | Case and figure | Model | Transistors (extracted core) |
 |---|---|---|
-| 20 mA at 5 us, range_burst undershoot_mv | 135.4 mV | 151.3 mV |
-| 20 mA at 5 us, range_burst overshoot_mv | 80.95 mV | 114.6 mV |
-| 20 mA at 5 us, range_burst rebound_mv | 180.8 mV | 55.47 mV |
-| 20 mA at 5 us, range_burst settle_us | 0.686 us | 0.3619 us |
+| 20 mA at 5 us, range_burst undershoot_mv | 135.3 mV | 150.6 mV |
+| 20 mA at 5 us, range_burst overshoot_mv | 80.85 mV | 114.7 mV |
+| 20 mA at 5 us, range_burst rebound_mv | 180.5 mV | 55.42 mV |
+| 20 mA at 5 us, range_burst settle_us | 0.6773 us | 0.3618 us |
 | 20 mA at 5 us, range_burst swing_count | 5  | 4  |
-| 20 mA at 5 us, rising phase | 135.7 mV from 1.2 V | 152.4 mV from 1.2 V |
-| 20 mA at 5 us, rising phase | 133.2 mV undershoot | 149.8 mV undershoot |
-| 20 mA at 5 us, rising phase | 2.806 mV overshoot | 12.03 mV overshoot |
+| 20 mA at 5 us, rising phase | 135.6 mV from 1.2 V | 151.8 mV from 1.2 V |
+| 20 mA at 5 us, rising phase | 133.1 mV undershoot | 149.1 mV undershoot |
+| 20 mA at 5 us, rising phase | 2.806 mV overshoot | 11.84 mV overshoot |
 | 20 mA at 5 us, rising phase | 5 swings | 3 swings |
-| 20 mA at 5 us, falling phase | 181.6 mV from 1.2 V | 113.3 mV from 1.2 V |
-| 20 mA at 5 us, falling phase | 180.8 mV undershoot | 55.46 mV undershoot |
-| 20 mA at 5 us, falling phase | 80.95 mV overshoot | 114.6 mV overshoot |
+| 20 mA at 5 us, falling phase | 181.3 mV from 1.2 V | 113.4 mV from 1.2 V |
+| 20 mA at 5 us, falling phase | 180.5 mV undershoot | 55.41 mV undershoot |
+| 20 mA at 5 us, falling phase | 80.85 mV overshoot | 114.7 mV overshoot |
 | 20 mA at 5 us, falling phase | 4 swings | 4 swings |
-| 0 mA, rising phase | 5.023 mV from 1.2 V | 9.269 mV from 1.2 V |
-| 0 mA, rising phase | 3.143 mV undershoot | 2.879 mV undershoot |
-| 0 mA, rising phase | 3.483 mV overshoot | 11.18 mV overshoot |
+| 0 mA, rising phase | 5.023 mV from 1.2 V | 9.083 mV from 1.2 V |
+| 0 mA, rising phase | 3.143 mV undershoot | 2.792 mV undershoot |
+| 0 mA, rising phase | 3.483 mV overshoot | 10.99 mV overshoot |
 | 0 mA, rising phase | 0 swings | 1 swings |
-| 0 mA, falling phase | 37.63 mV from 1.2 V | 40.49 mV from 1.2 V |
-| 0 mA, falling phase | 4.023 mV undershoot | 12.75 mV undershoot |
-| 0 mA, falling phase | 37.16 mV overshoot | 40.66 mV overshoot |
+| 0 mA, falling phase | 37.64 mV from 1.2 V | 40.5 mV from 1.2 V |
+| 0 mA, falling phase | 4.024 mV undershoot | 12.76 mV undershoot |
+| 0 mA, falling phase | 37.17 mV overshoot | 40.68 mV overshoot |
 | 0 mA, falling phase | 1 swings | 1 swings |
 
-At 20 mA and 5 us the model's falling phase reaches 180.8 mV of undershoot with 4 swings, against 55.5 mV and 4 on the transistors. At 0 mA the model's rising phase reaches 5.0 mV from 1.2 V with 0 swings, against 9.3 mV and 1 on the transistors. The two views part by up to 125 mV there, so the model's record describes the model and not the regulator.
+At 20 mA and 5 us the model's falling phase reaches 180.5 mV of undershoot with 4 swings, against 55.4 mV and 4 on the transistors. At 0 mA the model's rising phase reaches 5.0 mV from 1.2 V with 0 swings, against 9.1 mV and 1 on the transistors. The two views part by up to 125 mV there, so the model's record describes the model and not the regulator.
 
 The range_burst rows use that testbench's own measure (measure.step, each load edge from the output settled before it), the phase rows the figures of the tables above, read from each testbench's raw file.
 

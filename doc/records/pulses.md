@@ -2,9 +2,9 @@
 
 Written by `make pulses` (records/pulses.py), which runs `signoff sim` below; do not edit by hand. Every figure comes from the schematic of every block.
 
-Made at 4ecbb84, started 2026-12-24 02:57 UTC. The runs took 39 s. Every corner gave its figures.
+Made at 5ef2ae5, started 2026-12-24 03:30 UTC. The runs took 37 s. Every corner gave its figures.
 
-The pulses testbench is step_high (0.2 to 20 mA and back in 100 ns) with the channel currents of both pulse devices saved. For each edge and pulse the table gives the peak, when it occurs, the span in which the pulse carries more than 1 uA (where the hold-off blocks the other path), and the other pulse's largest current within that span. Times count from the start of the edge, and each edge is read for 2 us.
+The pulses testbench is step_high (0.2 to 20 mA and back in 100 ns) with the channel currents of both pulse devices saved. For each edge and pulse the table gives the peak, when it occurs, the span in which the pulse carries more than 1 uA (about where the overshoot pulse blocks the undershoot path; the undershoot pulse blocks the overshoot path from 1.5 to 3.3 uA), and the other pulse's largest current within that span. Times count from the start of the edge, and each edge is read for 2 us.
 
     signoff sim --out build/records/pulses --schematic --samples 0 --corner tt,ss_cold,ff_hot records/pulses.toml pulses
 
