@@ -2,7 +2,7 @@
 
 Written by `make model-records` (records/model.py, plots drawn by records/plots.py); do not edit by hand. Every figure below comes from the Verilog-A model (model/bilevel_ldo.va) fitted at tt by the model bench, simulated alone in ngspice with the testbench fixture's 100 pF load, unless a row says it comes from the transistors.
 
-Made at 5ef2ae5-dirty, started 2026-12-24 04:17 UTC. The make target took 383 s up to the writing of this record.
+Made at f518fbe, started 2026-12-24 04:24 UTC. The make target took 351 s up to the writing of this record.
 
 The model's damper is fitted in the high range only, so the low-range parts of these records (steps in the low range and the moments after range falls) are not held to the transistors.
 
@@ -10,7 +10,7 @@ The model's damper is fitted in the high range only, so the low-range parts of t
 
     signoff sim -j 1 --corner tt --samples 0 --out build/records/model_fit signoff/bilevel_ldo.toml model
 
-signoff sim exited with status 0 after 283 s.
+signoff sim exited with status 0 after 250 s.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -125,7 +125,7 @@ Two cases were run once on the transistors, with the extracted core as the model
 
     signoff sim -j 1 --corner tt --samples 0 --out build/records/model_transistors signoff/bilevel_ldo.toml range_burst
 
-signoff sim exited with status 0 after 32 s.
+signoff sim exited with status 0 after 38 s.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -135,7 +135,7 @@ signoff sim exited with status 0 after 32 s.
 
     signoff sim -j 1 --corner tt --samples 0 --at load_ma=0,2 --out build/records/model_switch signoff/bilevel_ldo.toml range_switch
 
-signoff sim exited with status 0 after 51 s.
+signoff sim exited with status 0 after 47 s.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -199,7 +199,7 @@ The specification's stretch row psrr_stretch (at least 30 dB at 10 kHz and 10 mA
 
     signoff sim -j 1 --corner tt --samples 0 --out build/records/model_psrr signoff/bilevel_ldo.toml psrr
 
-signoff sim exited with status 0 after 10 s.
+signoff sim exited with status 0 after 9 s.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
