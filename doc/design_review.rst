@@ -150,7 +150,7 @@ design and the plan for the drawn core, 25 to 40 from the drawn core and the mod
      - Magic extracts one device per finger, and the schematic core had 620 fingers.
      - risk
      - Limit, replica, reference and bleed arrays drawn as a few wide fingers, with ng to match.
-     - CI wall time, with the extracted core in the models configuration (1085 s at f3b79d3)
+     - CI wall time, with the extracted core in the models configuration (1166 s at 11d4c38)
    * - 22
      - A loop-gain run with a pulse device held on has no operating point.
      - risk

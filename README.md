@@ -34,7 +34,7 @@ The datasheet, with the pins, operating conditions, results, figure of merit and
 ## Results
 
 Every figure comes from `signoff run signoff/bilevel_ldo.toml` inside `.ci/run` on a fresh
-clone of commit f3b79d3, with ldo_core drawn (layout/ldo_core.py) and extracted by signoff beside
+clone of commit 11d4c38, with ldo_core drawn (layout/ldo_core.py) and extracted by signoff beside
 the schematic pass device, bias and divider. Each is the worst over the sign-off corners tt
 (1.65 V, 27 C), ss_cold (1.5 V, -20 C, passives wcs) and ff_hot (1.8 V, 85 C, passives bcs),
 with the rows' own mismatch samples. signoff/ldo_core.toml signs off the drawn core on its own
@@ -45,33 +45,33 @@ to the limit as a share of it.
 |---|---|---|---|
 | Output, both ranges, typical corner | 1.164 to 1.236 V | 1.1970 to 1.2002 V, tt | 33.0 mV |
 | Output, both ranges, every corner | 1.164 to 1.236 V | 1.1969 V, ss_cold, to 1.2008 V, ff_hot | 32.9 mV |
-| Output accuracy, mean + 3 sigma, 30 samples | at most 1.236 V | 1.2081 V, ff_hot | 27.9 mV |
-| Output accuracy, mean - 3 sigma, 30 samples | at least 1.164 V | 1.1888 V, ff_hot | 24.8 mV |
-| High-range undershoot, 0.2 to 20 mA in 100 ns | at most 250 mV | 207.8 mV, ff_hot | 16.9 % |
-| High-range overshoot, 20 to 0.2 mA in 100 ns | at most 200 mV | 166.5 mV, ff_hot | 16.7 % |
-| Low-range undershoot, 20 uA to 2 mA in 100 ns | at most 150 mV | 124.8 mV, ff_hot | 16.8 % |
+| Output accuracy, mean + 3 sigma, 30 samples | at most 1.236 V | 1.2074 V, ff_hot | 28.6 mV |
+| Output accuracy, mean - 3 sigma, 30 samples | at least 1.164 V | 1.1894 V, ff_hot | 25.4 mV |
+| High-range undershoot, 0.2 to 20 mA in 100 ns | at most 250 mV | 206.9 mV, ff_hot | 17.2 % |
+| High-range overshoot, 20 to 0.2 mA in 100 ns | at most 200 mV | 166.5 mV, ff_hot | 16.8 % |
+| Low-range undershoot, 20 uA to 2 mA in 100 ns | at most 150 mV | 125.3 mV, ff_hot | 16.5 % |
 | Phase margin, loop broken at fb and at the pass gate | at least 45 deg | 59.1 deg, ff_hot | 31.3 % |
 | Quiescent current, low range | at most 40 uA | 22.9 uA, tt | 42.8 % |
 | Quiescent current, high range | at most 170 uA | 111.4 uA, tt | 34.4 % |
-| Start-up time, 1 us and 20 us ramps | at most 100 us | 71.0 us, ss_cold | 29.0 % |
+| Start-up time, 1 us and 20 us ramps | at most 100 us | 70.9 us, ss_cold | 29.1 % |
 | Start-up peak | at most 1.32 V | 1.2008 V, ff_hot | 9.0 % |
-| Bias start-up on a 200 us ramp | at most 250 us | 151.8 us, ss_cold | 39.3 % |
-| Model against transistors, high-range undershoot | at most 25 mV | 15.4 mV, ss_cold | 38.5 % |
-| High-range undershoot (stretch) | at most 150 mV | 207.8 mV, ff_hot, missed | |
+| Bias start-up on a 200 us ramp | at most 250 us | 151.7 us, ss_cold | 39.3 % |
+| Model against transistors, high-range undershoot | at most 25 mV | 13.7 mV, ss_cold | 45.1 % |
+| High-range undershoot (stretch) | at most 150 mV | 206.9 mV, ff_hot, missed | |
 | PSRR at 10 kHz, 10 mA (stretch) | at least 30 dB | 36.5 dB, ss_cold | 21.7 % |
 
 The project's own rows:
 
 | Row | Limit | Extracted core | Margin |
 |---|---|---|---|
-| Settling after a high-range load edge | at most 10 us | 0.49 us, ff_hot | 95 % |
+| Settling after a high-range load edge | at most 10 us | 0.51 us, ff_hot | 95 % |
 | Settling after a low-range load edge | at most 10 us | 1.39 us, ss_cold | 86 % |
-| Rebound after a high-range load edge | at most 100 mV | 76.9 mV, ff_hot | 23.1 % |
+| Rebound after a high-range load edge | at most 100 mV | 76.8 mV, ff_hot | 23.2 % |
 | Rebound after a low-range load edge | at most 150 mV | 25.1 mV, ff_hot | 83.3 % |
 | Low-range overshoot | at most 200 mV | 162.8 mV, ff_hot | 18.6 % |
 | Range switched at 0 and 2 mA, deviation | at most 150 mV | 50.9 mV, ff_hot | 66.1 % |
 | Range switched, settling | at most 10 us | 1.67 us, tt | 83.3 % |
-| Burst 5 us after range rises, undershoot | at most 250 mV | 215.8 mV, ff_hot | 13.7 % |
+| Burst 5 us after range rises, undershoot | at most 250 mV | 214.8 mV, ff_hot | 14.1 % |
 | Burst ending 5 us before range falls, overshoot | at most 200 mV | 166.5 mV, ff_hot | 16.7 % |
 | Settled output of the model, both ranges, no load and full load | 1.164 to 1.236 V | 1.1968 V, ss_cold | 32.8 mV |
 | Swings after a high-range load edge | at most 4 swings | 4 swings, tt | none |
@@ -80,25 +80,35 @@ The project's own rows:
 | Swings after a burst edge | at most 4 swings | 4 swings, tt | none |
 | Line transient, 1.5 to 1.8 V and back in 10 us at 20 mA | within 100 mV | 12.5 mV, ss_cold | 87.5 % |
 | Swings after a line edge | at most 4 swings | 0 swings | 4 swings |
-| High-range undershoot, 10 mismatch samples at tt | at most 250 mV | 149.7 mV, tt | 40.1 % |
+| Bursts and drops of 200 and 500 ns, high range, undershoot | at most 250 mV | 707.6 mV, ff_hot, missed (open) | |
+| Bursts and drops of 200 and 500 ns, high range, overshoot | at most 200 mV | 167.6 mV, ff_hot | 16.2 % |
+| Bursts and drops of 200 and 500 ns, low range, undershoot | at most 150 mV | 438.4 mV, tt, missed (open) | |
+| High-range undershoot, 10 mismatch samples at tt | at most 250 mV | 149.0 mV, tt | 40.4 % |
 | Low-range undershoot, 10 mismatch samples at tt | at most 150 mV | 108.0 mV, tt | 28.0 % |
-| High-range quiescent current, 10 mismatch samples at tt | at most 170 uA | 118.0 uA, tt | 30.6 % |
+| High-range quiescent current, 10 mismatch samples at tt | at most 170 uA | 118.1 uA, tt | 30.5 % |
+
+The two open rows are a load rise that comes 200 or 500 ns after a release: the undershoot path
+is still held off after the release and does not answer it, so vout falls by up to 707.6 mV in
+the high range (doc/failures/damper-close-edges.md, signoff/pending). A release that comes soon
+after a load rise is answered. With these rows open, the models configuration ends SIGNOFF OPEN.
 
 The model's settled-output row is simulated on the model alone, fitted from block runs on the
-extracted core. The model's error is 13.8 mV at tt, 15.4 mV at ss_cold and 14.0 mV at ff_hot.
+extracted core. The model's error is 13.5 mV at tt, 13.7 mV at ss_cold and 13.2 mV at ff_hot.
 The Verilog-A model, its fit and its records are described in doc/model.md, and the datasheet
 (doc/datasheet.md) gives the pins, the operating conditions, the figure of merit and the plots.
 
 Every testbench finds its operating point by Newton from the shared starting values
 (bench/start.spice), and ngspice's transient fallback is limited to 10 ns, so a point that
 needed it would leave the bias unsettled and give no figure. None of the CI run's reports
-carries signoff's fallback note. The run took 1085 s on 8 cores.
+carries signoff's fallback note. The run took 1166 s on 8 cores.
 
 Outside the sign-off corners (doc/records/crossings.md, extracted core) every row is met except
 the high-range swing count at ff_cold_high (7 swings, signoff/pending). The damper's pulse
 currents through the high-range step are recorded in doc/records/pulses.md, and the mismatch
-rows at ss_cold and ff_hot in doc/records/mismatch.md (made at e9a3cb5, extracted core), whose
-worst of 10 samples is 213.5 mV of high-range and 128.7 mV of low-range undershoot at ff_hot.
+rows at ss_cold and ff_hot in doc/records/mismatch.md (made at 5ef2ae5, extracted core), whose
+worst of 10 samples is 212.8 mV of high-range and 128.1 mV of low-range undershoot at ff_hot. One
+low-range sample at ss_cold gave no figure there, because its fb stands 5.1 mV off the reference,
+outside the load-step testbench's 5 mV guard (signoff/pending).
 
 ## Drawn core
 

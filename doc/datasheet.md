@@ -33,11 +33,18 @@ nanoseconds of an output edge, long before the loop can. Every device is sg13_hv
 
 The 5 us delays between range and a burst are held on the transistors at that delay alone (the
 range_burst testbench). The model's range-switch record at tt (doc/records/model.md, from
-`make model-records` at e4056d3) sweeps the delay from 0.5 to 20 us. On the model a 20 mA burst
-undershoots 127.5 to 137.7 mV for every delay from 0.5 to 20 us. A delay below 5 us is
-nevertheless not offered, because the model's undershoot is 15.9 mV short of the transistors' at
-5 us (135.4 against 151.3 mV), its damper has no range input, and no shorter delay has been run
+`make model-records` at f518fbe) sweeps the delay from 0.5 to 20 us. On the model a 20 mA burst
+undershoots 127.6 to 137.8 mV for every delay from 0.5 to 20 us. A delay below 5 us is
+nevertheless not offered, because the model's undershoot is 15.3 mV short of the transistors' at
+5 us (135.3 against 150.6 mV), its damper has no range input, and no shorter delay has been run
 on the transistors.
+
+A load rise that follows a load release within about 0.6 us is not answered by the damper,
+because its undershoot path is still held off after the release. In the close_edges testbench
+(drops of 200 and 500 ns between 100 ns edges) vout then falls by 617.8 to 707.6 mV in the high
+range and 185.9 to 438.4 mV in the low range, against limits of 250 and 150 mV. These two rows
+are open (signoff/pending). A release that follows a load rise is answered, with at most 167.6 mV
+of overshoot in the same testbench.
 
 Every figure below is the worst over the sign-off corners tt (1.65 V, 27 C), ss_cold (1.5 V,
 -20 C, passives wcs) and ff_hot (1.8 V, 85 C, passives bcs) unless a row names fewer.
@@ -45,7 +52,7 @@ Every figure below is the worst over the sign-off corners tt (1.65 V, 27 C), ss_
 ## Results
 
 Every figure comes from `signoff run signoff/bilevel_ldo.toml` inside `.ci/run` on a fresh
-clone of commit f3b79d3. ldo_core is drawn by layout/ldo_core.py and extracted by signoff beside
+clone of commit 11d4c38. ldo_core is drawn by layout/ldo_core.py and extracted by signoff beside
 the schematic pass device, bias and divider, and each figure is the worst over the sign-off
 corners with the rows' own mismatch samples. The margin is the distance to the limit as a share
 of it.
@@ -56,33 +63,33 @@ Rows of the specification (signoff/bilevel_ldo.limits.toml):
 |---|---|---|---|
 | Output, both ranges, typical corner | 1.164 to 1.236 V | 1.1970 to 1.2002 V, tt | 33.0 mV |
 | Output, both ranges, every corner | 1.164 to 1.236 V | 1.1969 V, ss_cold, to 1.2008 V, ff_hot | 32.9 mV |
-| Output accuracy, mean + 3 sigma, 30 samples | at most 1.236 V | 1.2081 V, ff_hot | 27.9 mV |
-| Output accuracy, mean - 3 sigma, 30 samples | at least 1.164 V | 1.1888 V, ff_hot | 24.8 mV |
-| High-range undershoot, 0.2 to 20 mA in 100 ns | at most 250 mV | 207.8 mV, ff_hot | 16.9 % |
-| High-range overshoot, 20 to 0.2 mA in 100 ns | at most 200 mV | 166.5 mV, ff_hot | 16.7 % |
-| Low-range undershoot, 20 uA to 2 mA in 100 ns | at most 150 mV | 124.8 mV, ff_hot | 16.8 % |
+| Output accuracy, mean + 3 sigma, 30 samples | at most 1.236 V | 1.2074 V, ff_hot | 28.6 mV |
+| Output accuracy, mean - 3 sigma, 30 samples | at least 1.164 V | 1.1894 V, ff_hot | 25.4 mV |
+| High-range undershoot, 0.2 to 20 mA in 100 ns | at most 250 mV | 206.9 mV, ff_hot | 17.2 % |
+| High-range overshoot, 20 to 0.2 mA in 100 ns | at most 200 mV | 166.5 mV, ff_hot | 16.8 % |
+| Low-range undershoot, 20 uA to 2 mA in 100 ns | at most 150 mV | 125.3 mV, ff_hot | 16.5 % |
 | Phase margin, loop broken at fb and at the pass gate | at least 45 deg | 59.1 deg, ff_hot | 31.3 % |
 | Quiescent current, low range | at most 40 uA | 22.9 uA, tt | 42.8 % |
 | Quiescent current, high range | at most 170 uA | 111.4 uA, tt | 34.4 % |
-| Start-up time, 1 us and 20 us ramps | at most 100 us | 71.0 us, ss_cold | 29.0 % |
+| Start-up time, 1 us and 20 us ramps | at most 100 us | 70.9 us, ss_cold | 29.1 % |
 | Start-up peak | at most 1.32 V | 1.2008 V, ff_hot | 9.0 % |
-| Bias start-up on a 200 us ramp | at most 250 us | 151.8 us, ss_cold | 39.3 % |
-| Model against transistors, high-range undershoot | at most 25 mV | 15.4 mV, ss_cold | 38.5 % |
-| High-range undershoot (stretch) | at most 150 mV | 207.8 mV, ff_hot, missed | |
+| Bias start-up on a 200 us ramp | at most 250 us | 151.7 us, ss_cold | 39.3 % |
+| Model against transistors, high-range undershoot | at most 25 mV | 13.7 mV, ss_cold | 45.1 % |
+| High-range undershoot (stretch) | at most 150 mV | 206.9 mV, ff_hot, missed | |
 | PSRR at 10 kHz, 10 mA (stretch) | at least 30 dB | 36.5 dB, ss_cold | 21.7 % |
 
 The project's own rows (signoff/bilevel_ldo.toml):
 
 | Row | Limit | Extracted core | Margin |
 |---|---|---|---|
-| Settling after a high-range load edge | at most 10 us | 0.49 us, ff_hot | 95 % |
+| Settling after a high-range load edge | at most 10 us | 0.51 us, ff_hot | 95 % |
 | Settling after a low-range load edge | at most 10 us | 1.39 us, ss_cold | 86 % |
-| Rebound after a high-range load edge | at most 100 mV | 76.9 mV, ff_hot | 23.1 % |
+| Rebound after a high-range load edge | at most 100 mV | 76.8 mV, ff_hot | 23.2 % |
 | Rebound after a low-range load edge | at most 150 mV | 25.1 mV, ff_hot | 83.3 % |
 | Low-range overshoot | at most 200 mV | 162.8 mV, ff_hot | 18.6 % |
 | Range switched at 0 and 2 mA, deviation | at most 150 mV | 50.9 mV, ff_hot | 66.1 % |
 | Range switched, settling | at most 10 us | 1.67 us, tt | 83.3 % |
-| Burst 5 us after range rises, undershoot | at most 250 mV | 215.8 mV, ff_hot | 13.7 % |
+| Burst 5 us after range rises, undershoot | at most 250 mV | 214.8 mV, ff_hot | 14.1 % |
 | Burst ending 5 us before range falls, overshoot | at most 200 mV | 166.5 mV, ff_hot | 16.7 % |
 | Settled output of the model, both ranges, no load and full load | 1.164 to 1.236 V | 1.1968 V, ss_cold | 32.8 mV |
 | Swings after a high-range load edge | at most 4 swings | 4 swings, tt | none |
@@ -91,9 +98,12 @@ The project's own rows (signoff/bilevel_ldo.toml):
 | Swings after a burst edge | at most 4 swings | 4 swings, tt | none |
 | Line transient, 1.5 to 1.8 V and back in 10 us at 20 mA | within 100 mV | 12.5 mV, ss_cold | 87.5 % |
 | Swings after a line edge | at most 4 swings | 0 swings | 4 swings |
-| High-range undershoot, 10 mismatch samples at tt | at most 250 mV | 149.7 mV, tt | 40.1 % |
+| Bursts and drops of 200 and 500 ns, high range, undershoot | at most 250 mV | 707.6 mV, ff_hot, missed (open) | |
+| Bursts and drops of 200 and 500 ns, high range, overshoot | at most 200 mV | 167.6 mV, ff_hot | 16.2 % |
+| Bursts and drops of 200 and 500 ns, low range, undershoot | at most 150 mV | 438.4 mV, tt, missed (open) | |
+| High-range undershoot, 10 mismatch samples at tt | at most 250 mV | 149.0 mV, tt | 40.4 % |
 | Low-range undershoot, 10 mismatch samples at tt | at most 150 mV | 108.0 mV, tt | 28.0 % |
-| High-range quiescent current, 10 mismatch samples at tt | at most 170 uA | 118.0 uA, tt | 30.6 % |
+| High-range quiescent current, 10 mismatch samples at tt | at most 170 uA | 118.1 uA, tt | 30.5 % |
 
 The model's settled-output row (model_output) is a DC fit of the Verilog-A model alone, fitted
 from block runs on the extracted core. doc/model.md describes the model and its fit.
@@ -101,27 +111,27 @@ from block runs on the extracted core. doc/model.md describes the model and its 
 ## Figure of merit
 
 We give FOM = Cout * dVout * Iq / dIload^2 with Cout = 100 pF, dVout the worst undershoot (ff_hot)
-and Iq the quiescent current at tt, both from the CI run of f3b79d3 on the extracted core.
+and Iq the quiescent current at tt, both from the CI run of 11d4c38 on the extracted core.
 
 | Range | dIload | dVout | Iq | FOM |
 |---|---|---|---|---|
-| High | 19.8 mA | 207.8 mV (ff_hot) | 111.4 uA | 5.90 ps |
-| Low | 1.98 mA | 124.8 mV (ff_hot) | 22.9 uA | 72.8 ps |
+| High | 19.8 mA | 206.9 mV (ff_hot) | 111.4 uA | 5.88 ps |
+| Low | 1.98 mA | 125.3 mV (ff_hot) | 22.9 uA | 73.1 ps |
 
 ## Plots
 
-The plots come from `make datasheet` at commit 17722e9, which simulates the extracted core
+The plots come from `make datasheet` at commit 5ef2ae5, which simulates the extracted core
 beside the schematic pass device, bias and divider. Their runs and every figure that those runs
 printed are in doc/records/datasheet.md. The grey band is 1.2 V +-36 mV.
 
-Load step in the high range at tt, ss_cold and ff_hot. The undershoot is 143.8, 124.2 and
-207.8 mV and the overshoot 114.5, 102.9 and 166.5 mV, with the output back in the band within
-0.49 us of either edge:
+Load step in the high range at tt, ss_cold and ff_hot. The undershoot is 143.5, 123.0 and
+206.9 mV and the overshoot 114.6, 102.8 and 166.5 mV, with the output back in the band within
+0.51 us of either edge:
 
 ![High-range load step](plots/step_high.png)
 
-Load step in the low range at tt, ss_cold and ff_hot. The undershoot is 104.0, 96.2 and
-124.8 mV and the overshoot 138.4, 124.4 and 162.8 mV, with the output back in the band within
+Load step in the low range at tt, ss_cold and ff_hot. The undershoot is 104.5, 96.4 and
+125.3 mV and the overshoot 138.4, 124.3 and 162.8 mV, with the output back in the band within
 1.39 us:
 
 ![Low-range load step](plots/step_low.png)
@@ -139,7 +149,7 @@ the band 55.2 us after the start of the ramp at the latest and peaks at 1.2002 V
 ### Model records
 
 These two plots come from the Verilog-A model fitted at tt on the extracted core, simulated alone
-by `make model-records` at commit e4056d3. Their runs, tables and the transistor runs set beside
+by `make model-records` at commit f518fbe. Their runs, tables and the transistor runs set beside
 them are in doc/records/model.md.
 
 PSRR of the model from 10 Hz to 100 MHz in both ranges at no load, 10 % and full load. At 10 kHz
@@ -150,10 +160,10 @@ the transistors (extracted core, tt, 10 mA) gives 38.0 dB there:
 
 Largest distance of the output from 1.2 V against the delay between range and a burst, for each
 burst level (model, tt). The crosses are the range_burst testbench on the transistors (extracted
-core) at 20 mA and 5 us. As range rises the model's undershoot is 135.4 mV against the
-transistors' 151.3 mV, and after the burst ends the model rebounds 180.8 mV against 55.5 mV, with
+core) at 20 mA and 5 us. As range rises the model's undershoot is 135.3 mV against the
+transistors' 150.6 mV, and after the burst ends the model rebounds 180.5 mV against 55.4 mV, with
 5 swings against 4. At no load the model stays within 5.0 mV of 1.2 V and the range_switch
-testbench within 9.3 mV. The model rings 5 to 7 times on every burst of 2 to 20 mA after range
+testbench within 9.1 mV. The model rings 5 to 7 times on every burst of 5 to 20 mA after range
 rises, where the transistors give 3 swings on that phase at 20 mA and 5 us (signoff/pending,
 model_range_records):
 

@@ -113,22 +113,22 @@ without a transistor step.
 ## Results
 
 On the extracted core, from the model bench in CI (`signoff run signoff/bilevel_ldo.toml` inside
-`.ci/run` on a fresh clone of f3b79d3), each corner fitting its own model:
+`.ci/run` on a fresh clone of 11d4c38), each corner fitting its own model:
 
 | Corner | Dip at 10 ns, model / transistors | Undershoot, model / transistors | Error |
 |---|---|---|---|
-| tt | 86.5 / 86.3 mV | 130.1 / 143.8 mV | 13.8 mV |
-| ss_cold | 76.2 / 79.5 mV | 108.8 / 124.2 mV | 15.4 mV |
-| ff_hot | 97.8 / 94.8 mV | 193.8 / 207.8 mV | 14.0 mV |
+| tt | 86.5 / 86.3 mV | 130.0 / 143.5 mV | 13.5 mV |
+| ss_cold | 76.2 / 79.5 mV | 109.2 / 123.0 mV | 13.7 mV |
+| ff_hot | 97.8 / 94.8 mV | 193.7 / 206.9 mV | 13.2 mV |
 
 The model's undershoot is the smaller at every corner while the dips at 10 ns agree within
 3.4 mV, so the difference arises once the damper has tripped. The undershoot path's onset form
 (design review, case 34) is not built yet.
 
-The range-switch record (`make model-records` at e4056d3, doc/records/model.md) fits the model
-at tt on the extracted core, with an error of 13.8 mV, and compares it with the transistors on
-the 20 mA burst 5 us after range rises: 135.4 against 151.3 mV of undershoot, 81.0 against
-114.6 mV of overshoot and 180.8 against 55.5 mV of rebound. The model's overshoot path has no
-counterpart of the circuit's release fix, so it still holds the pass device off after a release.
+The range-switch record (`make model-records` at f518fbe, doc/records/model.md) fits the model
+at tt on the extracted core and compares it with the transistors on the 20 mA burst 5 us after
+range rises: 135.3 against 150.6 mV of undershoot, 80.85 against 114.7 mV of overshoot and 180.5
+against 55.4 mV of rebound. The model's overshoot path has no counterpart of the circuit's
+release fix, so it still holds the pass device off after a release.
 The model's range-switch phases at other burst levels are listed there, and no transistor run
 covers them.
