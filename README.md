@@ -100,7 +100,8 @@ The Verilog-A model, its fit and its records are described in doc/model.md, and 
 Every testbench finds its operating point by Newton from the shared starting values
 (bench/start.spice), and ngspice's transient fallback is limited to 10 ns, so a point that
 needed it would leave the bias unsettled and give no figure. None of the CI run's reports
-carries signoff's fallback note. The run took 1166 s on 8 cores.
+carries signoff's fallback note. The Verilog-A model's own decks are the exception: some of them
+find their point only by source stepping (signoff/pending). The run took 1166 s on 8 cores.
 
 Outside the sign-off corners (doc/records/crossings.md, extracted core) every row is met except
 the high-range swing count at ff_cold_high (7 swings, signoff/pending). The damper's pulse
