@@ -6,13 +6,17 @@ import sys
 from . import rawfile, transient
 
 
-def figures(vectors, node, profile, window, target, band, swing_span=2e-6, swing_threshold=0.010,
-            swing_after_ramp=False):
-    time = vectors["time"].real
+def _record(vectors, node, profile):
+    """Time, the node's values and the load profile's steps."""
     if node not in vectors or profile not in vectors:
         raise transient.MeasureError(f"the raw file lacks {node} or {profile}")
-    value, load = vectors[node].real, vectors[profile].real
-    steps = transient.ramps(time, load)
+    time = vectors["time"].real
+    return time, vectors[node].real, transient.ramps(time, vectors[profile].real)
+
+
+def figures(vectors, node, profile, window, target, band, swing_span=2e-6, swing_threshold=0.010,
+            swing_after_ramp=False):
+    time, value, steps = _record(vectors, node, profile)
     if not any(step[-1] > 0 for step in steps) or not any(step[-1] < 0 for step in steps):
         raise transient.MeasureError("the profile needs a rising and a falling step")
     result = {"undershoot_mv": 0.0, "overshoot_mv": 0.0, "rebound_mv": 0.0, "settle_us": 0.0, "swing_count": 0}
@@ -38,23 +42,16 @@ def figures(vectors, node, profile, window, target, band, swing_span=2e-6, swing
 def pattern_figures(vectors, node, profile, window, gap):
     """Worst fall and rise through each pattern of two or more close edges, from the level
     settled before its first edge. A lone edge is a plain step and is left out."""
-    time = vectors["time"].real
-    if node not in vectors or profile not in vectors:
-        raise transient.MeasureError(f"the raw file lacks {node} or {profile}")
-    value, load = vectors[node].real, vectors[profile].real
-    groups = transient.patterns(transient.ramps(time, load), gap)
-    starts = [group[0][0] for group in groups] + [float(time[-1])]
+    time, value, steps = _record(vectors, node, profile)
+    groups = transient.patterns(steps, gap)
+    stops = [group[0][0] for group in groups[1:]] + [float(time[-1])]
+    close = [(group[0][0], stop) for group, stop in zip(groups, stops) if len(group) > 1]
+    if not close:
+        raise transient.MeasureError(f"the profile has no two edges within {gap:g} s")
     result = {"undershoot_mv": 0.0, "overshoot_mv": 0.0}
-    judged = 0
-    for number, group in enumerate(groups):
-        if len(group) < 2:
-            continue
-        judged += 1
-        start, stop = group[0][0], starts[number + 1]
+    for start, stop in close:
         result["undershoot_mv"] = max(result["undershoot_mv"], transient.undershoot(time, value, start, stop, window) * 1e3)
         result["overshoot_mv"] = max(result["overshoot_mv"], transient.overshoot(time, value, start, stop, window) * 1e3)
-    if not judged:
-        raise transient.MeasureError(f"the profile has no two edges within {gap:g} s")
     return result
 
 

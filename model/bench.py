@@ -107,12 +107,11 @@ def dynamic_parameters(runner, env, parameters, gates, report):
             measured = currents[f"{path}_{label}"]
             fit.quiet(time, measured, blocks.DAMPER_START)
             pulse = measured - measured[0] - fit.miller_current(time, vout, parameters["cc"], parameters["rz"])
-            keep = slice(None)
-            if label == "return":
-                # Cut where vout comes back through its start. The undershoot pulse holds the other
-                # path off only while it conducts, so the overshoot path answers the return's overshoot.
-                back = np.nonzero((time > blocks.DAMPER_START) & (sign * (vout - vout[0]) < 0))[0]
-                keep = slice(None, back[0] if back.size else None)
+            # Each record ends where vout comes back through its start, which only the return
+            # excursion does: the undershoot pulse holds the other path off only while it conducts,
+            # so beyond that point the gate current is the overshoot path's answer.
+            back = np.nonzero((time > blocks.DAMPER_START) & (sign * (vout - vout[0]) < 0))[0]
+            keep = slice(None, back[0] if back.size else None)
             records.append((time[keep], vout[keep], (-pulse if sign < 0 else pulse)[keep]))
         found, rms = fit.damper_fit(records, sign, fixed=fixed[path])
         report[f"damper_{path}_fit_rms"] = rms
