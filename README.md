@@ -71,8 +71,8 @@ The project's own rows:
 | Low-range overshoot | at most 200 mV | 162.8 mV, ff_hot | 18.6 % |
 | Range switched at 0 and 2 mA, deviation | at most 150 mV | 50.9 mV, ff_hot | 66.1 % |
 | Range switched, settling | at most 10 us | 1.67 us, tt | 83.3 % |
-| Burst 5 us after range rises, undershoot | at most 250 mV | 214.8 mV, ff_hot | 14.1 % |
-| Burst ending 5 us before range falls, overshoot | at most 200 mV | 166.5 mV, ff_hot | 16.7 % |
+| Burst from 0.2 mA, 5 us after range rises, undershoot | at most 250 mV | 214.8 mV, ff_hot | 14.1 % |
+| Burst back to 0.2 mA, ending 5 us before range falls, overshoot | at most 200 mV | 166.5 mV, ff_hot | 16.7 % |
 | Settled output of the model, both ranges, no load and full load | 1.164 to 1.236 V | 1.1968 V, ss_cold | 32.8 mV |
 | Swings after a high-range load edge | at most 4 swings | 4 swings, tt | none |
 | Swings after a low-range load edge | at most 4 swings | 3 swings, tt | 1 swing |

@@ -37,7 +37,8 @@ range_burst testbench). The model's range-switch record at tt (doc/records/model
 undershoots 127.6 to 137.8 mV for every delay from 0.5 to 20 us. A delay below 5 us is
 nevertheless not offered, because the model's undershoot is 15.3 mV short of the transistors' at
 5 us (135.3 against 150.6 mV), its damper has no range input, and no shorter delay has been run
-on the transistors.
+on the transistors. The bursts start from and end at 0.2 mA. From a lighter load, such as 20 uA,
+the undershoot is larger and fails the 250 mV row at the hot corners.
 
 A load rise that follows a load release within about 0.6 us is not answered by the damper,
 because its undershoot path is still held off after the release. In the close_edges testbench
@@ -89,8 +90,8 @@ The project's own rows (signoff/bilevel_ldo.toml):
 | Low-range overshoot | at most 200 mV | 162.8 mV, ff_hot | 18.6 % |
 | Range switched at 0 and 2 mA, deviation | at most 150 mV | 50.9 mV, ff_hot | 66.1 % |
 | Range switched, settling | at most 10 us | 1.67 us, tt | 83.3 % |
-| Burst 5 us after range rises, undershoot | at most 250 mV | 214.8 mV, ff_hot | 14.1 % |
-| Burst ending 5 us before range falls, overshoot | at most 200 mV | 166.5 mV, ff_hot | 16.7 % |
+| Burst from 0.2 mA, 5 us after range rises, undershoot | at most 250 mV | 214.8 mV, ff_hot | 14.1 % |
+| Burst back to 0.2 mA, ending 5 us before range falls, overshoot | at most 200 mV | 166.5 mV, ff_hot | 16.7 % |
 | Settled output of the model, both ranges, no load and full load | 1.164 to 1.236 V | 1.1968 V, ss_cold | 32.8 mV |
 | Swings after a high-range load edge | at most 4 swings | 4 swings, tt | none |
 | Swings after a low-range load edge | at most 4 swings | 3 swings, tt | 1 swing |
