@@ -87,10 +87,9 @@ The project's own rows:
 | Low-range undershoot, 10 mismatch samples at tt | at most 150 mV | 108.0 mV, tt | 28.0 % |
 | High-range quiescent current, 10 mismatch samples at tt | at most 170 uA | 118.1 uA, tt | 30.5 % |
 
-The two open rows are a load rise that comes 200 or 500 ns after a release: the undershoot path
-is still held off after the release and does not answer it, so vout falls by up to 707.6 mV in
-the high range (doc/failures/damper-close-edges.md, signoff/pending). A release that comes soon
-after a load rise is answered. With these rows open, the models configuration ends SIGNOFF OPEN.
+The two open rows are a load rise 200 or 500 ns after a release, which the damper does not
+answer (doc/datasheet.md, operating conditions; doc/failures/damper-close-edges.md;
+signoff/pending). With these rows open, the models configuration ends SIGNOFF OPEN.
 
 The model's settled-output row is simulated on the model alone, fitted from block runs on the
 extracted core. The model's error is 13.5 mV at tt, 13.7 mV at ss_cold and 13.2 mV at ff_hot.

@@ -27,8 +27,8 @@ the recovery after a load rise does not fire the overshoot path. With the unders
 step_high gave 10, 7 and 4 swings at tt, ss_cold and ff_hot. After a release the undershoot
 inverter sits at its low rail while vout is high, and its 1 Mohm self-bias drives about 1 uA into
 the 1 pF sense capacitor (about 1 mV/ns by estimate), so its reference follows vout up. On the way
-back it fires at about 1.27 V at tt, above the level, and then pulses around that reference for 0.6
-us.
+back it fires at about 1.27 V at tt, above the level, and then pulses around that reference for
+0.6 us.
 
 ## Fix
 
@@ -45,12 +45,12 @@ of pulse current (tt, ss_cold, ff_hot, DC sweeps of the damper block in scratch 
 | low-range overshoot (no row) | 139.5 mV | 128.4 mV | 162.9 mV |
 
 With its time step held to 0.25 ns the tt run gives 618.0 and 116.1 mV, within 0.3 mV of the
-testbench's own. The single-step figures on the extracted core move by about 1 mV, and at the crossings the high-
-range swing count at ff_cold_high fell from 9 to 7 on the schematic.
+testbench's own. The single-step figures on the extracted core move by about 1 mV, and at the
+crossings the high-range swing count at ff_cold_high fell from 9 to 7 on the schematic.
 
 ## Undershoot side, still open
 
-A load rise within the 0.5 us after a release is still not answered. Three attempts were made on
+A load rise within about 0.6 us of a release is still not answered. Three attempts were made on
 scratch copies of the damper, each run with signoff sim on the schematic at the three corners and,
 for the second and third, at the five crossings. Figures are the close_edges undershoot in the high
 range at tt / ss_cold / ff_hot, then in the low range.
